@@ -1,0 +1,1 @@
+"""hoypix benches and measurements."""

@@ -1,0 +1,42 @@
+"""Settling time of every start-up current a deck wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+from .measure import settle_time
+
+
+def read_trace(path):
+    times, values = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{path.name} line {number}: expected 2 columns, found {len(fields)}")
+        times.append(float(fields[0]))
+        values.append(float(fields[1]))
+    if len(times) < 2:
+        raise ValueError(f"{path.name} holds no trace")
+    return times, values
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    files = sorted(folder.glob("startup_*.txt"))
+    if not files:
+        raise ValueError(f"no startup_*.txt in {folder}")
+    for path in files:
+        times, values = read_trace(path)
+        settled = settle_time(times, values, 0.05)
+        print(f"{path.stem[8:]}: final current {values[-1] * 1e6:.3f} uA")
+        print(f"settle_us = {settled * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as problem:
+        print(f"start-up failed: {problem}", file=sys.stderr)
+        sys.exit(1)

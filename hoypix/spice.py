@@ -1,0 +1,125 @@
+"""ngspice sessions for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(?:$|\s)")
+SENTINEL = "@@hoypix_done@@"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corner():
+    """Read the corner that signoff hands to a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError("missing signoff settings: " + ", ".join(missing))
+    settings = {name[8:].lower(): os.environ[name] for name in names}
+    settings["vdd"] = float(settings["vdd"])
+    settings["temp"] = float(settings["temp"])
+    settings["ileak"] = os.environ.get("SIGNOFF_ILEAK", "")
+    settings["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    for key in ("header", "netlist"):
+        if not Path(settings[key]).is_file():
+            raise SpiceError(f"signoff {key} file {settings[key]} is missing")
+    return settings
+
+
+def parse_figures(text):
+    """Collect every 'name = number' line, in order."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def compose(settings, body, overrides=""):
+    """Build a deck from the corner's header, the leaf cells, the analog top and a bench body."""
+    parts = [
+        "* hoypix command bench at " + settings["corner"],
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        f".include {ROOT / 'cells' / 'hoypix_afe.spice'}",
+        overrides,
+        body.replace("$ROOT", str(ROOT)),
+        ".end",
+    ]
+    return "\n".join(part for part in parts if part) + "\n"
+
+
+class Session:
+    """One ngspice process in pipe mode, driven command by command."""
+
+    def __init__(self, deck, workdir, name):
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / ".spiceinit").write_text(SPICEINIT)
+        self.deck = self.workdir / f"{name}.sp"
+        self.deck.write_text(deck)
+        self.log = open(self.workdir / f"{name}.log", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(self.deck)], cwd=self.workdir, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        startup = self.command("")
+        if re.search(r"^\s*Error", startup, re.M) or "could not find" in startup:
+            self.close()
+            raise SpiceError(f"{name}: the deck did not load, see {self.log.name}")
+
+    def command(self, text):
+        self.process.stdin.write(text + f"\necho {SENTINEL}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SpiceError(f"ngspice stopped, see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == SENTINEL:
+                break
+            lines.append(line)
+        return "".join(lines)
+
+    def run(self, analysis):
+        output = self.command(analysis)
+        # A failed operating point turns silently into a transient one, which can leave
+        # the 1 s sensor filter and the holder far from their settled state.
+        if re.search(r"simulation interrupted|Transient solution failed|timestep too small|singular matrix|Transient op started|^\s*Error", output, re.I | re.M):
+            raise SpiceError(f"analysis '{analysis}' failed, see {self.log.name}")
+        return output
+
+    def measure(self, statement):
+        """Run one meas statement and return its value; a failed measure raises."""
+        name = statement.split()[2]
+        output = self.command(statement)
+        if "failed" in output or "Error" in output:
+            raise SpiceError(f"measure failed: {statement}")
+        values = parse_figures(output).get(name)
+        if not values:
+            raise SpiceError(f"measure printed nothing: {statement}")
+        return values[-1]
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *args):
+        self.close()

@@ -1,0 +1,87 @@
+"""Window bench: calibrate at 1.8 V and 27 C, classify at the corner's own supply and temperature."""
+
+import sys
+from pathlib import Path
+
+from . import channel
+from .measure import counts_from_bits, window_errors
+from .thresholds import LOWER_E, UPPER_E, calibrate
+from .spice import Session, SpiceError, compose, corner
+
+SPACING = 2e-6
+FIRST = 2e-6
+CHARGES_KE = [1.0, 1.8, 6, 10, 11.5, 12.5, 15, 40]
+
+
+def inside(electrons):
+    return LOWER_E < electrons < UPPER_E
+
+
+def hit_plan():
+    """Hits, gate changes and the expected count steps, one read after each group."""
+    groups = []
+    for charge in CHARGES_KE:
+        for gates in ((1, 0), (0, 1)):
+            counted = inside(charge * 1000)
+            groups.append(([(0.0, charge * 1000)], gates, (gates[0] * counted, gates[1] * counted)))
+    groups.append(([(0.0, 40000)], (1, 1), (0, 0)))
+    groups.append(([(0.0, 1800)], (1, 1), (1, 1)))
+    groups.append(([(0.0, 15000), (250e-9, 6000)], (1, 1), (1, 1)))
+    return groups
+
+
+def classify(settings, workdir, vthl, vthh):
+    groups = hit_plan()
+    hits, gate0, gate1, reads = [], [], [], []
+    for index, (group, gates, _) in enumerate(groups):
+        base = FIRST + index * SPACING
+        hits += [(base + offset, electrons) for offset, electrons in group]
+        gate0.append((base - 500e-9, gates[0]))
+        gate1.append((base - 500e-9, gates[1]))
+        reads.append(base + SPACING - 300e-9)
+    stop = reads[-1] + 50e-9
+    body = "\n".join([
+        channel.front_end(vthl, vthh),
+        "isig 0 det " + channel.pwl(channel.hit_points(hits)),
+        "vgate0 gate0_s 0 " + channel.pwl(channel.level_points(gate0, 0, settings["vdd"])),
+        "vgate1 gate1_s 0 " + channel.pwl(channel.level_points(gate1, 0, settings["vdd"])),
+        channel.logic(stop),
+    ])
+    observed = []
+    with Session(compose(settings, body), workdir, "classify") as spice:
+        spice.run(f"tran 0.5n {stop:.6g}")
+        previous = None
+        for read in [FIRST - 300e-9] + reads:
+            levels = []
+            for counter in (0, 1):
+                bits = [spice.measure(f"meas tran b{counter}_{bit} find v(c{counter}_{bit}) at={read:.6g}") for bit in range(12)]
+                levels.append(counts_from_bits(bits))
+            if previous is not None:
+                observed.append((levels[0] - previous[0], levels[1] - previous[1]))
+            previous = levels
+    expected = [want for _, _, want in groups]
+    for (group, gates, want), got in zip(groups, observed):
+        charges = " then ".join(f"{electrons / 1000:g} ke" for _, electrons in group)
+        mark = "" if tuple(want) == tuple(got) else "  MISS"
+        print(f"hit {charges:>16}  gates {gates}  expected {want}  counted {got}{mark}")
+    return window_errors(expected, observed)
+
+
+def main():
+    settings = corner()
+    workdir = Path(settings["dir"])
+    print(f"window bench at {settings['corner']}: calibrating at 1.8 V and 27 C")
+    vthl, vthh = calibrate(settings, workdir)
+    print(f"vthl_v = {vthl:.5f}")
+    print(f"vthh_v = {vthh:.5f}")
+    print(f"classifying at {settings['vdd']} V and {settings['temp']} C")
+    errors = classify(settings, workdir, vthl, vthh)
+    print(f"errors = {errors}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, ValueError) as problem:
+        print(f"window bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+"""Tests of the bench measurements."""
+
+import math
+
+import pytest
+
+from hoypix import measure
+
+
+def test_pulse_current_carries_the_charge():
+    assert measure.pulse_current(6000, 10e-9) * 10e-9 == pytest.approx(6000 * measure.ELECTRON)
+
+
+def test_bisect_finds_a_known_threshold():
+    found = measure.bisect_threshold(lambda charge: charge >= 1234.0, 0, 5000, 1)
+    assert found == pytest.approx(1234.0, abs=1)
+
+
+def test_bisect_refuses_a_bracket_that_does_not_straddle():
+    with pytest.raises(ValueError):
+        measure.bisect_threshold(lambda charge: True, 0, 10, 1)
+    with pytest.raises(ValueError):
+        measure.bisect_threshold(lambda charge: False, 0, 10, 1)
+
+
+@pytest.mark.parametrize("first, last", [(11000.0, 13000.0), (13000.0, 11000.0)])
+def test_pick_code_in_both_directions(first, last):
+    code = measure.pick_code(first, last, 12000.0)
+    assert code in (7, 8)
+    assert measure.pick_code(first, last, first) == 0
+    assert measure.pick_code(first, last, last) == 15
+
+
+def test_pick_code_clamps_and_refuses_a_flat_trim():
+    assert measure.pick_code(11000.0, 13000.0, 20000.0) == 15
+    assert measure.pick_code(11000.0, 13000.0, 0.0) == 0
+    with pytest.raises(ValueError):
+        measure.pick_code(12000.0, 12000.0, 12000.0)
+
+
+def test_counts_from_bits_reads_least_significant_first():
+    assert measure.counts_from_bits([1.0, 0.0, 1.0] + [0.0] * 9) == 5
+    assert measure.counts_from_bits([0.0, 1.0]) == 2
+    with pytest.raises(ValueError):
+        measure.counts_from_bits([])
+    with pytest.raises(ValueError):
+        measure.counts_from_bits([math.nan])
+
+
+def test_window_errors_count_misses_and_extra_counts():
+    assert measure.window_errors([(1, 0), (0, 1)], [(1, 0), (0, 1)]) == 0
+    assert measure.window_errors([(1, 0), (0, 0)], [(0, 0), (0, 2)]) == 3
+    with pytest.raises(ValueError):
+        measure.window_errors([(1, 0)], [])
+
+
+def two_pole(frequency, gain, first, second):
+    """Loop gain of gain / ((1 + jf/first)(1 + jf/second))."""
+    value = gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    return 20 * math.log10(abs(value)), math.degrees(math.atan2(value.imag, value.real))
+
+
+def sweep(gain, first, second):
+    frequencies = [10 ** (k / 50) for k in range(0, 500)]
+    points = [two_pole(f, gain, first, second) for f in frequencies]
+    return frequencies, [p[0] for p in points], [p[1] for p in points]
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    # gain 1e5, poles at 10 Hz and 1 MHz: crossing near 786 kHz with 51.8 degrees
+    margin, crossing = measure.phase_margin(*sweep(1e5, 10.0, 1e6))
+    assert crossing == pytest.approx(786e3, rel=0.02)
+    assert margin == pytest.approx(51.8, abs=0.5)
+
+
+def test_phase_margin_goes_negative_past_minus_180():
+    frequencies = [1, 10, 100, 1000]
+    margin, _ = measure.phase_margin(frequencies, [40, 20, -1, -20], [-90, -170, -200, -210])
+    assert margin < 0
+
+
+def test_phase_margin_takes_the_worst_crossing_of_a_band():
+    # below unity at both ends, above it in between: judged where it falls out
+    frequencies = [1, 10, 100, 1000, 10000]
+    margin, crossing = measure.phase_margin(frequencies, [-10, 5, 5, -5, -20], [180, 90, 0, -100, -150])
+    assert 1000 > crossing > 100
+    assert margin == pytest.approx(180 - 50, abs=1)
+
+
+def test_phase_margin_refuses_a_loop_without_a_crossing():
+    with pytest.raises(ValueError):
+        measure.phase_margin([1, 10], [-1, -2], [0, 0])
+    with pytest.raises(ValueError):
+        measure.phase_margin([1, 10], [20, 10], [0, 0])
+    with pytest.raises(ValueError):
+        measure.phase_margin([1], [20], [0])
+
+
+def test_settle_time_of_a_known_step():
+    times = [k * 1e-6 for k in range(40)]
+    values = [1 - math.exp(-t / 4e-6) for t in times]
+    # within 5 % once exp(-t/tau) < 0.05 of the last value: t > 3 tau
+    assert measure.settle_time(times, values) == pytest.approx(12e-6, abs=1.01e-6)
+
+
+def test_settle_time_refuses_bad_traces():
+    with pytest.raises(ValueError):
+        measure.settle_time([0, 1], [1, 0])
+    with pytest.raises(ValueError):
+        measure.settle_time([0], [1])
+    with pytest.raises(ValueError):
+        measure.settle_time([0, 1, 2], [0, 1])
