@@ -40,11 +40,10 @@ setplot noise2
 let enc = onoise_total / tran1.volts_per_e
 echo enc_e = $&enc
 
-* leakage noise at 1 MHz against 2qI
+* leakage noise at 1 MHz, the eleventh point, against 2qI
 noise v(det2) itest dec 10 100k 10meg
 setplot noise3
 let ratio = inoise_spectrum[10]^2 / (2 * 1.602176634e-19 * const.leakage)
-echo leakage noise checked at $&frequency[10] Hz
 echo leak_noise_ratio = $&ratio
 .endc
 .end

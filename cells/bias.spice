@@ -62,6 +62,7 @@ xt3c vfb vpc t3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xt4 t4 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA lifts vshin above vr
 xt4c vshin vpc t4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode
 xsh vshin vshin vr vr sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ in deep n-well, puts vshin about 0.25 V above vr
+xcs vss vshin vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.7 pF, the shaper amplifies noise on vshin by 1 + Cpz/Cs
 
 * feedback replica
 xm1 vfb vfb m1 vx sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ten Mf units, 15 nA each

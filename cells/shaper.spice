@@ -44,20 +44,20 @@ XMb4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 
 * input pair, sin on the output side
 XMtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA tail
-XMa fa vshin tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ weak inversion for gm per current
-XMb fb sin tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to Ma
+XMa folda vshin tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ weak inversion for gm per current
+XMb foldb sin tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to Ma
 
 * folded cascode
-XMp1 fa pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, 1 uA to the pair and 1 uA to the branch
-XMp2 fb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, sources up to 2 uA on a 12 ke pulse
-XMc1 na vcp fa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XMc2 shp vcp fb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
+XMp1 folda pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA, more than the whole tail so a large step never starves the branch
+XMp2 foldb pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA, sources 2 uA net on a large pulse
+XMc1 na vcp folda vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
+XMc2 shp vcp foldb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
 XMn1 na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
 XMn2 shp na vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel for output resistance
 
 * feedback
 XCs sin fb sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ 15 fF, 42 uV/e at the comparators
-XRs sin fb vss sky130_fd_pr__res_high_po w=0.35 l=1133.0 $ 1.13 Mohm, Rs Cs near 17 ns, the bias resistor type
+XRs sin fb vss sky130_fd_pr__res_high_po w=0.35 l=751.7 $ 750 kohm, Rs Cs near 11 ns against the slower amplifier pole, the bias resistor type
 
 * wire loads
 Cwsin sin vss 5f $ routing

@@ -43,8 +43,14 @@ def parse_figures(text):
     return figures
 
 
+DEFAULT_LEAKAGE = "20n"
+
+
 def compose(settings, body, overrides=""):
     """Build a deck from the corner's header, the leaf cells, the analog top and a bench body."""
+    if not settings["ileak"]:
+        # rows without a leakage sweep run at the larger leakage
+        overrides = f".param ileak={DEFAULT_LEAKAGE}\n" + overrides
     parts = [
         "* hoypix command bench at " + settings["corner"],
         f".include {settings['header']}",
@@ -69,7 +75,7 @@ class Session:
         self.log = open(self.workdir / f"{name}.log", "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(self.deck)], cwd=self.workdir, stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         startup = self.command("")
         if re.search(r"^\s*Error", startup, re.M) or "could not find" in startup:
             self.close()
@@ -78,16 +84,27 @@ class Session:
     def command(self, text):
         self.process.stdin.write(text + f"\necho {SENTINEL}\n")
         self.process.stdin.flush()
-        lines = []
+        received = ""
         while True:
-            line = self.process.stdout.readline()
-            if not line:
+            chunk = os.read(self.process.stdout.fileno(), 65536).decode(errors="replace")
+            if not chunk:
+                self.log.write(received)
                 raise SpiceError(f"ngspice stopped, see {self.log.name}")
-            self.log.write(line)
+            received += chunk
+            # ngspice asks on the terminal when a parameter is undefined, and would wait forever
+            if "Run Spice anyway?" in received:
+                self.log.write(received)
+                raise SpiceError(f"ngspice found undefined parameters, see {self.log.name}")
+            lines = received.split("\n")
+            if any(line.strip() == SENTINEL for line in lines[:-1]):
+                break
+        self.log.write(received)
+        before = []
+        for line in lines:
             if line.strip() == SENTINEL:
                 break
-            lines.append(line)
-        return "".join(lines)
+            before.append(line)
+        return "\n".join(before) + "\n"
 
     def run(self, analysis):
         output = self.command(analysis)
