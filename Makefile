@@ -38,7 +38,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic
-	$(PYTHON) -m hoypix.verdict $(SIGNOFF) signoff/hoypix.toml
+	$(SIGNOFF) run signoff/hoypix.toml
+	@echo "open items, from signoff/pending:"
+	@cat signoff/pending
 
 test: logic unit signoff
 

@@ -2,7 +2,7 @@
 .include ../cells/hoypix_afe.spice
 .include sensor.spice
 
-* channel with a 2 ke calibration hit
+* channel with a 2 ke hit for the gain and the peaking time
 vdd vdd 0 {vdd}
 vsen hv 0 1.8
 xsen det in hv 0 sensor ileak={ileak}
@@ -33,7 +33,10 @@ itest 0 det2 dc 0 ac 1
 tran 0.2n 1.4u
 meas tran base avg v(xafe.shp) from=0.8u to=0.99u
 meas tran top max v(xafe.shp) from=1u to=1.3u
+meas tran tpeak max_at v(xafe.shp) from=1u to=1.3u
 let volts_per_e = (top - base) / 2000
+let peaking = (tpeak - 1u) * 1e9
+echo peak_ns = $&peaking
 
 noise v(xafe.shp) isig dec 20 10k 1g
 setplot noise2

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan of the channel was reviewed before the design started, by reviewers who had
+the requirements and the plan and nothing else. Each finding below states the case that
+fails, how much it matters, what changed, and the test or run that now covers it. A key
+of the form ``hoypix:spec:ROW`` or a bare key such as ``logic_bench`` is a row of
+``signoff/pending``, where the finding is still open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - VBL was a fraction of VDD while the thresholds are absolute, so thresholds set at
+       1.8 V moved the lower edge to 3.1 ke at 1.62 V.
+     - blocks the window row
+     - VBL comes from a gate-source voltage plus a PTAT drop in the bias cell. The window
+       bench calibrates the thresholds once per process corner at 1.8 V and 27 C and
+       classifies at the corner's own supply and temperature.
+     - ``window``, ``window_typical``, ``window_supply``, ``threshold_drift``
+   * - R2
+     - An ideal leakage source is silent in .noise, so 83 e of shot noise went missing.
+     - blocks the ENC row
+     - The sensor leakage is the collector current of a PNP, whose noise is 2qI. The noise
+       bench prints the ratio of its current noise to 2qI (0.997 at tt, 20 nA).
+     - ``enc``, ``noise.leak_noise_ratio``
+   * - R3
+     - The veto flag was never cleared, and a decision could be changed by the next photon.
+     - blocks the window row
+     - comp_lo rising clears the flag, comp_hi sets it while high, comp_lo falling toggles
+       one flop per counter, and only the toggles cross into the clock domain.
+     - ``window`` (15 ke then 6 ke), ``two_hits``; the logic's own bench and reset test are
+       open as ``logic_bench`` and ``logic_reset``
+   * - R4
+     - A linear holder lowers the baseline after each hit, so a 1.8 ke photon after 40 ke
+       is lost.
+     - blocks the window row
+     - The holder is a transconductor whose output saturates a few tens of millivolts from
+       balance and is never frozen.
+     - ``window`` (1.8 ke 2 us after 40 ke); the shift against rate is a datasheet item
+       (``datasheet``)
+   * - R5
+     - A trim DAC that steered all units one way left code 8 on a PTAT offset.
+     - blocks the drift row
+     - Each bit steers its units to one branch or the other, with one fixed unit, so code 8
+       nets zero. The unit current is a flat voltage over a high_po resistor.
+     - ``threshold_drift`` at codes 8 and 15
+   * - R6
+     - An 8 um² Mf gave 3.7 % Mf to Mpz mismatch, beyond the trim range.
+     - blocks the spread row
+     - Partly applied. Mf is two 0.42 x 8 um segments (6.7 um²), because longer stacks
+       made the amplifier loop ring (see ``doc/failures.rst``). The spread is measured.
+     - ``threshold_spread``, ``threshold_spread_untrimmed``
+   * - R7
+     - A fast hit dipped the shaper input until Mpz left saturation near 12 ke.
+     - threatens drift and window
+     - The amplifier output sits near 0.58 V and the shaper input near 1.1 V, so Mpz keeps
+       more than 0.4 V.
+     - ``window`` (hits up to 40 ke); linearity on the model is open as ``model``
+   * - R8
+     - Rs in xhigh_po drifted against a constant-gm pole.
+     - blocks the drift row
+     - Rs, the constant-gm resistor and the trim reference are all res_high_po, whose
+       temperature coefficient ngspice keeps.
+     - ``threshold_drift``
+   * - R9
+     - The amplifier rise time was left out, so the peak came at 53 ns.
+     - misses the peaking time
+     - The peaking time is printed at every corner.
+     - ``peaking_time``
+   * - R10
+     - The ENC budget left out the folding sink and 2qI/N of Mpz and the holder.
+     - degrades ENC
+     - The sink runs at 0.35 V overdrive from a filtered gate, and vshin is decoupled.
+     - ``enc``
+   * - R11
+     - A trim search over every code bit took 96 transients a sample.
+     - threatens CI time
+     - Thresholds at codes 0, 8 and 15, then one check, by bisection on the test pulse
+       changed with alter in one ngspice session.
+     - ``threshold_spread``
+   * - R12
+     - The input device references vdd, so logic switching on the same rail injects charge.
+     - degrades the window row in use
+     - The logic and its buffers take their own rail, vddd.
+     - the supply-step run is a datasheet item (``datasheet``)
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification after the first cut
+was planned. Each was checked with the shortest simulation that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - C1
+     - A holder frozen while comp_lo is high can lock the channel at power-up.
+     - blocks counting after power-up
+     - The holder is never frozen, so it always integrates back to VBL. A power-up run
+       ramps the supply, holds vthl at 1.4 ke with 20 nA and counts a 6 ke hit.
+     - ``powerup_count``
+   * - C2
+     - comp_hi rising before comp_lo let a large photon through a narrow window.
+     - wrong counts
+     - comp_hi sets the veto asynchronously while it is high and overrides the clear from
+       comp_lo's rising edge.
+     - edge orders belong to the logic bench, open as ``logic_bench``
+   * - C3
+     - Mf and its ten copies load the amplifier output too heavily for the rise time.
+     - misses the peaking time
+     - A source follower inside the loop drives Cf, Mf and the PZC network. The peaking
+       time is printed at every corner.
+     - ``peaking_time``, ``csa_stability``
+   * - C4
+     - Rows required on the extracted core are judged without an extracted core.
+     - coupling could double count
+     - Not built yet. The core layout and its configuration of kind analog come next.
+     - ``core_layout``
+   * - C5
+     - The window bench left a gap around the upper threshold, so supply drift passed.
+     - window holds only at 1.8 V
+     - The window bench sends 11.5 and 12.5 ke, and a row runs it at 1.62 and 1.98 V with
+       the thresholds and codes calibrated at 1.8 V.
+     - ``window``, ``window_supply``

@@ -1,0 +1,112 @@
+Design failures
+===============
+
+Each failure below was met while the first cut of the channel was brought up at
+typical. It gives what was seen, the cause and the fix. They are kept so that the same
+mistake is not made twice.
+
+Amplifier loop rang with a long feedback stack
+----------------------------------------------
+
+With Mf as five 1 x 8 um segments in series, the amplifier output rang for several
+microseconds after a 6 ke hit and the ringing grew. The loop gain showed the phase
+passing -180 degrees near 1 MHz. The cause is the stack's internal nodes, which make Mf a
+distributed RC line in weak inversion, so its feedback lags by far more than one pole.
+A single 0.42 x 8 um device settled cleanly. Mf is now two 0.42 x 8 um segments, which
+keeps the loop stable, at the cost of a smaller gate area than the plan's 35 um²
+(see R6 in ``doc/design_review.rst``).
+
+Mf zero against the loop crossover
+----------------------------------
+
+With Cf at 10 fF the zero of Cf and Mf's source transconductance sits near 5 MHz, so the
+amplifier loop behaves as two integrators below it. A large Cf (30 and 60 fF) fixed the
+loop but made the PZC capacitance so large that the shaper amplifier, which sees
+Cs over Cpz as its feedback factor, became too slow. Cf stays at 10 fF, and the loop
+crossover is kept near 20 MHz, four times the zero, by leaving only a small capacitor on
+the amplifier's output node.
+
+The Mf gate followed the amplifier output
+-----------------------------------------
+
+The first loop-gain run with the real bias cell gave only 20 dB at 10 kHz. vfb came from
+a replica whose source sat on a 4 Mohm resistor, so vfb was a 4 Mohm node, and the
+gate capacitance of Mf and its ten copies coupled the amplifier output onto it. That
+makes a second, positive feedback path through Mf. The replica source is now an NMOS
+diode and vfb has 1.7 pF of gate capacitance to ground.
+
+Loop gain measured by voltage injection alone
+---------------------------------------------
+
+Breaking the loop at the follower gates with a voltage source gave a loop gain that rose
+again above 100 MHz. The amplifier's output node has a higher impedance there than the
+follower gates, so voltage injection alone does not hold. The loop benches combine a
+voltage and a current injection at the break, as Middlebrook's method does.
+
+Operating point lost in xhigh_po overflow
+-----------------------------------------
+
+ngspice reported ``out of range for ^`` in the xhigh_po resistors during gmin and
+source stepping, which voids a run. xhigh_po also loses its temperature coefficient in
+ngspice, which would hide the drift the plan relies on. Every resistor is now
+res_high_po. The cost is area: Rs alone is 750 um of 0.35 um wide poly.
+
+Shaper feedback port shorted the folding node
+---------------------------------------------
+
+Adding a port ``fb`` for the loop break reused the name of a folding node inside the
+shaper, so the output cascode was shorted and the shaper ran as a different amplifier.
+The folding nodes are now ``folda`` and ``foldb``.
+
+Folded cascode starved by its own tail
+--------------------------------------
+
+With a 3 uA tail and 2.5 uA folding sources, a large input step sent the whole tail
+into one side, the other side's branch ran dry and the operating point settled with the
+shaper output near 1.3 V. Each folding source now carries 3 uA against a 2 uA tail.
+
+Two followers did not track on large hits
+-----------------------------------------
+
+One follower for Cf and Mf and a matched one for the PZC network kept the loop fast, but
+on a 12 ke hit the PZC follower, with ten times the load, lagged. Mpz then saw a
+different gate-source voltage from Mf on the exponential part of the discharge and the
+gain at 12 ke fell by a quarter at -40 C. One follower now drives Cf, Mf and the PZC
+network.
+
+PMOS bias out of headroom at ss and -40 C
+-----------------------------------------
+
+The amplifier's output load and its reference diode were standard PMOS with an
+overdrive of 0.45 V. At ss, 1.62 V and -40 C the load left saturation and the loop gain
+fell below unity. Both are now lvt devices at low overdrive.
+
+Leakage device noise below 2qI
+------------------------------
+
+A long PMOS in weak inversion as the sensor leakage gave only 0.56 of 2qI in .noise.
+The leakage is now a PNP's collector current, which gives 0.997 of 2qI.
+
+Bias noise through the folding sink
+-----------------------------------
+
+The folding sink mirrors its reference fifteen times, and the bias cell's noise was a
+third of the output noise. The sink gate is now filtered (200 kohm and 1.7 pF), and
+vshin, whose noise the shaper amplifies by 1 + Cpz/Cs, has 1.7 pF to ground. ENC at tt
+went from 254 e to 182 e.
+
+Operating point found in the zero-current state
+-----------------------------------------------
+
+With source stepping forced, a second analysis in the same run found the bias cell's
+zero-current state, and the loop gain at ss fell to -2 dB. The option was removed once
+the xhigh_po resistors were gone, and the default gmin stepping finds the running state
+at all three corners.
+
+Floating trim bit in the loop bench
+-----------------------------------
+
+A comparator in the loop bench had its trim MSB on a node named ``1`` instead of vdd,
+which left a floating node. ngspice fell back to a transient operating point and the
+loop gain was meaningless. Command benches now fail when ngspice reports a transient
+operating point.

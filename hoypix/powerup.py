@@ -1,0 +1,82 @@
+"""Power-up bench: the channel must count a hit after its supply ramps up from 0 V."""
+
+import sys
+from pathlib import Path
+
+from . import channel
+from .measure import counts_from_bits
+from .spice import SpiceError, Session, compose, corner
+from .thresholds import calibrate
+
+RAMP = 10e-6
+RESET_UNTIL = 15e-6
+HIT_AT = 100e-6
+READ_AT = 110e-6
+HIT_E = 6000
+
+
+def body(supply, vthl, vthh):
+    bits = []
+    for name in ("tl", "th"):
+        for bit in range(4):
+            level = "vdd" if bit == 3 else "0"
+            bits.append(f"r{name}{bit} {level} {name}{bit} 1k")
+    gate = channel.pwl([(0, 0), (RESET_UNTIL, 0), (RESET_UNTIL + 1e-9, supply)])
+    return "\n".join([
+        f"vdd vdd 0 pwl(0 0 {RAMP:.6g} {supply})",
+        f"vddd vddd 0 pwl(0 0 {RAMP:.6g} {supply})",
+        # The leakage is a plain current source here, since the sensor's noisy leakage
+        # device sits behind a 1 s gate filter and would start long after the supply.
+        "isen 0 det {ileak}",
+        "csen det 0 200f",
+        "rbump det in 2",
+        "isig 0 det " + channel.pwl(channel.hit_points([(HIT_AT, HIT_E)])),
+        "rtp tp 0 1k",
+        f"vthl vthl_s 0 pwl(0 0 {RAMP:.6g} {vthl:.6f})",
+        "rthl vthl_s vthl 1k",
+        f"vthh vthh_s 0 pwl(0 0 {RAMP:.6g} {vthh:.6f})",
+        "rthh vthh_s vthh 1k",
+        *bits,
+        "xafe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 comp_lo comp_hi vdd 0 hoypix_afe",
+        f".include {channel.BENCHES / 'logic_side.spice'}",
+        f".include {channel.ROOT / 'build' / 'logic' / 'sky130_fd_sc_hd__buf_1.spice'}",
+        channel.include(channel.BENCHES / "logic_cosim.spice"),
+        "xside comp_lo comp_hi lo_d hi_d vddd 0 logic_side",
+        f"vclk clk_s 0 pulse(0 {supply} 10n 1n 1n 9n 20n)",
+        "rclk clk_s clk 1k",
+        "cclk clk 0 2f",
+        f"vrst rst_s 0 {gate}",
+        "rrst rst_s rst_n 1k",
+        f"vgate gate_s 0 {gate}",
+        "rgate gate_s gate 1k",
+        "xlogic lo_d hi_d clk rst_n gate gate " + " ".join(f"c0_{b}" for b in range(12)) + " "
+        + " ".join(f"c1_{b}" for b in range(12)) + " vddd 0 logic_cosim",
+    ])
+
+
+def main():
+    settings = corner()
+    workdir = Path(settings["dir"])
+    print(f"power-up bench at {settings['corner']}: calibrating at 1.8 V and 27 C")
+    vthl, vthh = calibrate(settings, workdir)
+    print(f"vthl_v = {vthl:.5f}")
+    print(f"ramping to {settings['vdd']} V, one {HIT_E / 1000:g} ke hit at {HIT_AT * 1e6:g} us")
+    deck = compose(settings, body(settings["vdd"], vthl, vthh))
+    with Session(deck, workdir, "powerup") as spice:
+        spice.run(f"tran 2n {READ_AT:.6g} uic")
+        baseline = spice.measure(f"meas tran baseline avg v(xafe.shp) from={HIT_AT - 5e-6:.6g} to={HIT_AT:.6g}")
+        counts = []
+        for counter in (0, 1):
+            bits = [spice.measure(f"meas tran b{counter}_{bit} find v(c{counter}_{bit}) at={READ_AT - 1e-9:.6g}") for bit in range(12)]
+            counts.append(counts_from_bits(bits))
+    print(f"shaper baseline before the hit {baseline:.4f} V")
+    print(f"counted = {counts[0]}")
+    print(f"counted = {counts[1]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, ValueError) as problem:
+        print(f"power-up bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
