@@ -38,9 +38,9 @@ XMpz10_2 pz10 vfb cin cin sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=
 * bias
 XMb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA reference
 XMb1 pb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA into the PMOS diode
-XMb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS reference
+XMb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS reference, lvt at low overdrive for output swing at ss and -40 C
 XMb3 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.5 uA for the cascode gate
-XMb4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode puts the cascode gate near vdd - 0.8 V
+XMb4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves the folding sources about 0.2 V
 
 * input pair, sin on the output side
 XMtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA tail
@@ -48,12 +48,12 @@ XMa folda vshin tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6
 XMb foldb sin tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to Ma
 
 * folded cascode
-XMp1 folda pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA, more than the whole tail so a large step never starves the branch
-XMp2 foldb pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA, sources 2 uA net on a large pulse
-XMc1 na vcp folda vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XMc2 shp vcp foldb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XMn1 na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
-XMn2 shp na vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel for output resistance
+XMp1 folda pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 3 uA, more than the whole tail so a large step never starves the branch
+XMp2 foldb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 3 uA, sources 2 uA net on a large pulse
+XMc1 na vcp folda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+XMc2 shp vcp foldb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, low overdrive keeps 12.5 ke linear at 1.62 V
+XMn1 na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, small gate keeps its pole above 60 MHz
+XMn2 shp na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches Mn1
 
 * feedback
 XCs sin fb sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ 15 fF, 42 uV/e at the comparators

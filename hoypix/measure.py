@@ -67,9 +67,8 @@ def phase_margin(frequency, magnitude_db, phase_deg):
 
     Every crossing from above unity to below it counts, so a loop whose gain
     only rises above unity in a band is judged at the band's upper edge. The
-    phase is unwrapped from the lowest frequency, where it is taken between
-    -180 and 180 degrees, so a loop that has turned past -180 degrees before
-    a crossing shows a negative margin there.
+    phase at a crossing is read as a lag between 0 and 360 degrees, so a loop
+    that has turned past -180 degrees shows a negative margin.
     """
     if not (len(frequency) == len(magnitude_db) == len(phase_deg)) or len(frequency) < 2:
         raise ValueError("loop gain needs matching frequency, magnitude and phase lists")
@@ -84,8 +83,9 @@ def phase_margin(frequency, magnitude_db, phase_deg):
             share = magnitude_db[k - 1] / (magnitude_db[k - 1] - magnitude_db[k])
             phase = unwrapped[k - 1] + share * (unwrapped[k] - unwrapped[k - 1])
             crossing = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
-            if worst is None or 180 + phase < worst[0]:
-                worst = (180 + phase, crossing)
+            lag = phase - 360 * math.ceil(phase / 360)
+            if worst is None or 180 + lag < worst[0]:
+                worst = (180 + lag, crossing)
     if worst is None:
         raise ValueError("loop gain never falls through unity")
     return worst

@@ -87,6 +87,12 @@ def test_phase_margin_takes_the_worst_crossing_of_a_band():
     assert margin == pytest.approx(180 - 50, abs=1)
 
 
+def test_phase_margin_reads_a_lead_above_180_as_a_lag():
+    # +225 degrees at the crossing is the same point as a 135 degree lag
+    margin, _ = measure.phase_margin([1, 10, 100], [10, 1, -1], [200, 225, 225])
+    assert margin == pytest.approx(45, abs=0.5)
+
+
 def test_phase_margin_refuses_a_loop_without_a_crossing():
     with pytest.raises(ValueError):
         measure.phase_margin([1, 10], [-1, -2], [0, 0])
