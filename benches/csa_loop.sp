@@ -4,7 +4,7 @@
 
 * channel pieces with the loop opened at the follower gates
 vdd vdd 0 {vdd}
-vsen hv 0 1.8
+vsen hv 0 5
 xsen det in hv 0 sensor ileak=20n
 vtp tp 0 0
 xcsa in core fg cout tp vfb ib_csa vdd 0 csa

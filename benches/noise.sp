@@ -4,7 +4,7 @@
 
 * channel with a 2 ke hit for the gain and the peaking time
 vdd vdd 0 {vdd}
-vsen hv 0 1.8
+vsen hv 0 5
 xsen det in hv 0 sensor ileak={ileak}
 isig 0 det dc 0 ac 1 pwl(0 0 1u 0 1.0001u 32.04n 1.01u 32.04n 1.0101u 0)
 vtp tp_s 0 0

@@ -7,7 +7,7 @@
 * idle channel
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
-vsen hv 0 1.8
+vsen hv 0 5
 xsen det in hv 0 sensor ileak=20n
 vtp tp_s 0 0
 rtp tp_s tp 1k

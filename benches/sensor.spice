@@ -5,6 +5,7 @@
 Csen det vss 200f
 
 * leakage with shot noise
+* hv is the sensor bias. It sits well above the input, so the PNP never saturates.
 * The leakage is the collector current of a PNP, whose collector noise is 2qI. Its base
 * comes from a replica through a 1 s filter, so neither the replica nor the base current
 * adds noise of its own.

@@ -8,7 +8,7 @@
 * channel
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
-vsen hv 0 1.8
+vsen hv 0 5
 xsen det in hv 0 sensor ileak={ileak}
 isig 0 det pwl(0 0 2u 0 2.0001u 96.13n 2.01u 96.13n 2.0101u 0 2.25u 0 2.2501u 96.13n 2.26u 96.13n 2.2601u 0)
 vtp tp_s 0 0

@@ -49,7 +49,7 @@ def front_end(vthl, vthh, code_lo=8, code_hi=8, supply="{vdd}"):
     return "\n".join([
         f".include {BENCHES / 'sensor.spice'}",
         "vdd vdd 0 {vdd}",
-        "vsen hv 0 1.8",
+        "vsen hv 0 5",
         "xsen det in hv 0 sensor ileak={ileak}",
         "vtp tp_s 0 0",
         "rtp tp_s tp 1k",

@@ -21,7 +21,7 @@ def test_pulse_volts(electrons):
 def bench_body(vthl, vthh):
     return "\n".join([
         channel.front_end(vthl, vthh).replace("vtp tp_s 0 0", "vtp tp_s 0 pwl(0 0 1 0)"),
-        "isig 0 det 0",
+        "isig 0 det pwl(0 0 1 0)",
         "cload_lo comp_lo 0 2f",
         "cload_hi comp_hi 0 2f",
         ".csparam supply={vdd}",
@@ -29,9 +29,16 @@ def bench_body(vthl, vthh):
 
 
 class Search:
-    """One ngspice session that finds comparator thresholds in electrons."""
+    """One ngspice session that finds comparator thresholds in electrons.
 
-    def __init__(self, settings, workdir, name, vthl=0.71, vthh=1.15, overrides=""):
+    Charges come from the test pulse, as in a production trim, or with
+    sensor=True from the sensor itself, as in an energy calibration. The test
+    pulse counts electrons through the nominal Ctp, so its charge is off by
+    the capacitor corner, while the sensor charge is exact.
+    """
+
+    def __init__(self, settings, workdir, name, vthl=0.71, vthh=1.15, overrides="", sensor=False):
+        self.sensor = sensor
         self.spice = Session(compose(settings, bench_body(vthl, vthh), overrides), workdir, name)
 
     def close(self):
@@ -55,8 +62,12 @@ class Search:
         self.spice.command(f"option temp={celsius}")
 
     def pulse(self, electrons):
-        volts = test_pulse_volts(electrons)
-        self.spice.command(f"alter @vtp[pwl] = [ 0 0 {PULSE_AT:.6g} 0 {PULSE_AT + 1e-9:.6g} {volts:.6f} ]")
+        if self.sensor:
+            points = channel.pwl(channel.hit_points([(PULSE_AT, electrons)]))
+            self.spice.command(f"alter @isig[pwl] = [ {points[4:-1]} ]")
+        else:
+            volts = test_pulse_volts(electrons)
+            self.spice.command(f"alter @vtp[pwl] = [ 0 0 {PULSE_AT:.6g} 0 {PULSE_AT + 1e-9:.6g} {volts:.6f} ]")
         self.spice.run(WINDOW)
 
     def peak(self, electrons):
@@ -88,8 +99,12 @@ class Search:
 
 
 def calibrate(settings, workdir, name="calibration", overrides=""):
-    """Threshold voltages that put the window at 1.4 and 12 ke at 1.8 V and 27 C, code 8."""
-    with Search(settings, workdir, name, overrides=".param vdd=1.8\n.temp 27\n" + overrides) as search:
+    """Threshold voltages that put the window at 1.4 and 12 ke at 1.8 V and 27 C, code 8.
+
+    The charge comes from the sensor, as a detector's energy calibration with
+    known photon energies does.
+    """
+    with Search(settings, workdir, name, overrides=".param vdd=1.8\n.temp 27\n" + overrides, sensor=True) as search:
         vthl = search.voltage("lo", LOWER_E, 1.8)
         search.set_threshold("lo", vthl)
         vthh = search.voltage("hi", UPPER_E, 1.8)
