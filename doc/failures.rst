@@ -110,3 +110,30 @@ A comparator in the loop bench had its trim MSB on a node named ``1`` instead of
 which left a floating node. ngspice fell back to a transient operating point and the
 loop gain was meaningless. Command benches now fail when ngspice reports a transient
 operating point.
+
+Sensor leakage saturated at ff_hot
+----------------------------------
+
+The window bench at ff_hot counted 1 ke hits and missed vetoes. The bench held the
+sensor bias at 1.8 V, while at 1.98 V, 85 C and ff the amplifier input sits at 1.78 V, so
+the leakage PNP saturated and the leakage fell away. The sensor bias in every bench is
+now 5 V, as a real sensor's is far above the input.
+
+Thresholds calibrated with the test pulse
+-----------------------------------------
+
+The window bench first calibrated its thresholds with the test pulse, whose charge it
+counted through the nominal Ctp. At ss_cold (capacitors high) and ff_hot (capacitors low)
+the real Ctp differs, so the calibrated upper threshold lay near 13 ke at ss_cold and
+12.5 and 15 ke were counted. The calibration now uses sensor charge, as an energy
+calibration with known photon energies does. Trim and drift searches keep the test pulse,
+which is what a production trim has.
+
+A stronger Mf replica made recovery worse
+-----------------------------------------
+
+Forty replica units at 600 nA were tried to make vfb recover faster after large hits.
+After a 40 ke hit at tt the shaper then overshot its baseline by more than the 1.4 ke
+threshold about 500 ns later, and the window bench counted the 40 ke hit. With ten units
+at 150 nA the overshoot stays below the threshold at tt, so the replica went back to ten
+units.

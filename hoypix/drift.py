@@ -8,7 +8,7 @@ from .thresholds import LOWER_E, UPPER_E, Search, calibrate
 
 TEMPERATURES = (-40, 85)
 CODES = (8, 15)
-BRACKETS = {"lo": (LOWER_E - 1000, LOWER_E + 2000), "hi": (UPPER_E - 3000, UPPER_E + 4000)}
+BRACKETS = {"lo": (200, 6000), "hi": (4000, 24000)}
 
 
 def main():

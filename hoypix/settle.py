@@ -30,8 +30,11 @@ def main():
     for path in files:
         times, values = read_trace(path)
         settled = settle_time(times, values, 0.05)
-        print(f"{path.stem[8:]}: final current {values[-1] * 1e6:.3f} uA")
-        print(f"settle_us = {settled * 1e6:.3f}")
+        block = path.stem[8:]
+        print(f"{block}: final current {values[-1] * 1e6:.3f} uA")
+        # Only the bias cell biases itself; the whole channel's current is printed apart.
+        name = "settle_us" if block == "bias" else f"{block}_settle_us"
+        print(f"{name} = {settled * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from .measure import pick_code
 from .spice import SpiceError, corner
 from .thresholds import UPPER_E, Search, calibrate
 
-BRACKET = (UPPER_E - 4000, UPPER_E + 4000)
+BRACKET = (4000, 24000)
 
 
 def main():
