@@ -2,8 +2,8 @@
 .subckt baseline shp vbl sin ib vdd vss
 
 * tail bias
-XMb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA reference
-XMt1 tail ib t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 20 nA tail as a 1/48 stack
+XMb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=8 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 0.2 uA reference
+XMt1 tail ib t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 20 nA tail as a 1/10 stack
 XMt2 t1 ib t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
 XMt3 t2 ib t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
 XMt4 t3 ib t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack

@@ -19,8 +19,8 @@ XCfl vss ibf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.5
 XM1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=46 ps=52 $ single input device, 13 uA, lvt keeps the input 0.35 V above the output at ss
 XMsink fold ibf vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=2 ad=0.87 as=1.74 pd=7.7 ps=15.4 $ 14 uA at 0.35 V overdrive, gm near 0.4 of M1's
 XMcas core vcn fold vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding cascode, 2 uA
-XMload core pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA load, long channel for over 66 dB
-XCc core vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF sets the dominant pole with the wiring, loop crossover below the follower pole
+XMload core pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA, 1.9 uA of it into Rl
+XRl core vss vss sky130_fd_pr__res_high_po w=0.35 l=601.2 $ 600 kohm sets the dominant pole above the Mf zero, so the loop is a single integrator and recovers from large hits without ringing
 
 * follower inside the loop
 * One follower drives Cf and Mf as well as the PZC network, so Mf and its copies see

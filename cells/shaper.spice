@@ -48,8 +48,8 @@ XMa folda vshin tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6
 XMb foldb sin tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to Ma
 
 * folded cascode
-XMp1 folda pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 3 uA, more than the whole tail so a large step never starves the branch
-XMp2 foldb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 3 uA, sources 2 uA net on a large pulse
+XMp1 folda pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 2.5 uA, more than the whole tail so a large step never starves the branch
+XMp2 foldb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 2.5 uA, sources 1.5 uA net on a large pulse
 XMc1 na vcp folda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XMc2 shp vcp foldb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, low overdrive keeps 12.5 ke linear at 1.62 V
 XMn1 na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, small gate keeps its pole above 60 MHz
