@@ -137,3 +137,18 @@ After a 40 ke hit at tt the shaper then overshot its baseline by more than the 1
 threshold about 500 ns later, and the window bench counted the 40 ke hit. With ten units
 at 150 nA the overshoot stays below the threshold at tt, so the replica went back to ten
 units.
+
+Amplifier rang after large hits
+-------------------------------
+
+After a 40 ke hit the amplifier clipped, and on recovery its output rang for about
+500 ns, so the shaper crossed the lower threshold again and the logic counted the vetoed
+photon as a small one. The small-signal margin was 67 to 78 degrees, but below the Mf zero
+the loop was two integrators, the amplifier's own and the input node's through Mf, with
+its phase near -165 degrees at 200 kHz. Clipping drove it through that region. A 5 pF
+capacitor on vfb and a lead network (300 kohm with 300 fF) on the amplifier's output node
+were tried and left the ringing in place. A 600 kohm load on that node puts its pole
+above the Mf zero, so the loop is one integrator from 100 Hz to its crossover (phase
+-90 to -104 degrees) and a 40 ke hit now recovers with less than 15 mV of overshoot at
+ff_hot. The amplifier's gain at signal frequencies fell with it, so the shaper gain is
+now about 20 uV/e at 2 ke.
