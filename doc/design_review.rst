@@ -31,8 +31,8 @@ First review
      - An ideal leakage source is silent in .noise, so 83 e of shot noise went missing.
      - blocks the ENC row
      - The sensor leakage is the collector current of a PNP, whose noise is 2qI. The noise
-       bench prints the ratio of its current noise to 2qI (0.997 at tt, 20 nA).
-     - ``enc``, ``noise.leak_noise_ratio``
+       bench prints the ratio of its current noise to 2qI, and a row holds it within 10 %.
+     - ``enc``, ``leakage_shot_noise``
    * - R3
      - The veto flag was never cleared, and a decision could be changed by the next photon.
      - blocks the window row
@@ -58,13 +58,14 @@ First review
      - An 8 um² Mf gave 3.7 % Mf to Mpz mismatch, beyond the trim range.
      - blocks the spread row
      - Partly applied. Mf is two 0.42 x 8 um segments (6.7 um²), because longer stacks
-       made the amplifier loop ring (see ``doc/failures.rst``). The spread is measured.
+       made the amplifier loop ring (see ``doc/failures.rst``). The trimmed spread is still
+       above its limit and listed.
      - ``threshold_spread``, ``threshold_spread_untrimmed``
    * - R7
      - A fast hit dipped the shaper input until Mpz left saturation near 12 ke.
      - threatens drift and window
-     - The amplifier output sits near 0.58 V and the shaper input near 1.1 V, so Mpz keeps
-       more than 0.4 V.
+     - The amplifier output sits near 0.58 V at tt and the shaper input near 1.1 V, so Mpz
+       keeps more than 0.4 V.
      - ``window`` (hits up to 40 ke); linearity on the model is open as ``model``
    * - R8
      - Rs in xhigh_po drifted against a constant-gm pole.
@@ -80,7 +81,8 @@ First review
    * - R10
      - The ENC budget left out the folding sink and 2qI/N of Mpz and the holder.
      - degrades ENC
-     - The sink runs at 0.35 V overdrive from a filtered gate, and vshin is decoupled.
+     - The sink runs at 0.35 V overdrive from a filtered gate (200 kohm, 1.7 pF), and vshin
+       has 1.7 pF to ground, since the shaper amplifies its noise by 1 + Cpz/Cs.
      - ``enc``
    * - R11
      - A trim search over every code bit took 96 transients a sample.

@@ -152,3 +152,51 @@ above the Mf zero, so the loop is one integrator from 100 Hz to its crossover (p
 -90 to -104 degrees) and a 40 ke hit now recovers with less than 15 mV of overshoot at
 ff_hot. The amplifier's gain at signal frequencies fell with it, so the shaper gain is
 now about 20 uV/e at 2 ke.
+
+Rows still missed
+-----------------
+
+The rows below miss their limits in the schematic run that ``make test`` makes. Each
+stays in ``signoff/pending`` with its best figure. The attempts made so far are listed
+with what each changed. Figures are from ``signoff run signoff/hoypix.toml`` on the
+schematic, at the corner named.
+
+window, at ss_cold and ff_hot
+  Attempts: sensor bias moved above the input (ff_hot leakage no longer collapses);
+  thresholds calibrated with sensor charge instead of the test pulse (capacitor corner no
+  longer shifts the upper threshold); a stronger Mf replica (worse, reverted); 5 pF on
+  vfb (no change); a lead network on the amplifier's output node (no change); a 600 kohm
+  load on that node (ss_cold went from 6 to 2 wrong counts and 1.62 V at tt from 6 to 0).
+  What remains at ff_hot is a small-signal gain at 1.98 V and 85 C so far below that of
+  the 1.8 V, 27 C calibration that 1 ke crosses the lower threshold, and a 40 ke hit whose
+  recovery crosses it again.
+
+enc, at ff_hot
+  Met at every corner (163 to 184 e) before the 600 kohm load went in. The load lowers the
+  amplifier's gain at signal frequencies and so the shaper's gain per electron, which
+  raised ENC at ff_hot above 200 e. Attempts before that: filtered sink gate, decoupled
+  vshin, sink at 0.35 V overdrive (254 e to 182 e at tt).
+
+threshold_spread
+  Mf is 6.7 um² instead of the plan's 35 um², because longer stacks made the amplifier
+  loop ring (five 1 x 8 um segments, two 1 x 8 um segments, two 0.42 x 8 um segments were
+  tried). The untrimmed spread at 12 ke is about 650 e rms, beyond the trim range of
+  about plus or minus 900 e, so samples saturate at code 0 or 15.
+
+threshold_drift
+  Attempts: all resistors in res_high_po so the temperature coefficient is simulated;
+  one follower for Mf and the PZC network (the 12 ke gain at -40 C no longer collapses);
+  lvt devices on the shaper's folding side (output swing at -40 C). The gain per electron
+  still moves about 4 % between -40 and 85 C at 12 ke, and the trim step of the upper
+  comparator changes with it.
+
+loop_stability (shaper)
+  Attempts: 35 fF on the shaper output (43 degrees), a smaller output mirror
+  (48.75 degrees), and the earlier standard-PMOS folding side (87 degrees, but its swing
+  collapsed at -40 C). The feedback network, Rs and Cs against the 100 fF of Cpz at the
+  shaper input, adds about 55 degrees of lag near the 6 MHz crossover.
+
+peaking_time, at ss_cold
+  Attempts: Rs from 1.13 Mohm to 750 kohm (54 to 46 ns at tt); the amplifier's
+  compensation from 27 fF to 9 fF and then none; lvt folding side. At ss_cold the peak
+  still comes after 50 ns.

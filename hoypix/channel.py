@@ -1,6 +1,6 @@
 """Channel stimulus shared by the command benches."""
 
-from .measure import pulse_current
+from .measure import counts_from_bits, pulse_current
 from .spice import ROOT
 
 BENCHES = ROOT / "benches"
@@ -62,7 +62,7 @@ def front_end(vthl, vthh, code_lo=8, code_hi=8, supply="{vdd}"):
     ])
 
 
-def logic(clock_stop, reset_until=200e-9):
+def logic(reset_until=200e-9):
     """Logic rail, buffers, clock, reset and the co-simulated logic; gates come from vgate0 and vgate1."""
     counts = " ".join(f"c0_{bit}" for bit in range(12)) + " " + " ".join(f"c1_{bit}" for bit in range(12))
     return "\n".join([
@@ -71,7 +71,7 @@ def logic(clock_stop, reset_until=200e-9):
         include(BENCHES / "logic_cosim.spice"),
         "vddd vddd 0 {vdd}",
         "xside comp_lo comp_hi lo_d hi_d vddd 0 logic_side",
-        f"vclk clk_s 0 pulse(0 {{vdd}} 10n 1n 1n 9n 20n)",
+        "vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)",
         "rclk clk_s clk 1k",
         "cclk clk 0 2f",
         f"vrst rst_s 0 pwl(0 0 {reset_until:.6g} 0 {reset_until + EDGE:.6g} {{vdd}})",
@@ -80,3 +80,12 @@ def logic(clock_stop, reset_until=200e-9):
         "rgate1 gate1_s gate1 1k",
         f"xlogic lo_d hi_d clk rst_n gate0 gate1 {counts} vddd 0 logic_cosim",
     ])
+
+
+def read_counts(spice, time):
+    """Both counters at a time of the last transient, from their dac_bridge levels."""
+    counts = []
+    for counter in (0, 1):
+        bits = [spice.measure(f"meas tran b{counter}_{bit} find v(c{counter}_{bit}) at={time:.6g}") for bit in range(12)]
+        counts.append(counts_from_bits(bits))
+    return tuple(counts)

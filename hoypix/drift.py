@@ -1,10 +1,9 @@
 """Drift bench: thresholds at -40 and 85 C with the threshold voltages and codes held."""
 
-import sys
 from pathlib import Path
 
-from .spice import SpiceError, corner
-from .thresholds import LOWER_E, UPPER_E, Search, calibrate
+from .spice import corner, run_bench
+from .thresholds import Search, calibrate
 
 TEMPERATURES = (-40, 85)
 CODES = (8, 15)
@@ -28,7 +27,7 @@ def main():
                 search.set_code("lo", code, supply)
                 search.set_code("hi", code, supply)
                 for side in ("lo", "hi"):
-                    found[side, code, temperature] = search.charge(side, supply, *BRACKETS[side])
+                    found[side, code, temperature] = search.charge(side, supply, *BRACKETS[side], resolution=25)
                     print(f"{side} code {code:2d} at {temperature:4d} C: {found[side, code, temperature]:.0f} e")
 
     worst = 0.0
@@ -41,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError) as problem:
-        print(f"drift bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "drift bench")

@@ -1,10 +1,10 @@
 """Phase margin of every loop-gain file a deck wrote."""
 
 import os
-import sys
 from pathlib import Path
 
 from .measure import phase_margin
+from .spice import run_bench
 
 
 def read_loop(path):
@@ -37,8 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError) as problem:
-        print(f"loop gain failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "loop gain")

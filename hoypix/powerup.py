@@ -1,11 +1,9 @@
 """Power-up bench: the channel must count a hit after its supply ramps up from 0 V."""
 
-import sys
 from pathlib import Path
 
 from . import channel
-from .measure import counts_from_bits
-from .spice import SpiceError, Session, compose, corner
+from .spice import Session, compose, corner, run_bench
 from .thresholds import calibrate
 
 RAMP = 10e-6
@@ -65,18 +63,11 @@ def main():
     with Session(deck, workdir, "powerup") as spice:
         spice.run(f"tran 2n {READ_AT:.6g} uic")
         baseline = spice.measure(f"meas tran baseline avg v(xafe.shp) from={HIT_AT - 5e-6:.6g} to={HIT_AT:.6g}")
-        counts = []
-        for counter in (0, 1):
-            bits = [spice.measure(f"meas tran b{counter}_{bit} find v(c{counter}_{bit}) at={READ_AT - 1e-9:.6g}") for bit in range(12)]
-            counts.append(counts_from_bits(bits))
+        counts = channel.read_counts(spice, READ_AT - 1e-9)
     print(f"shaper baseline before the hit {baseline:.4f} V")
     print(f"counted = {counts[0]}")
     print(f"counted = {counts[1]}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError) as problem:
-        print(f"power-up bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "power-up bench")

@@ -1,10 +1,10 @@
 """Settling time of every start-up current a deck wrote."""
 
 import os
-import sys
 from pathlib import Path
 
 from .measure import settle_time
+from .spice import run_bench
 
 
 def read_trace(path):
@@ -38,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError) as problem:
-        print(f"start-up failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "start-up")

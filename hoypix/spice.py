@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -140,3 +141,12 @@ class Session:
 
     def __exit__(self, *args):
         self.close()
+
+
+def run_bench(main, label):
+    """Run a command bench, turning a simulation or measurement fault into a failing exit."""
+    try:
+        main()
+    except (SpiceError, ValueError, OSError) as problem:
+        print(f"{label} failed: {problem}", file=sys.stderr)
+        sys.exit(1)

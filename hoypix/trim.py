@@ -1,10 +1,9 @@
 """Trim bench: one mismatch sample, upper threshold at codes 0 and 15, code picked and checked."""
 
-import sys
 from pathlib import Path
 
 from .measure import pick_code
-from .spice import SpiceError, corner
+from .spice import corner, run_bench
 from .thresholds import UPPER_E, Search, calibrate
 
 BRACKET = (4000, 24000)
@@ -36,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError) as problem:
-        print(f"trim bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "trim bench")

@@ -1,12 +1,11 @@
 """Window bench: calibrate at 1.8 V and 27 C, classify at the corner's own supply and temperature."""
 
-import sys
 from pathlib import Path
 
 from . import channel
-from .measure import counts_from_bits, window_errors
+from .measure import window_errors
 from .thresholds import LOWER_E, UPPER_E, calibrate
-from .spice import Session, SpiceError, compose, corner
+from .spice import Session, compose, corner, run_bench
 
 SPACING = 2e-6
 FIRST = 2e-6
@@ -45,17 +44,14 @@ def classify(settings, workdir, vthl, vthh):
         "isig 0 det " + channel.pwl(channel.hit_points(hits)),
         "vgate0 gate0_s 0 " + channel.pwl(channel.level_points(gate0, 0, settings["vdd"])),
         "vgate1 gate1_s 0 " + channel.pwl(channel.level_points(gate1, 0, settings["vdd"])),
-        channel.logic(stop),
+        channel.logic(),
     ])
     observed = []
     with Session(compose(settings, body), workdir, "classify") as spice:
         spice.run(f"tran 0.5n {stop:.6g}")
         previous = None
         for read in [FIRST - 300e-9] + reads:
-            levels = []
-            for counter in (0, 1):
-                bits = [spice.measure(f"meas tran b{counter}_{bit} find v(c{counter}_{bit}) at={read:.6g}") for bit in range(12)]
-                levels.append(counts_from_bits(bits))
+            levels = channel.read_counts(spice, read)
             if previous is not None:
                 observed.append((levels[0] - previous[0], levels[1] - previous[1]))
             previous = levels
@@ -80,8 +76,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError) as problem:
-        print(f"window bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "window bench")
