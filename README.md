@@ -64,7 +64,32 @@ A single bench at one corner runs with, for example,
 
 ## Results
 
-RESULTS_TABLE
+Figures from `bash .ci/run` on a fresh clone of commit aaf0ab8, which runs
+`signoff run signoff/hoypix.toml` on the schematic (no layout is extracted yet). Corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The last
+line of that run reads SIGNOFF OPEN.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| window_typical, wrong counts at 10 and 20 nA | 0 | 0, 0 | | | met |
+| window, wrong counts at 10 and 20 nA | 0 | 0, 0 | 2, 0 | 6, 6 | open |
+| window_supply, wrong counts at 1.62 and 1.98 V | 0 | 0, 0 | | | met |
+| two_hits, hits counted at 10 and 20 nA | 2 | 2, 2 | 2, 2 | 2, 2 | met |
+| enc at 20 nA, e rms | 200 | 198 | 188 | 214 | open |
+| peaking_time, ns | 50 | 49.1 | 61.3 | 41.5 | open |
+| leakage_shot_noise, share of 2qI | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | met |
+| threshold_spread after trim, e rms of 30 samples | 50 | 415 | | | open |
+| threshold_spread_untrimmed, e rms of 30 samples | printed | 1139 | | | printed |
+| threshold_drift, e | 150 | 879 | 508 | 1231 | open |
+| power, uW | 80 | 77.4 | | | met |
+| csa_stability, degrees | 60 | 102.3 | 97.1 | 87.6 | met |
+| loop_stability (holder, shaper), degrees | 60 | 83.1, 47.4 | 86.0, 49.3 | 83.8, 45.6 | open |
+| startup of the bias cell, us | 20 | 14.5 | 18.4 | 13.0 | met |
+| powerup_count, hits counted | 1 | 1 | 1 | 1 | met |
+
+The model, the logic's own bench, reset test and flow, and the layout are not built
+yet. Every open row and part is listed in `signoff/pending`, and `doc/failures.rst`
+records the attempts made on each missed row.
 
 ## Repository
 
