@@ -62,19 +62,20 @@ def front_end(vthl, vthh, code_lo=8, code_hi=8, supply="{vdd}"):
     ])
 
 
-def logic(reset_until=200e-9):
-    """Logic rail, buffers, clock, reset and the co-simulated logic; gates come from vgate0 and vgate1."""
+def logic(supply="{vdd}"):
+    """Buffers, clock and the co-simulated logic on the vddd rail.
+
+    The caller supplies vddd and the sources rst_s, gate0_s and gate1_s.
+    """
     counts = " ".join(f"c0_{bit}" for bit in range(12)) + " " + " ".join(f"c1_{bit}" for bit in range(12))
     return "\n".join([
         f".include {BENCHES / 'logic_side.spice'}",
         f".include {ROOT / 'build' / 'logic' / 'sky130_fd_sc_hd__buf_1.spice'}",
         include(BENCHES / "logic_cosim.spice"),
-        "vddd vddd 0 {vdd}",
         "xside comp_lo comp_hi lo_d hi_d vddd 0 logic_side",
-        "vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)",
+        f"vclk clk_s 0 pulse(0 {supply} 10n 1n 1n 9n 20n)",
         "rclk clk_s clk 1k",
         "cclk clk 0 2f",
-        f"vrst rst_s 0 pwl(0 0 {reset_until:.6g} 0 {reset_until + EDGE:.6g} {{vdd}})",
         "rrst rst_s rst_n 1k",
         "rgate0 gate0_s gate0 1k",
         "rgate1 gate1_s gate1 1k",

@@ -36,19 +36,10 @@ def body(supply, vthl, vthh):
         "rthh vthh_s vthh 1k",
         *bits,
         "xafe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 comp_lo comp_hi vdd 0 hoypix_afe",
-        f".include {channel.BENCHES / 'logic_side.spice'}",
-        f".include {channel.ROOT / 'build' / 'logic' / 'sky130_fd_sc_hd__buf_1.spice'}",
-        channel.include(channel.BENCHES / "logic_cosim.spice"),
-        "xside comp_lo comp_hi lo_d hi_d vddd 0 logic_side",
-        f"vclk clk_s 0 pulse(0 {supply} 10n 1n 1n 9n 20n)",
-        "rclk clk_s clk 1k",
-        "cclk clk 0 2f",
         f"vrst rst_s 0 {gate}",
-        "rrst rst_s rst_n 1k",
-        f"vgate gate_s 0 {gate}",
-        "rgate gate_s gate 1k",
-        "xlogic lo_d hi_d clk rst_n gate gate " + " ".join(f"c0_{b}" for b in range(12)) + " "
-        + " ".join(f"c1_{b}" for b in range(12)) + " vddd 0 logic_cosim",
+        f"vgate0 gate0_s 0 {gate}",
+        f"vgate1 gate1_s 0 {gate}",
+        channel.logic(supply),
     ])
 
 

@@ -9,6 +9,7 @@ from .spice import Session, compose, corner, run_bench
 
 SPACING = 2e-6
 FIRST = 2e-6
+RESET_UNTIL = 200e-9
 CHARGES_KE = [1.0, 1.8, 6, 10, 11.5, 12.5, 15, 40]
 
 
@@ -44,6 +45,8 @@ def classify(settings, workdir, vthl, vthh):
         "isig 0 det " + channel.pwl(channel.hit_points(hits)),
         "vgate0 gate0_s 0 " + channel.pwl(channel.level_points(gate0, 0, settings["vdd"])),
         "vgate1 gate1_s 0 " + channel.pwl(channel.level_points(gate1, 0, settings["vdd"])),
+        "vddd vddd 0 {vdd}",
+        "vrst rst_s 0 " + channel.pwl(channel.level_points([(RESET_UNTIL, 1)], 0, settings["vdd"])),
         channel.logic(),
     ])
     observed = []
