@@ -64,7 +64,7 @@ A single bench at one corner runs with, for example,
 
 ## Results
 
-Figures from `bash .ci/run` on a fresh clone of commit aaf0ab8, which runs
+Figures from `bash .ci/run` on a fresh clone of commit aaf0ab8 (commit 7fe42d1 reran it with the same figures), which runs
 `signoff run signoff/hoypix.toml` on the schematic (no layout is extracted yet). Corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The last
 line of that run reads SIGNOFF OPEN.
