@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CELLS_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC := build/logic
 
-.PHONY: all logic typical test unit signoff clean
+.PHONY: all logic typical test unit signoff crossings clean
 
 all: logic
 
@@ -37,12 +37,33 @@ typical: logic
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each to its own verdict
+# A failed configuration does not stop the others, but fails the target at the end.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: logic
-	$(SIGNOFF) run signoff/hoypix.toml
-	@echo "open items, from signoff/pending:"
-	@cat signoff/pending
+	@failed=""; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || failed="$$failed $$config"; \
+	done; \
+	echo "open items, from signoff/pending:"; \
+	cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 test: logic unit signoff
 
 clean:
 	rm -rf build
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high,tt_rc_low,tt_rc_high
+CROSSING_BENCHES := csa_loop loops noise startup two_hits
+
+crossings: logic
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim crossings/hoypix_crossings.toml $$bench --corner $(CROSSING_CORNERS) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || exit 1; \
+	  grep -E '^(row|[a-z_]+ [a-z_]+ )' build/crossings/$$bench.log; \
+	done

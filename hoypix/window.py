@@ -1,5 +1,6 @@
 """Window bench: calibrate at 1.8 V and 27 C, classify at the corner's own supply and temperature."""
 
+import sys
 from pathlib import Path
 
 from . import channel
@@ -20,11 +21,15 @@ def inside(electrons):
 def hit_plan():
     """Hits, gate changes and the expected count steps, one read after each group."""
     groups = []
+    # Charges outside the window go once with both gates open, the strongest case for a
+    # wrong count; charges inside go with each gate open while the other is closed.
     for charge in CHARGES_KE:
+        if not inside(charge * 1000):
+            groups.append(([(0.0, charge * 1000)], (1, 1), (0, 0)))
+            continue
         for gates in ((1, 0), (0, 1)):
-            counted = inside(charge * 1000)
-            groups.append(([(0.0, charge * 1000)], gates, (gates[0] * counted, gates[1] * counted)))
-    groups.append(([(0.0, 40000)], (1, 1), (0, 0)))
+            groups.append(([(0.0, charge * 1000)], gates, gates))
+    # the last charge above is 40 ke, so this 1.8 ke hit follows it by one spacing
     groups.append(([(0.0, 1800)], (1, 1), (1, 1)))
     groups.append(([(0.0, 15000), (250e-9, 6000)], (1, 1), (1, 1)))
     return groups
@@ -51,7 +56,7 @@ def classify(settings, workdir, vthl, vthh):
     ])
     observed = []
     with Session(compose(settings, body), workdir, "classify") as spice:
-        spice.run(f"tran 0.5n {stop:.6g}")
+        spice.run(f"tran 1n {stop:.6g}")
         previous = None
         for read in [FIRST - 300e-9] + reads:
             levels = channel.read_counts(spice, read)
@@ -66,11 +71,22 @@ def classify(settings, workdir, vthl, vthh):
     return window_errors(expected, observed)
 
 
+OTHER_LEAKAGE = {"10n": "20n", "20n": "10n"}
+
+
 def main():
     settings = corner()
     workdir = Path(settings["dir"])
-    print(f"window bench at {settings['corner']}: calibrating at 1.8 V and 27 C")
-    vthl, vthh = calibrate(settings, workdir)
+    overrides = ""
+    leakage = settings["ileak"]
+    # Calibrate at the other leakage to model a sensor whose leakage moved after calibration.
+    if "--swap-leakage" in sys.argv[1:]:
+        if leakage not in OTHER_LEAKAGE:
+            raise ValueError(f"no other leakage for '{leakage}'")
+        leakage = OTHER_LEAKAGE[leakage]
+        overrides = f".param ileak={leakage}\n"
+    print(f"window bench at {settings['corner']}: calibrating at 1.8 V, 27 C and {leakage or 'the default leakage'}")
+    vthl, vthh = calibrate(settings, workdir, overrides=overrides)
     print(f"vthl_v = {vthl:.5f}")
     print(f"vthh_v = {vthh:.5f}")
     print(f"classifying at {settings['vdd']} V and {settings['temp']} C")

@@ -1,0 +1,60 @@
+"""Tests of the edge and hit-outcome measurements."""
+
+import pytest
+
+from hoypix import edges
+
+
+def test_rising_edges_are_interpolated_and_falling_ones_ignored():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 1.0, 0.0, 0.0, 2.0, 0.0]
+    assert edges.rising_edges(times, values, 0.5) == pytest.approx([0.5, 3.25])
+
+
+def test_rising_edges_refuse_short_or_unequal_traces():
+    with pytest.raises(ValueError):
+        edges.rising_edges([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(ValueError):
+        edges.rising_edges([0.0], [0.0], 0.5)
+
+
+def test_outcomes_find_a_lost_and_a_doubled_hit():
+    hits = [0.0, 10.0, 20.0, 30.0]
+    lo = [1.0, 11.0, 11.5, 21.0, 31.0]
+    hi = [31.2]
+    counted = [1, 0, 2, 0]
+    # hit 1 chattered and its toggles cancelled, hit 2 counted twice, hit 3 was vetoed
+    assert edges.outcomes(hits, 5.0, lo, hi, counted) == (1, 1, 1)
+
+
+def test_outcomes_count_a_vetoed_hit_that_was_counted_as_doubled():
+    assert edges.outcomes([0.0, 10.0], 5.0, [1.0, 11.0], [1.5], [1, 1]) == (0, 1, 0)
+    assert edges.outcomes([0.0, 10.0], 5.0, [1.0, 11.0], [11.5], [1, 1]) == (0, 1, 0)
+
+
+def test_outcomes_of_a_hit_below_threshold():
+    assert edges.outcomes([0.0], 5.0, [], [], [0]) == (0, 0, 0)
+    assert edges.outcomes([0.0], 5.0, [], [], [1]) == (0, 1, 0)
+
+
+def test_outcomes_refuse_mismatched_inputs():
+    with pytest.raises(ValueError):
+        edges.outcomes([0.0, 10.0], 5.0, [], [], [0])
+    with pytest.raises(ValueError):
+        edges.outcomes([0.0], 0.0, [], [], [0])
+
+
+def test_read_columns_refuses_garbled_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1 3 1 4\n")
+    assert edges.read_columns(good, 4)[3] == [2.0, 4.0]
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0 2\n1 3 1\n")
+    with pytest.raises(ValueError):
+        edges.read_columns(short, 4)
+    missing = tmp_path / "nan.txt"
+    missing.write_text("0 1 0 nan\n1 3 1 4\n")
+    with pytest.raises(ValueError):
+        edges.read_columns(missing, 4)
+    with pytest.raises(OSError):
+        edges.read_columns(tmp_path / "absent.txt", 4)
