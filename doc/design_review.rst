@@ -140,3 +140,107 @@ was planned. Each was checked with the shortest simulation that could show it.
      - The window bench sends 11.5 and 12.5 ke, and a row runs it at 1.62 and 1.98 V with
        the thresholds and codes calibrated at 1.8 V.
      - ``window``, ``window_supply``
+
+Review of the revision
+----------------------
+
+The first channel missed the spread, drift, ENC, peaking-time and shaper-stability rows,
+so the plan was revised (Cf of 40 fF, N of 3, an unloaded amplifier core, short and wide
+feedback devices, a separate third pole and hysteresis on the lower comparator) and
+reviewed again by one reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The amplifier's damping was sized with n·UT at 27 C. At -40 C a 12 ke excursion
+       grows the feedback transconductance far more, and the loop rings on large hits.
+     - threatens csa_stability and the window row for large hits
+     - Cf is 40 fF, so 12 ke moves the output only 48 mV, and the damping is sized at
+       -40 C with the 12 ke growth included.
+     - ``csa_stability`` and ``csa_stability_hit`` (loop gain at the Mf current of a
+       12 ke excursion) at every corner, ``window`` (40 ke hits) at ss_cold
+   * - R14
+     - An Rs of about 2 mm of high_po poly is a distributed line whose body capacitance
+       delays the feedback by about 20 ns. Neither a lumped instance nor a
+       capacitance-only extraction shows it.
+     - threatens peaking_time and two_hits
+     - Rs is simulated as eight or more series segments, each with its body capacitance.
+     - ``peaking_time``, ``two_hits``, ``loop_stability``
+   * - R15
+     - With Rs·Cs equal to the OTA's closed-loop time constant the shaper loop cannot
+       reach 60 degrees, since its feedback factor is below 0.08.
+     - blocks loop_stability
+     - The OTA's β·GBW is at least 1.3/(Rs·Cs), and the third pole comes from a separate
+       RC.
+     - ``loop_stability`` (shaper) at every corner
+   * - R16
+     - Without hysteresis, noise near a slow peak gives a second comp_lo pulse 10 to
+       30 ns after the first. Two toggles within one clock period cancel and the photon is
+       lost, or one clock edge between them counts it twice. Devices are silent in
+       transient, so every other bench passes.
+     - threatens the window row in use
+     - The lower comparator has about 500 e of hysteresis on its falling trip. A bench adds
+       seeded noise sized to the channel's own .noise at the shaper output and sends hits
+       at each threshold.
+     - ``noise_hits_lost``, ``noise_hits_doubled``
+   * - R17
+     - The drift terms add with their signs at a fixed code (162 e against 150 e), and the
+       DAC's reach with its fixed unit is -800 to +700 e, which covers only 2.8 σ of a
+       250 e spread.
+     - threatens threshold_drift, degrades threshold_spread
+     - Drift budget of 120 e with each threshold's change printed at each code, and an
+       untrimmed spread of at most 230 e at either threshold.
+     - ``threshold_drift``, ``threshold_spread``, ``threshold_spread_lo``
+
+Findings of the first channel
+-----------------------------
+
+These faults were found in the results of the first channel rather than in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The 12 ke threshold calibrated at 10 nA and at 20 nA differed by 40 mV at tt and
+       57 mV at ff_hot. The loaded amplifier's charge gain fell short of q/Cf, so the
+       pole-zero network's zero missed the amplifier's pole and the error grew with the
+       leakage. The window bench calibrated and classified at one leakage and missed it.
+     - blocks the window row in use, as leakage rises after calibration
+     - The amplifier core is unloaded, with 66 dB of open-loop gain. A row holds the peak
+       per electron at 12 ke within 1 % between 10 and 20 nA, and the window bench also
+       classifies at each leakage with the thresholds calibrated at the other.
+     - ``gain_leakage``, ``window_leakage`` at every corner
+   * - F2
+     - The trim bench set vthh with sensor charge and then trimmed toward 12,000 electrons
+       counted through the nominal Ctp, so the figure after trim mixed the capacitor corner
+       into the spread, and only the upper comparator was trimmed.
+     - makes threshold_spread unreadable
+     - Both comparators are trimmed in the same transients toward the mismatch-free
+       design's own test-pulse threshold at code 8.
+     - ``threshold_spread``, ``threshold_spread_lo``
+   * - F3
+     - The trim bench took about 11 CPU-minutes a sample, so the whole run was about 550
+       CPU-minutes, beyond what a 2-core machine finishes in 120 minutes.
+     - blocks CI on a smaller machine
+     - A search that needs fewer transients than bisection, a shorter hit train in the
+       window bench and a shorter power-up transient.
+     - the CPU time of ``make test``, stated in the README
+   * - F4
+     - The power row held only the two logic-side buffers on vddd, not the clocked logic.
+     - the power row reads low
+     - The logic's gate netlist from the flow, clocked and counting, joins the power bench
+       once the flow is built.
+     - ``power``; the flow is open as ``logic_flow``

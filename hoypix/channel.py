@@ -1,7 +1,10 @@
 """Channel stimulus shared by the command benches."""
 
+from pathlib import Path
+
+from .edges import read_columns
 from .measure import counts_from_bits, pulse_current
-from .spice import ROOT
+from .spice import ROOT, Session
 
 BENCHES = ROOT / "benches"
 HIT_WIDTH = 10e-9
@@ -62,17 +65,24 @@ def front_end(vthl, vthh, code_lo=8, code_hi=8, supply="{vdd}"):
     ])
 
 
-def logic(supply="{vdd}"):
-    """Buffers, clock and the co-simulated logic on the vddd rail.
-
-    The caller supplies vddd and the sources rst_s, gate0_s and gate1_s.
-    """
-    counts = " ".join(f"c0_{bit}" for bit in range(12)) + " " + " ".join(f"c1_{bit}" for bit in range(12))
+def buffers():
+    """Logic-side buffers on vddd, which the caller supplies; their outputs are lo_d and hi_d."""
     return "\n".join([
         f".include {BENCHES / 'logic_side.spice'}",
         f".include {ROOT / 'build' / 'logic' / 'sky130_fd_sc_hd__buf_1.spice'}",
-        include(BENCHES / "logic_cosim.spice"),
         "xside comp_lo comp_hi lo_d hi_d vddd 0 logic_side",
+        ".save v(lo_d) v(hi_d) v(comp_lo) v(comp_hi) v(xafe.shp)",
+    ])
+
+
+def logic(supply="{vdd}"):
+    """Clock, input resistors and the co-simulated logic, fed from lo_d and hi_d.
+
+    The caller supplies the sources rst_s, gate0_s and gate1_s.
+    """
+    counts = " ".join(f"c0_{bit}" for bit in range(12)) + " " + " ".join(f"c1_{bit}" for bit in range(12))
+    return "\n".join([
+        include(BENCHES / "logic_cosim.spice"),
         f"vclk clk_s 0 pulse(0 {supply} 10n 1n 1n 9n 20n)",
         "rclk clk_s clk 1k",
         "cclk clk 0 2f",
@@ -81,6 +91,50 @@ def logic(supply="{vdd}"):
         "rgate1 gate1_s gate1 1k",
         f"xlogic lo_d hi_d clk rst_n gate0 gate1 {counts} vddd 0 logic_cosim",
     ])
+
+
+def replay(spice, workdir, name, supply, sources, reads, stop):
+    """Counts at each read time, from the logic driven by the buffer outputs of the last transient.
+
+    The logic never acts back on the analog chain, so it runs in a second, small
+    ngspice deck on the recorded outputs of the logic-side buffers. In one deck
+    with the chain, XSPICE's event nodes raised the Newton iterations per time
+    point about fourfold and the window bench took over ten CPU-minutes.
+    """
+    path = Path(workdir) / f"{name}_buffers.txt"
+    spice.command(f"wrdata {path} v(lo_d) v(hi_d)")
+    columns = read_columns(path, 4)
+    body = "\n".join([
+        f"* {name}: logic on the recorded buffer outputs",
+        f"vlo lo_d 0 {pwl(thin(columns[0], columns[1]))}",
+        f"vhi hi_d 0 {pwl(thin(columns[2], columns[3]))}",
+        f"vddd vddd 0 {supply}",
+        sources,
+        logic(supply),
+        ".end",
+    ])
+    with Session(body + "\n", workdir, name) as logic_spice:
+        logic_spice.run(f"tran 0.1n {stop:.6g}")
+        return [read_counts(logic_spice, time) for time in reads]
+
+
+def thin(times, values, tolerance=5e-3):
+    """(time, value) points of a trace, dropping those that lie within tolerance of their neighbours' level.
+
+    A logic trace is flat between edges, so only the points at the start and end of
+    each edge and each ramp step are kept.
+    """
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("a trace needs matching time and value lists")
+    kept = [(times[0], values[0])]
+    for k in range(1, len(values)):
+        if abs(values[k] - kept[-1][1]) > tolerance:
+            if kept[-1][0] != times[k - 1]:
+                kept.append((times[k - 1], values[k - 1]))
+            kept.append((times[k], values[k]))
+    if kept[-1][0] != times[-1]:
+        kept.append((times[-1], values[-1]))
+    return kept
 
 
 def read_counts(spice, time):

@@ -69,23 +69,25 @@ def hit_train(settings, workdir, vthl, vthh, sigma):
         channel.front_end(vthl, vthh),
         "isig 0 det " + channel.pwl(channel.hit_points(hits)),
         noise_source(sigma),
+        "vddd vddd 0 {vdd}",
+        channel.buffers(),
+    ])
+    sources = "\n".join([
         f"vgate0 gate0_s 0 {supply}",
         f"vgate1 gate1_s 0 {supply}",
-        "vddd vddd 0 {vdd}",
         "vrst rst_s 0 " + channel.pwl(channel.level_points([(RESET_UNTIL, 1)], 0, supply)),
-        channel.logic(),
     ])
     reads = [FIRST - 300e-9] + [start + READ_AFTER for start, _ in hits]
     with Session(compose(settings, body, SEED), workdir, "noise_hits") as spice:
         spice.run(f"tran 1n {stop:.6g}")
-        spice.command("wrdata comparators.txt v(comp_lo) v(comp_hi)")
-        levels = [channel.read_counts(spice, read)[0] for read in reads]
+        spice.command(f"wrdata {Path(workdir) / 'comparators.txt'} v(comp_lo) v(comp_hi)")
         quiet = []
         for start, _ in hits:
             span = f"from={start + QUIET_FROM:.6g} to={start + QUIET_TO:.6g}"
             mean = spice.measure(f"meas tran mean avg v(xafe.shp) {span}")
             total = spice.measure(f"meas tran total rms v(xafe.shp) {span}")
             quiet.append(total * total - mean * mean)
+        levels = [counts[0] for counts in channel.replay(spice, workdir, "noise_hits_logic", supply, sources, reads, stop)]
     columns = read_columns(Path(workdir) / "comparators.txt", 4)
     lo_edges = rising_edges(columns[0], columns[1], 0.5 * supply)
     hi_edges = rising_edges(columns[2], columns[3], 0.5 * supply)

@@ -19,7 +19,6 @@ def body(supply, vthl, vthh):
         for bit in range(4):
             level = "vdd" if bit == 3 else "0"
             bits.append(f"r{name}{bit} {level} {name}{bit} 1k")
-    gate = channel.pwl([(0, 0), (RESET_UNTIL, 0), (RESET_UNTIL + 1e-9, supply)])
     return "\n".join([
         f"vdd vdd 0 pwl(0 0 {RAMP:.6g} {supply})",
         f"vddd vddd 0 pwl(0 0 {RAMP:.6g} {supply})",
@@ -36,11 +35,14 @@ def body(supply, vthl, vthh):
         "rthh vthh_s vthh 1k",
         *bits,
         "xafe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 comp_lo comp_hi vdd 0 hoypix_afe",
-        f"vrst rst_s 0 {gate}",
-        f"vgate0 gate0_s 0 {gate}",
-        f"vgate1 gate1_s 0 {gate}",
-        channel.logic(supply),
+        channel.buffers(),
     ])
+
+
+def sources(supply):
+    """Reset and both gates, released after the ramp."""
+    gate = channel.pwl([(0, 0), (RESET_UNTIL, 0), (RESET_UNTIL + 1e-9, supply)])
+    return "\n".join([f"vrst rst_s 0 {gate}", f"vgate0 gate0_s 0 {gate}", f"vgate1 gate1_s 0 {gate}"])
 
 
 def main():
@@ -54,7 +56,8 @@ def main():
     with Session(deck, workdir, "powerup") as spice:
         spice.run(f"tran 2n {READ_AT:.6g} uic")
         baseline = spice.measure(f"meas tran baseline avg v(xafe.shp) from={HIT_AT - 5e-6:.6g} to={HIT_AT:.6g}")
-        counts = channel.read_counts(spice, READ_AT - 1e-9)
+        counts = channel.replay(spice, workdir, "powerup_logic", settings["vdd"], sources(settings["vdd"]),
+                                [READ_AT - 1e-9], READ_AT)[0]
     print(f"shaper baseline before the hit {baseline:.4f} V")
     print(f"counted = {counts[0]}")
     print(f"counted = {counts[1]}")

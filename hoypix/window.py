@@ -45,24 +45,22 @@ def classify(settings, workdir, vthl, vthh):
         gate1.append((base - 500e-9, gates[1]))
         reads.append(base + SPACING - 300e-9)
     stop = reads[-1] + 50e-9
+    supply = settings["vdd"]
     body = "\n".join([
         channel.front_end(vthl, vthh),
         "isig 0 det " + channel.pwl(channel.hit_points(hits)),
-        "vgate0 gate0_s 0 " + channel.pwl(channel.level_points(gate0, 0, settings["vdd"])),
-        "vgate1 gate1_s 0 " + channel.pwl(channel.level_points(gate1, 0, settings["vdd"])),
         "vddd vddd 0 {vdd}",
-        "vrst rst_s 0 " + channel.pwl(channel.level_points([(RESET_UNTIL, 1)], 0, settings["vdd"])),
-        channel.logic(),
+        channel.buffers(),
     ])
-    observed = []
+    sources = "\n".join([
+        "vgate0 gate0_s 0 " + channel.pwl(channel.level_points(gate0, 0, supply)),
+        "vgate1 gate1_s 0 " + channel.pwl(channel.level_points(gate1, 0, supply)),
+        "vrst rst_s 0 " + channel.pwl(channel.level_points([(RESET_UNTIL, 1)], 0, supply)),
+    ])
     with Session(compose(settings, body), workdir, "classify") as spice:
         spice.run(f"tran 1n {stop:.6g}")
-        previous = None
-        for read in [FIRST - 300e-9] + reads:
-            levels = channel.read_counts(spice, read)
-            if previous is not None:
-                observed.append((levels[0] - previous[0], levels[1] - previous[1]))
-            previous = levels
+        levels = channel.replay(spice, workdir, "classify_logic", supply, sources, [FIRST - 300e-9] + reads, stop)
+    observed = [(after[0] - before[0], after[1] - before[1]) for before, after in zip(levels, levels[1:])]
     expected = [want for _, _, want in groups]
     for (group, gates, want), got in zip(groups, observed):
         charges = " then ".join(f"{electrons / 1000:g} ke" for _, electrons in group)

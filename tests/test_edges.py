@@ -58,3 +58,19 @@ def test_read_columns_refuses_garbled_files(tmp_path):
         edges.read_columns(missing, 4)
     with pytest.raises(OSError):
         edges.read_columns(tmp_path / "absent.txt", 4)
+
+
+def test_thin_keeps_the_corners_of_an_edge():
+    from hoypix.channel import thin
+    times = [0.0, 1.0, 2.0, 3.0, 3.5, 4.0, 5.0, 6.0]
+    values = [0.0, 0.0, 0.0, 0.0, 0.9, 1.8, 1.8, 1.8]
+    kept = thin(times, values)
+    assert kept == [(0.0, 0.0), (3.0, 0.0), (3.5, 0.9), (4.0, 1.8), (6.0, 1.8)]
+
+
+def test_thin_keeps_a_falling_edge_and_refuses_a_garbled_trace():
+    from hoypix.channel import thin
+    kept = thin([0.0, 1.0, 2.0, 3.0], [1.8, 1.8, 0.0, 0.0])
+    assert kept == [(0.0, 1.8), (1.0, 1.8), (2.0, 0.0), (3.0, 0.0)]
+    with pytest.raises(ValueError):
+        thin([0.0, 1.0], [0.0])
