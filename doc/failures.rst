@@ -153,6 +153,19 @@ above the Mf zero, so the loop is one integrator from 100 Hz to its crossover (p
 ff_hot. The amplifier's gain at signal frequencies fell with it, so the shaper gain is
 now about 20 uV/e at 2 ke.
 
+Co-simulated logic slowed the whole chain
+-----------------------------------------
+
+The window bench took over 14 CPU-minutes to classify at tt, most of it in one 38 us
+transient. A 4 us piece of that deck took 108 s with the logic and 20 s without it, and the
+Newton iterations per time point rose from 2 to about 7 with any XSPICE bridge in the deck,
+even with the clock held still. The logic never acts back on the analog chain, so the
+window, seeded-noise and power-up benches now run the chain with the logic-side buffers
+first, record the buffer outputs, and drive the co-simulated logic from them in a second,
+small deck. On the first-cut channel at tt and 10 nA the counts of every hit were the same
+as in the joint run, and the classification took 2 CPU-minutes. The two-hit bench still
+runs the chain and the logic in one deck.
+
 Rows still missed
 -----------------
 
