@@ -19,11 +19,10 @@ FIRST = 3e-6
 SPACING = 2e-6
 RESET_UNTIL = 200e-9
 READ_AFTER = 1.7e-6
-SEED = ".option seed=20261220"
 
 
 def noise_source(sigma):
-    """Gaussian current at the sensor node, a new sample every SAMPLE, from the deck's seed."""
+    """Gaussian current at the sensor node, a new sample every SAMPLE, from the header's fixed seed."""
     return f"inoise 0 det dc 0 trrandom(2 {SAMPLE:.6g} 0 {sigma:.6g} 0)"
 
 
@@ -48,7 +47,7 @@ def transient_noise(settings, workdir, vthl, vthh, sigma):
         "cload_lo comp_lo 0 2f",
         "cload_hi comp_hi 0 2f",
     ])
-    with Session(compose(settings, body, SEED), workdir, "noise_tran") as spice:
+    with Session(compose(settings, body), workdir, "noise_tran") as spice:
         spice.run(f"tran 1n {SIZING_TO:.6g}")
         mean = spice.measure(f"meas tran mean avg v(xafe.shp) from={SIZING_FROM:.6g} to={SIZING_TO:.6g}")
         total = spice.measure(f"meas tran total rms v(xafe.shp) from={SIZING_FROM:.6g} to={SIZING_TO:.6g}")
@@ -78,7 +77,7 @@ def hit_train(settings, workdir, vthl, vthh, sigma):
         "vrst rst_s 0 " + channel.pwl(channel.level_points([(RESET_UNTIL, 1)], 0, supply)),
     ])
     reads = [FIRST - 300e-9] + [start + READ_AFTER for start, _ in hits]
-    with Session(compose(settings, body, SEED), workdir, "noise_hits") as spice:
+    with Session(compose(settings, body), workdir, "noise_hits") as spice:
         spice.run(f"tran 1n {stop:.6g}")
         spice.command(f"wrdata {Path(workdir) / 'comparators.txt'} v(comp_lo) v(comp_hi)")
         quiet = []
