@@ -10,7 +10,7 @@ vtp tp 0 0
 xcsa in core fg cout tp vfb ib_csa vdd 0 csa
 vinj fg core dc 0 ac 1
 iinj 0 fg dc 0 ac 0
-xshaper cout sin shp shp vfb vshin ib_shp vdd 0 shaper
+xshaper cout sin amp amp shp vfb vshin ib_shp vdd 0 shaper
 xbaseline shp vbl sin ib_bl vdd 0 baseline
 xbias vbl vfb vshin ib_csa ib_shp ib_bl ib_clo ib_chi itr_lo itr_hi vdd 0 bias
 xclo ib_clo ib_clo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8
@@ -23,6 +23,11 @@ cshp shp 0 20f
 * voltage and current injection at the break, combined as Middlebrook's return ratio
 ac dec 40 100 2g
 let tv = -v(core)/v(fg)
+
+* open-loop gain from the input to the follower output, at 100 Hz
+let open_loop = db(v(core)[0]/v(in)[0] * v(cout)[0]/v(fg)[0])
+echo open_loop_db = $&open_loop
+
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 100 2g

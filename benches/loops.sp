@@ -8,8 +8,8 @@ vsen hv 0 5
 xsen det in hv 0 sensor ileak=20n
 vtp tp 0 0
 xcsa in core core cout tp vfb ib_csa vdd 0 csa
-xshaper cout sin shp fb vfb vshin ib_shp vdd 0 shaper
-vinj fb shp dc 0 ac 1
+xshaper cout sin amp fb shp vfb vshin ib_shp vdd 0 shaper
+vinj fb amp dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 xbaseline shp vbl sin ib_bl vdd 0 baseline
 xclo shp vthl 0 0 0 vdd ib_clo itr_lo clo vdd 0 comparator
@@ -21,7 +21,7 @@ vthh vthh 0 1.15
 * holder loop opened at the holder input, a gate
 xsen2 det2 in2 hv 0 sensor ileak=20n
 xcsa2 in2 core2 core2 cout2 tp vfb2 ib_csa2 vdd 0 csa
-xshaper2 cout2 sin2 shp2 shp2 vfb2 vshin2 ib_shp2 vdd 0 shaper
+xshaper2 cout2 sin2 amp2 amp2 shp2 vfb2 vshin2 ib_shp2 vdd 0 shaper
 xbaseline2 hin vbl2 sin2 ib_bl2 vdd 0 baseline
 vinj2 hin shp2 dc 0 ac 1
 iinj2 0 hin dc 0 ac 0
@@ -36,7 +36,7 @@ chi2 chi2 0 2f
 .control
 * voltage and current injection at each break, combined as Middlebrook's return ratio
 ac dec 40 1 2g
-let tv = -v(shp)/v(fb)
+let tv = -v(amp)/v(fb)
 let tv2 = -v(shp2)/v(hin)
 alter @vinj[acmag] = 0
 alter @vinj2[acmag] = 0

@@ -3,7 +3,7 @@
 
 * signal chain
 xcsa in core core cout tp vfb ib_csa vdd vss csa
-xshaper cout sin shp shp vfb vshin ib_shp vdd vss shaper
+xshaper cout sin amp amp shp vfb vshin ib_shp vdd vss shaper
 xbaseline shp vbl sin ib_bl vdd vss baseline
 
 * comparators
