@@ -10,29 +10,31 @@ XRfl ib ibf vss sky130_fd_pr__res_high_po w=0.35 l=199.5 $ 200 kohm
 XCfl vss ibf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.7 pF, corner near 470 kHz
 
 * cascode and load bias
-XMb1 pb ibf sb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 1 uA into the PMOS diode
+XMb1 pbc ibf sb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 1 uA into the PMOS diode and XRpc
 XRb1 sb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=120 $ matches XRb0
-XMb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt at low overdrive leaves the load headroom at ss
-XMb3 vcn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
-XMb4 vcn vcn vcm vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two diodes hold the fold node near 0.6 V
+XMb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt near weak inversion
+XRpc pb pbc vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, the load cascode gate sits 0.15 V below pb
+XMb3 vcn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
+XMb4 vcn vcn vcm vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two diodes hold the fold node near 0.7 V
 XMb5 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input device and folding sink
-XM1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=46 ps=52 $ single input device, 11 uA, lvt keeps the input 0.35 V above the output at ss
-XMsink fold ibf ssink vss sky130_fd_pr__nfet_01v8 w=6.8 l=8 nf=2 ad=0.99 as=1.97 pd=8.1 ps=16.2 $ 13.6 uA
-XRsink ssink vss vss sky130_fd_pr__res_high_po w=0.35 l=7.9 $ 8.8 kohm, sink gm falls to a seventh of the input gm
-XMcas core vcn fold vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folding cascode, 2.5 uA, small source capacitance for a fold pole above 300 MHz
-XMload core pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA, the only load on the core node
+XM1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=46 ps=52 $ single input device, 11 uA, lvt keeps the input 0.4 V above the output at ss
+XMsink fold ibf ssink vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=2 ad=0.87 as=1.74 pd=7.7 ps=15.4 $ 13.3 uA
+XRsink ssink vss vss sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 kohm, sink gm falls below a fifth of the input gm
+XMcas core vcn fold vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ folding cascode, 2.5 uA, long enough to lift the short input device's output resistance
+XMload lc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA
+XMloadc core pbc lc vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ load cascode, wide so its drain keeps 0.25 V of the headroom at ss
 
 * dominant pole
-XCc core vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF sets the gain-bandwidth near 0.35 GHz
+XCc core vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, loop crossover near 17 MHz, well below the follower pole
 
 * follower inside the loop
 * One follower drives Cf and Mf as well as the PZC network, so Mf and its copies see
 * the same source voltage at every instant, also on the exponential part of a large hit.
 XMso vdd fg out vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 $ weak inversion for the most gm per current
-XMsob out ibf ssob vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA
-XRsob ssob vss vss sky130_fd_pr__res_high_po w=0.35 l=29.2 $ 30 kohm
+XMsob out ibf ssob vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6.5 uA, the output node carries about 0.35 pF
+XRsob ssob vss vss sky130_fd_pr__res_high_po w=0.35 l=19.3 $ 20 kohm
 Cwout out vss 10f $ routing to the PZC network
 
 * feedback
@@ -41,7 +43,7 @@ XMf fx vfb out out sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=
 
 * Mf cascode
 * The input sits anywhere from 1.0 to 1.8 V over the corners. The cascode holds the Mf
-* drain about 0.16 V above the output, as the Mpz cascodes do, so output conductance
+* drain about 0.12 V above the output, as the Mpz cascodes do, so output conductance
 * never unbalances the pole-zero ratio.
 XMcf in vfb fx fx sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt and wide, so the gate on vfb leaves Mf in saturation; own deep n-well
 
