@@ -2,26 +2,27 @@
 .subckt csa in core fg out tp vfb ib vdd vss
 
 * reference and sink gate filter
-* Every NMOS current source runs at the same density and drops 0.12 V on its own
+* Every NMOS current source runs at the same density and drops 0.25 V on its own
 * degeneration resistor, so the ratios follow the widths and the sink noise stays low.
-XMb0 ib ib sb0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 1 uA reference
-XRb0 sb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 120 kohm, 0.12 V
+XMb0 ib ib sb0 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA reference
+XRb0 sb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kohm, 0.25 V
 XRfl ib ibf vss sky130_fd_pr__res_high_po w=0.35 l=199.5 $ 200 kohm
 XCfl vss ibf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.7 pF, corner near 470 kHz
 
 * cascode and load bias
-XMb1 pbc ibf sb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 1 uA into the PMOS diode and XRpc
-XRb1 sb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=120 $ matches XRb0
+XMb1 pbc ibf sb1 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA into the PMOS diode and XRpc
+XRb1 sb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matches XRb0
 XMb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt near weak inversion
 XRpc pb pbc vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, the load cascode gate sits 0.15 V below pb
 XMb3 vcn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
 XMb4 vcn vcn vcm vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two diodes hold the fold node near 0.7 V
 XMb5 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCvcn vss vcn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.7 pF, the short input device turns cascode gate noise into drain current
 
 * input device and folding sink
 XM1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.96 pd=46 ps=52 $ single input device, 11 uA, lvt keeps the input 0.4 V above the output at ss
-XMsink fold ibf ssink vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=2 ad=0.87 as=1.74 pd=7.7 ps=15.4 $ 13.3 uA
-XRsink ssink vss vss sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 kohm, sink gm falls below a fifth of the input gm
+XMsink fold ibf ssink vss sky130_fd_pr__nfet_01v8 w=13 l=8 nf=2 ad=1.89 as=3.77 pd=14.5 ps=29 $ 13 uA
+XRsink ssink vss vss sky130_fd_pr__res_high_po w=0.35 l=18.3 $ 19 kohm, sink noise current near 4kT/R, about a seventh of the input device's
 XMcas core vcn fold vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ folding cascode, 2.5 uA, long enough to lift the short input device's output resistance
 XMload lc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA
 XMloadc core pbc lc vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ load cascode, wide so its drain keeps 0.25 V of the headroom at ss
@@ -33,7 +34,7 @@ XCc core vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, loop crossover near 17
 * One follower drives Cf and Mf as well as the PZC network, so Mf and its copies see
 * the same source voltage at every instant, also on the exponential part of a large hit.
 XMso vdd fg out vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 $ weak inversion for the most gm per current
-XMsob out ibf ssob vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6.5 uA, the output node carries about 0.35 pF
+XMsob out ibf ssob vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 5 uA, the output node carries about 0.35 pF
 XRsob ssob vss vss sky130_fd_pr__res_high_po w=0.35 l=19.3 $ 20 kohm
 Cwout out vss 10f $ routing to the PZC network
 

@@ -20,25 +20,25 @@ XMcpz3 sin vfb pz3 pz3 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 p
 XMb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA reference
 
 * amplifier, sin on the output side
-XMtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, the whole supply current of the amplifier goes into gm
-XMa na vshin tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm per current
-XMb amp sin tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to Ma
+XMtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA, the whole supply current of the amplifier goes into gm
+XMa na vshin tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so its gate adds little to the input node
+XMb amp sin tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to Ma
 XMpa na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, pole above 200 MHz
 XMpb amp na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mpa
 
 * feedback
-* Rs is 1.2 mm of poly, so it is split into eight segments and the kit's end capacitance
+* Rs is 1.6 mm of poly, so it is split into eight segments and the kit's end capacitance
 * of each one spreads its body capacitance along the line.
 XCs sin fb sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11 fF, raises the loop feedback factor while the gain stays near 20 uV/e
 
-XRs1 sin rs1 vss sky130_fd_pr__res_high_po w=0.35 l=150.2 $ 150 kohm segment, Rs 1.2 Mohm, the bias resistor type
-XRs2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=150.2
-XRs3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.35 l=150.2
-XRs4 rs3 rs4 vss sky130_fd_pr__res_high_po w=0.35 l=150.2
-XRs5 rs4 rs5 vss sky130_fd_pr__res_high_po w=0.35 l=150.2
-XRs6 rs5 rs6 vss sky130_fd_pr__res_high_po w=0.35 l=150.2
-XRs7 rs6 rs7 vss sky130_fd_pr__res_high_po w=0.35 l=150.2
-XRs8 rs7 fb vss sky130_fd_pr__res_high_po w=0.35 l=150.2
+XRs1 sin rs1 vss sky130_fd_pr__res_high_po w=0.35 l=200.2 $ 200 kohm segment, Rs 1.6 Mohm, the bias resistor type
+XRs2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=200.2
+XRs3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.35 l=200.2
+XRs4 rs3 rs4 vss sky130_fd_pr__res_high_po w=0.35 l=200.2
+XRs5 rs4 rs5 vss sky130_fd_pr__res_high_po w=0.35 l=200.2
+XRs6 rs5 rs6 vss sky130_fd_pr__res_high_po w=0.35 l=200.2
+XRs7 rs6 rs7 vss sky130_fd_pr__res_high_po w=0.35 l=200.2
+XRs8 rs7 fb vss sky130_fd_pr__res_high_po w=0.35 l=200.2
 
 * output follower
 * The follower isolates the comparator inputs from the amplifier and drops the output
