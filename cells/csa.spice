@@ -28,7 +28,7 @@ XMload lc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58
 XMloadc core pbc lc vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ load cascode, wide so its drain keeps 0.25 V of the headroom at ss
 
 * dominant pole
-XCc core vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, loop crossover near 17 MHz, well below the follower pole
+XCc core vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 118 fF, loop crossover near 17 MHz, well below the follower pole
 
 * follower inside the loop
 * One follower drives Cf and Mf as well as the PZC network, so Mf and its copies see
