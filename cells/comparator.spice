@@ -1,5 +1,5 @@
 * comparator with trim DAC
-.subckt comparator inp inn t0 t1 t2 t3 ib itr out vdd vss
+.subckt comparator inp inn t0 t1 t2 t3 hys ib itr out vdd vss
 
 * bias mirror
 XMBIAS ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2
@@ -10,14 +10,14 @@ XMTAIL2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, 0.5 uA tail
 
 * input pair, common centroid
-XMINA1 left inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak inversion, 10 um^2 per side for matching
-XMINB1 right inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMINA1
-XMINB2 right inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMINA1
-XMINA2 left inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMINA1
+XMINA1 left inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, 20 um^2 per side holds the pair near 2 mV rms
+XMINB1 right inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMINA1
+XMINB2 right inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMINA1
+XMINA2 left inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMINA1
 
 * pre-amplifier loads
 * Resistors are used instead of PMOS diodes because their drop of about 0.3 V
@@ -26,24 +26,24 @@ XRL vdd left vss sky130_fd_pr__res_high_po w=0.35 l=442.6 $ 440 kohm, gain about
 XRR vdd right vss sky130_fd_pr__res_high_po w=0.35 l=442.6 $ matches XRL
 
 * second stage pair
-XMP2L left2 left tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate load on the resistors
-XMP2R right2 right tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMP2L
-XMD2L left2 left2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gate area for speed
-XMD2R right2 right2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMD2L
+XMP2L left2 left tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um^2, its offset divides by the pre-amplifier gain of 5
+XMP2R right2 right tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMP2L
+XMD2L left2 left2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um^2, larger slows the output node
+XMD2R right2 right2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMD2L
 
 * second stage output mirrors
-XMO2P gain left2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 copy of XMD2L
-XMO2F fold right2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 copy of XMD2R
-XMO2D fold fold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gate area for speed
-XMO2N gain fold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMO2D
+XMO2P gain left2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of XMD2L
+XMO2F fold right2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of XMD2R
+XMO2D fold fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um^2, larger slows the output node
+XMO2N gain fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMO2D
 
 * output inverter
 XMOUTN out gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
@@ -70,8 +70,10 @@ XMTP3 t3_n t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
 
 * trim reference
-XMREF itr itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.4 m=9
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nine fingers, longer L sets a 24 nA unit
+* The 0.2 uA flat current is a voltage over res_high_po, and the pair's gm follows
+* the same resistor, so one unit stays near 0.74 mV at the input over temperature.
+XMREF itr itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=23
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 23 unit fingers, 8.7 nA per unit; one draw scales every unit alike
 
 * trim units
 * Every unit is a separate instance so that each one gets its own mismatch draw.
@@ -127,5 +129,15 @@ XMSL3 left t3_n dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMSR3
 XMSFIX left vdd dacfix vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, same cascode as XMSL
+
+* hysteresis
+* Ten units pull the inp branch while out is high and hys is set, so the falling
+* trip sits about 7.4 mV (near 500 e) below the rising one.
+XMHYS dachys itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=10
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units, matching not needed
+XMHE hysen hys dachys vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, static
+XMHO left out hysen vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes with the output
 
 .ends comparator

@@ -7,8 +7,9 @@ xshaper cout sin shp shp vfb vshin ib_shp vdd vss shaper
 xbaseline shp vbl sin ib_bl vdd vss baseline
 
 * comparators
-xcomp_lo shp vthl tl0 tl1 tl2 tl3 ib_clo itr_lo comp_lo vdd vss comparator
-xcomp_hi shp vthh th0 th1 th2 th3 ib_chi itr_hi comp_hi vdd vss comparator
+* Only the lower comparator takes hysteresis, on its falling trip.
+xcomp_lo shp vthl tl0 tl1 tl2 tl3 vdd ib_clo itr_lo comp_lo vdd vss comparator
+xcomp_hi shp vthh th0 th1 th2 th3 vss ib_chi itr_hi comp_hi vdd vss comparator
 
 * references
 xbias vbl vfb vshin ib_csa ib_shp ib_bl ib_clo ib_chi itr_lo itr_hi vdd vss bias
