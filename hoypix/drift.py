@@ -1,13 +1,13 @@
 """Drift bench: thresholds at -40 and 85 C with the threshold voltages and codes held."""
 
+import os
 from pathlib import Path
 
 from .spice import corner, run_bench
-from .thresholds import Search, calibrate
+from .thresholds import LOWER_E, SIDES, UPPER_E, Search, calibrate
 
 TEMPERATURES = (-40, 85)
 CODES = (8, 15)
-BRACKETS = {"lo": (200, 6000), "hi": (4000, 24000)}
 
 
 def main():
@@ -19,24 +19,36 @@ def main():
     print(f"vthl_v = {vthl:.5f}")
     print(f"vthh_v = {vthh:.5f}")
 
+    # Each search starts from the last threshold found on its side, so later
+    # searches begin close to their answer.
     found = {}
+    guesses = {"lo": LOWER_E, "hi": UPPER_E}
     with Search(settings, workdir, "drift", vthl, vthh) as search:
         for temperature in TEMPERATURES:
             search.set_temperature(temperature)
             for code in CODES:
-                search.set_code("lo", code, supply)
-                search.set_code("hi", code, supply)
-                for side in ("lo", "hi"):
-                    found[side, code, temperature] = search.charge(side, supply, *BRACKETS[side], resolution=25)
-                    print(f"{side} code {code:2d} at {temperature:4d} C: {found[side, code, temperature]:.0f} e")
+                for side in SIDES:
+                    search.set_code(side, code, supply)
+                step = 150.0 if not found else 60.0
+                charges = search.charges(guesses, supply, step=step)
+                for side in SIDES:
+                    found[side, code, temperature] = charges[side]
+                    print(f"{side} code {code:2d} at {temperature:4d} C: {charges[side]:.0f} e")
+                guesses = charges
+            if temperature == TEMPERATURES[0]:
+                guesses = {side: found[side, CODES[0], temperature] for side in SIDES}
+        print(f"drift: {search.transients} transients")
 
     worst = 0.0
-    for side in ("lo", "hi"):
+    for side in SIDES:
         for code in CODES:
             change = found[side, code, TEMPERATURES[1]] - found[side, code, TEMPERATURES[0]]
             print(f"{side} code {code:2d}: {change:+.0f} e from -40 to 85 C")
+            print(f"drift_{side}_code{code}_e = {change:.1f}")
             worst = max(worst, abs(change))
     print(f"drift_e = {worst:.1f}")
+    used = os.times()
+    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,84 @@ def bisect_threshold(fires, low, high, resolution):
     return 0.5 * (low + high)
 
 
+class FalsePosition:
+    """Root of a monotonic function by stepping out to a bracket, then Illinois regula falsi.
+
+    The caller asks next() for a point, evaluates it and hands the value to
+    feed(), so several searches can share one simulation. falling says that
+    the function decreases through its root. The search ends once the value
+    is within value_tolerance of zero or the bracket is narrower than
+    tolerance, and result is then the root interpolated on the bracket.
+    """
+
+    def __init__(self, guess, step, tolerance, value_tolerance=0.0, falling=True, limit=30):
+        if step <= 0 or tolerance <= 0:
+            raise ValueError("step and tolerance must be positive")
+        self.sign = -1.0 if falling else 1.0
+        self.step = step
+        self.tolerance = tolerance
+        self.value_tolerance = value_tolerance
+        self.limit = limit
+        self.below = None
+        self.above = None
+        self.point = guess
+        self.result = None
+        self.evaluations = 0
+        self.retained = None
+
+    @property
+    def done(self):
+        return self.result is not None
+
+    def next(self):
+        if self.done:
+            raise ValueError("search already finished")
+        return self.point
+
+    def feed(self, value):
+        if value is None or math.isnan(value):
+            raise ValueError(f"no value at {self.point}")
+        if self.done:
+            raise ValueError("search already finished")
+        self.evaluations += 1
+        x = self.point
+        # Work on a rising function: below the root its value is negative.
+        value = self.sign * value
+        if abs(value) <= self.value_tolerance:
+            self.result = x
+            return
+        side = "below" if value < 0 else "above"
+        setattr(self, side, [x, value])
+        if self.evaluations >= self.limit:
+            raise ValueError(f"no root after {self.limit} evaluations")
+
+        # step out until the root is bracketed
+        if self.below is None or self.above is None:
+            direction = 1.0 if self.above is None else -1.0
+            self.point = x + direction * self.step
+            self.step *= 2
+            return
+
+        # Illinois: halve the value kept at an end that stays twice in a row
+        if self.retained == ("above" if side == "below" else "below"):
+            kept = getattr(self, self.retained)
+            kept[1] *= 0.5
+        self.retained = "above" if side == "below" else "below"
+        (x_low, v_low), (x_high, v_high) = self.below, self.above
+        root = x_low - v_low * (x_high - x_low) / (v_high - v_low)
+        if abs(x_high - x_low) <= self.tolerance or abs(root - x) <= 0.25 * self.tolerance:
+            self.result = root
+            return
+        self.point = root
+
+
+def code_for(target, threshold, code, step):
+    """Trim code that moves a threshold measured at code to the target, for a step per code."""
+    if step == 0:
+        raise ValueError("a zero step per code cannot trim")
+    return min(15, max(0, code + round((target - threshold) / step)))
+
+
 def pick_code(threshold_0, threshold_15, target):
     """Trim code whose threshold, interpolated between codes 0 and 15, lies nearest the target."""
     span = threshold_15 - threshold_0

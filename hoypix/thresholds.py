@@ -1,16 +1,29 @@
 """Threshold searches on the test-pulse input."""
 
 from . import channel
-from .measure import ELECTRON, bisect_threshold
+from .measure import ELECTRON, FalsePosition
 from .spice import Session, compose
 
 LOWER_E = 1400
 UPPER_E = 12000
 CTP = 2e-15 * (1.43 + 0.15) ** 2
-PULSE_AT = 100e-9
-WINDOW = "tran 0.25n 400n"
+SIDES = ("lo", "hi")
 CODE_SOURCES = {"lo": "vtl", "hi": "vth"}
+THRESHOLD_SOURCES = {"lo": "vthl", "hi": "vthh"}
 OUTPUTS = {"lo": "comp_lo", "hi": "comp_hi"}
+
+# Each transient carries one hit for each comparator, the small one first.
+PULSE_AT = {"lo": 100e-9, "hi": 450e-9}
+WINDOW_END = {"lo": 440e-9, "hi": 750e-9}
+WINDOW = "tran 1n 750n 0 1n"
+
+# Search settings: charge in electrons, threshold voltage in volts
+CHARGE_TOLERANCE = 4
+VOLTAGE_TOLERANCE = 0.1e-3
+PROXY_TOLERANCE = 0.01
+
+# A trim unit is 0.742 mV at the comparator input, and one code moves two units.
+CODE_STEP_V = 1.485e-3
 
 
 def test_pulse_volts(electrons):
@@ -29,16 +42,23 @@ def bench_body(vthl, vthh):
 
 
 class Search:
-    """One ngspice session that finds comparator thresholds in electrons.
+    """One ngspice session that finds both comparators' thresholds in the same transients.
 
     Charges come from the test pulse, as in a production trim, or with
     sensor=True from the sensor itself, as in an energy calibration. The test
     pulse counts electrons through the nominal Ctp, so its charge is off by
     the capacitor corner, while the sensor charge is exact.
+
+    A comparator's threshold is where the lowest level of its output-stage
+    input (node gain) falls through half the supply. That level is smooth in
+    the charge, so a regula falsi needs a few transients where a bisection on
+    the output would need ten.
     """
 
     def __init__(self, settings, workdir, name, vthl=0.71, vthh=1.15, overrides="", sensor=False):
         self.sensor = sensor
+        self.transients = 0
+        self.volts = {"lo": vthl, "hi": vthh}
         self.spice = Session(compose(settings, bench_body(vthl, vthh), overrides), workdir, name)
 
     def close(self):
@@ -56,46 +76,87 @@ class Search:
             self.spice.command(f"alter {CODE_SOURCES[side]}{bit} dc={level}")
 
     def set_threshold(self, side, volts):
-        self.spice.command(f"alter vth{'l' if side == 'lo' else 'h'} dc={volts:.6f}")
+        self.volts[side] = volts
+        self.spice.command(f"alter {THRESHOLD_SOURCES[side]} dc={volts:.6f}")
 
     def set_temperature(self, celsius):
         self.spice.command(f"option temp={celsius}")
 
-    def pulse(self, electrons):
+    def pulses(self, charges):
+        """One transient with a hit of charges[side] electrons in each side's window."""
         if self.sensor:
-            points = channel.pwl(channel.hit_points([(PULSE_AT, electrons)]))
+            hits = [(PULSE_AT[side], charges[side]) for side in SIDES]
+            points = channel.pwl(channel.hit_points(hits))
             self.spice.command(f"alter @isig[pwl] = [ {points[4:-1]} ]")
         else:
-            volts = test_pulse_volts(electrons)
-            self.spice.command(f"alter @vtp[pwl] = [ 0 0 {PULSE_AT:.6g} 0 {PULSE_AT + 1e-9:.6g} {volts:.6f} ]")
+            low = test_pulse_volts(charges["lo"])
+            high = low + test_pulse_volts(charges["hi"])
+            start, second = PULSE_AT["lo"], PULSE_AT["hi"]
+            self.spice.command(
+                f"alter @vtp[pwl] = [ 0 0 {start:.6g} 0 {start + 1e-9:.6g} {low:.6f} "
+                f"{second:.6g} {low:.6f} {second + 1e-9:.6g} {high:.6f} ]")
         self.spice.run(WINDOW)
+        self.transients += 1
 
-    def peak(self, electrons):
-        """Shaper peak above the baseline for a test pulse."""
-        self.pulse(electrons)
-        base = self.spice.measure(f"meas tran base avg v(xafe.shp) from=20n to={PULSE_AT:.6g}")
-        top = self.spice.measure(f"meas tran top max v(xafe.shp) from={PULSE_AT:.6g} to=400n")
-        return base, top
+    def window(self, side):
+        return f"from={PULSE_AT[side]:.6g} to={WINDOW_END[side]:.6g}"
 
-    def fires(self, side, electrons, supply):
-        self.pulse(electrons)
-        top = self.spice.measure(f"meas tran top max v({OUTPUTS[side]}) from={PULSE_AT:.6g} to=400n")
-        return top > 0.5 * supply
+    def proxies(self, supply):
+        """Lowest level of each comparator's node gain above half the supply, from the last transient."""
+        values = {}
+        for side in SIDES:
+            lowest = self.spice.measure(f"meas tran low_{side} min v(xafe.xcomp_{side}.gain) {self.window(side)}")
+            values[side] = lowest - 0.5 * supply
+        return values
 
-    def charge(self, side, supply, low, high, resolution=15):
-        """Smallest test-pulse charge that fires the comparator."""
-        return bisect_threshold(lambda electrons: self.fires(side, electrons, supply), low, high, resolution)
+    def peaks(self):
+        """Shaper baseline and each window's shaper peak, from the last transient."""
+        base = self.spice.measure(f"meas tran base avg v(xafe.shp) from=20n to={PULSE_AT['lo']:.6g}")
+        tops = {side: self.spice.measure(f"meas tran top_{side} max v(xafe.shp) {self.window(side)}") for side in SIDES}
+        return base, tops
 
-    def voltage(self, side, electrons, supply, resolution=0.5e-3):
-        """Threshold voltage at which the given charge just fires the comparator."""
-        base, top = self.peak(electrons)
+    def fired(self, supply):
+        """Whether each comparator's output crossed half the supply in its window."""
+        return {side: self.spice.measure(f"meas tran out_{side} max v({OUTPUTS[side]}) {self.window(side)}") > 0.5 * supply
+                for side in SIDES}
 
-        def fires(negative_volts):
-            self.set_threshold(side, -negative_volts)
-            return self.fires(side, electrons, supply)
+    def charges(self, guesses, supply, step=150.0):
+        """Charge at which each comparator just fires, both searched in the same transients."""
+        searches = {side: FalsePosition(guesses[side], step, CHARGE_TOLERANCE, PROXY_TOLERANCE, falling=True)
+                    for side in SIDES}
+        charges = dict(guesses)
+        while not all(search.done for search in searches.values()):
+            for side, search in searches.items():
+                if not search.done:
+                    charges[side] = max(search.next(), 50.0)
+            self.pulses(charges)
+            values = self.proxies(supply)
+            for side, search in searches.items():
+                if not search.done:
+                    search.feed(values[side])
+        return {side: search.result for side, search in searches.items()}
 
-        # A higher threshold voltage fires less, so the search runs on its negative.
-        return -bisect_threshold(fires, -(top + 0.05), -(top - 0.1), resolution)
+    def voltages(self, charges, supply):
+        """Threshold voltages at which the given charges just fire each comparator."""
+        for side in SIDES:
+            self.set_threshold(side, 1.5)
+        self.pulses(charges)
+        _, tops = self.peaks()
+        searches = {side: FalsePosition(tops[side] - 5e-3, 4e-3, VOLTAGE_TOLERANCE, PROXY_TOLERANCE, falling=False)
+                    for side in SIDES}
+        while not all(search.done for search in searches.values()):
+            for side, search in searches.items():
+                if not search.done:
+                    self.set_threshold(side, search.next())
+            self.pulses(charges)
+            values = self.proxies(supply)
+            for side, search in searches.items():
+                if not search.done:
+                    search.feed(values[side])
+        found = {side: search.result for side, search in searches.items()}
+        for side in SIDES:
+            self.set_threshold(side, found[side])
+        return found
 
 
 def calibrate(settings, workdir, name="calibration", overrides=""):
@@ -105,7 +166,6 @@ def calibrate(settings, workdir, name="calibration", overrides=""):
     known photon energies does.
     """
     with Search(settings, workdir, name, overrides=".param vdd=1.8\n.temp 27\n" + overrides, sensor=True) as search:
-        vthl = search.voltage("lo", LOWER_E, 1.8)
-        search.set_threshold("lo", vthl)
-        vthh = search.voltage("hi", UPPER_E, 1.8)
-    return vthl, vthh
+        found = search.voltages({"lo": LOWER_E, "hi": UPPER_E}, 1.8)
+        print(f"calibration: {search.transients} transients")
+    return found["lo"], found["hi"]

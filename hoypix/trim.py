@@ -1,12 +1,41 @@
-"""Trim bench: one mismatch sample, upper threshold at codes 0 and 15, code picked and checked."""
+"""Trim bench: one mismatch sample, both comparators trimmed toward the mismatch-free design."""
 
+import os
 from pathlib import Path
 
-from .measure import pick_code
+from .measure import code_for
 from .spice import corner, run_bench
-from .thresholds import UPPER_E, Search, calibrate
+from .thresholds import CODE_STEP_V, LOWER_E, SIDES, UPPER_E, Search
 
-BRACKET = (4000, 24000)
+NOMINAL = {"lo": LOWER_E, "hi": UPPER_E}
+NAMES = {"lo": "_lo", "hi": ""}
+
+
+def thresholds_at(search, codes, guesses, supply, step=150.0):
+    for side in SIDES:
+        search.set_code(side, codes[side], supply)
+    return search.charges(guesses, supply, step)
+
+
+def reference(settings, workdir):
+    """Threshold voltages near the window edges and the design's own test-pulse thresholds at code 8."""
+    supply = settings["vdd"]
+    with Search(settings, workdir, "reference", overrides=".param MC_MM_SWITCH=0") as search:
+        # set the threshold voltages from the shaper's static peak per electron
+        for side in SIDES:
+            search.set_threshold(side, 1.5)
+        search.pulses(NOMINAL)
+        base, tops = search.peaks()
+        gain = {side: (tops[side] - base) / NOMINAL[side] for side in SIDES}
+        volts = {side: base + gain[side] * NOMINAL[side] for side in SIDES}
+        for side in SIDES:
+            search.set_threshold(side, volts[side])
+        print(f"shaper baseline {base:.4f} V, {gain['lo'] * 1e6:.2f} and {gain['hi'] * 1e6:.2f} uV/e")
+
+        # find the mismatch-free thresholds at code 8
+        found = thresholds_at(search, {"lo": 8, "hi": 8}, NOMINAL, supply, step=300.0)
+        print(f"reference: {search.transients} transients")
+    return volts, gain, found
 
 
 def main():
@@ -15,23 +44,55 @@ def main():
     supply = settings["vdd"]
     print(f"trim bench at {settings['corner']}, seed {settings['seed'] or 'none'}")
 
-    # global thresholds from the design without mismatch
-    vthl, vthh = calibrate(settings, workdir, overrides=".param MC_MM_SWITCH=0")
-    print(f"vthh_v = {vthh:.5f}")
+    volts, gain, target = reference(settings, workdir)
+    print(f"vthl_v = {volts['lo']:.5f}")
+    print(f"vthh_v = {volts['hi']:.5f}")
+    for side in SIDES:
+        print(f"{side} target at code 8: {target[side]:.1f} e")
+    step = {side: CODE_STEP_V / gain[side] for side in SIDES}
 
-    with Search(settings, workdir, "sample", vthl, vthh) as search:
-        found = {}
-        for code in (0, 15, 8):
-            search.set_code("hi", code, supply)
-            found[code] = search.charge("hi", supply, *BRACKET)
-            print(f"code {code:2d}: threshold {found[code]:.0f} e")
-        chosen = pick_code(found[0], found[15], UPPER_E)
-        search.set_code("hi", chosen, supply)
-        trimmed = search.charge("hi", supply, *BRACKET)
-        print(f"code {chosen:2d} chosen: threshold {trimmed:.0f} e")
-    print(f"untrimmed_e = {found[8]:.1f}")
-    print(f"trimmed_e = {trimmed:.1f}")
-    print(f"trim_code = {chosen}")
+    with Search(settings, workdir, "sample", volts["lo"], volts["hi"]) as search:
+        # measure the untrimmed thresholds
+        untrimmed = thresholds_at(search, {"lo": 8, "hi": 8}, target, supply)
+        base, _ = search.peaks()
+        print(f"sample shaper baseline {base:.4f} V")
+        for side in SIDES:
+            print(f"{side} code  8: {untrimmed[side]:.1f} e")
+
+        # predict each code from the step per code, then check it
+        codes = {side: code_for(target[side], untrimmed[side], 8, step[side]) for side in SIDES}
+        guesses = {side: untrimmed[side] + (codes[side] - 8) * step[side] for side in SIDES}
+        trimmed = thresholds_at(search, codes, guesses, supply, step=40.0)
+        for side in SIDES:
+            print(f"{side} code {codes[side]:2d}: {trimmed[side]:.1f} e")
+
+        # move a code that missed by more than half a measured step, and check again
+        moved = {}
+        for side in SIDES:
+            if codes[side] != 8:
+                step[side] = (trimmed[side] - untrimmed[side]) / (codes[side] - 8)
+            better = code_for(target[side], trimmed[side], codes[side], step[side])
+            if better != codes[side]:
+                moved[side] = better
+        if moved:
+            retry = {side: moved.get(side, codes[side]) for side in SIDES}
+            guesses = {side: trimmed[side] + (retry[side] - codes[side]) * step[side] for side in SIDES}
+            again = thresholds_at(search, retry, guesses, supply, step=40.0)
+            for side in moved:
+                print(f"{side} code {retry[side]:2d}: {again[side]:.1f} e")
+                if abs(again[side] - target[side]) < abs(trimmed[side] - target[side]):
+                    codes[side], trimmed[side] = retry[side], again[side]
+        print(f"sample: {search.transients} transients")
+
+    for side in SIDES:
+        suffix = NAMES[side]
+        print(f"untrimmed{suffix}_e = {untrimmed[side] - target[side]:.1f}")
+        print(f"trimmed{suffix}_e = {trimmed[side] - target[side]:.1f}")
+        print(f"trim_code{suffix} = {codes[side]}")
+
+    # ngspice runs as a child, so its time counts once each session has closed
+    used = os.times()
+    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
 
 
 if __name__ == "__main__":
