@@ -116,3 +116,60 @@ def test_settle_time_refuses_bad_traces():
         measure.settle_time([0], [1])
     with pytest.raises(ValueError):
         measure.settle_time([0, 1, 2], [0, 1])
+
+
+def run_search(search, function):
+    while not search.done:
+        search.feed(function(search.next()))
+    return search
+
+
+@pytest.mark.parametrize("guess", [900.0, 1600.0, 1400.0])
+def test_false_position_finds_a_falling_root(guess):
+    # a saturating proxy, flat far from its root, like a comparator stage
+    search = run_search(measure.FalsePosition(guess, 150.0, 2.0, 0.001, falling=True),
+                        lambda charge: 0.9 * math.tanh((1234.0 - charge) / 120.0))
+    assert search.result == pytest.approx(1234.0, abs=2.0)
+    assert search.evaluations < 12
+
+
+def test_false_position_finds_a_rising_root_and_beats_bisection():
+    search = run_search(measure.FalsePosition(0.70, 4e-3, 0.1e-3, 0.0, falling=False),
+                        lambda volts: 20.0 * (volts - 0.7312) + 3.0 * (volts - 0.7312) ** 2)
+    assert search.result == pytest.approx(0.7312, abs=0.1e-3)
+    # bisection over the same 16 mV needs seven evaluations for 0.1 mV
+    assert search.evaluations <= 6
+
+
+def test_false_position_direction_matters():
+    # told the wrong direction, it steps away from the root and gives up
+    with pytest.raises(ValueError):
+        run_search(measure.FalsePosition(1000.0, 100.0, 2.0, falling=False, limit=12),
+                   lambda charge: 1500.0 - charge)
+
+
+def test_false_position_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.FalsePosition(0.0, 0.0, 1.0)
+    with pytest.raises(ValueError):
+        measure.FalsePosition(0.0, 1.0, -1.0)
+    search = measure.FalsePosition(0.0, 1.0, 0.1)
+    with pytest.raises(ValueError):
+        search.feed(math.nan)
+    with pytest.raises(ValueError):
+        search.feed(None)
+
+
+@pytest.mark.parametrize("step", [80.0, -80.0])
+def test_code_for_follows_the_sign_of_the_step(step):
+    # 250 e below the target: three codes up for a rising trim, three down for a falling one
+    code = measure.code_for(1800.0, 1550.0, 8, step)
+    assert code == (11 if step > 0 else 5)
+    assert measure.code_for(1800.0, 1800.0, 8, step) == 8
+
+
+def test_code_for_clamps_and_refuses_a_zero_step():
+    assert measure.code_for(5000.0, 1000.0, 8, 80.0) == 15
+    assert measure.code_for(0.0, 1000.0, 8, 80.0) == 0
+    with pytest.raises(ValueError):
+        measure.code_for(1800.0, 1500.0, 8, 0.0)
