@@ -39,9 +39,11 @@ class FalsePosition:
     the function decreases through its root. The search ends once the value
     is within value_tolerance of zero or the bracket is narrower than
     tolerance, and result is then the root interpolated on the bracket.
+    Values at least saturation away from zero carry no slope, so while both
+    ends of the bracket are that far out the search halves the bracket.
     """
 
-    def __init__(self, guess, step, tolerance, value_tolerance=0.0, falling=True, limit=30):
+    def __init__(self, guess, step, tolerance, value_tolerance=0.0, falling=True, limit=30, saturation=math.inf):
         if step <= 0 or tolerance <= 0:
             raise ValueError("step and tolerance must be positive")
         self.sign = -1.0 if falling else 1.0
@@ -49,6 +51,7 @@ class FalsePosition:
         self.tolerance = tolerance
         self.value_tolerance = value_tolerance
         self.limit = limit
+        self.saturation = saturation
         self.below = None
         self.above = None
         self.point = guess
@@ -95,7 +98,11 @@ class FalsePosition:
             kept[1] *= 0.5
         self.retained = "above" if side == "below" else "below"
         (x_low, v_low), (x_high, v_high) = self.below, self.above
-        root = x_low - v_low * (x_high - x_low) / (v_high - v_low)
+        if min(-v_low, v_high) >= self.saturation:
+            root = 0.5 * (x_low + x_high)
+            self.retained = None
+        else:
+            root = x_low - v_low * (x_high - x_low) / (v_high - v_low)
         if abs(x_high - x_low) <= self.tolerance or abs(root - x) <= 0.25 * self.tolerance:
             self.result = root
             return

@@ -18,9 +18,10 @@ WINDOW_END = {"lo": 440e-9, "hi": 750e-9}
 WINDOW = "tran 1n 750n 0 1n"
 
 # Search settings: charge in electrons, threshold voltage in volts
-CHARGE_TOLERANCE = 4
-VOLTAGE_TOLERANCE = 0.1e-3
+CHARGE_TOLERANCE = 12
+VOLTAGE_TOLERANCE = 0.2e-3
 PROXY_TOLERANCE = 0.01
+SATURATION = 0.4
 
 # A trim unit is 0.742 mV at the comparator input, and one code moves two units.
 CODE_STEP_V = 1.485e-3
@@ -122,7 +123,8 @@ class Search:
 
     def charges(self, guesses, supply, step=150.0):
         """Charge at which each comparator just fires, both searched in the same transients."""
-        searches = {side: FalsePosition(guesses[side], step, CHARGE_TOLERANCE, PROXY_TOLERANCE, falling=True)
+        searches = {side: FalsePosition(guesses[side], step, CHARGE_TOLERANCE, PROXY_TOLERANCE, falling=True,
+                                          saturation=SATURATION * supply)
                     for side in SIDES}
         charges = dict(guesses)
         while not all(search.done for search in searches.values()):
@@ -142,7 +144,8 @@ class Search:
             self.set_threshold(side, 1.5)
         self.pulses(charges)
         _, tops = self.peaks()
-        searches = {side: FalsePosition(tops[side] - 5e-3, 4e-3, VOLTAGE_TOLERANCE, PROXY_TOLERANCE, falling=False)
+        searches = {side: FalsePosition(tops[side] - 5e-3, 4e-3, VOLTAGE_TOLERANCE, PROXY_TOLERANCE, falling=False,
+                                          saturation=SATURATION * supply)
                     for side in SIDES}
         while not all(search.done for search in searches.values()):
             for side, search in searches.items():

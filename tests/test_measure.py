@@ -173,3 +173,11 @@ def test_code_for_clamps_and_refuses_a_zero_step():
     assert measure.code_for(0.0, 1000.0, 8, 80.0) == 0
     with pytest.raises(ValueError):
         measure.code_for(1800.0, 1500.0, 8, 0.0)
+
+
+def test_false_position_halves_a_bracket_of_saturated_values():
+    # a comparator that snaps: the search must still close on the edge
+    search = run_search(measure.FalsePosition(1400.0, 150.0, 8.0, 0.01, falling=True, saturation=0.8),
+                        lambda charge: 0.9 if charge < 1234.5 else -0.9)
+    assert search.result == pytest.approx(1234.5, abs=4.0)
+    assert search.evaluations <= 9
