@@ -2,12 +2,14 @@
 .subckt comparator inp inn t0 t1 t2 t3 hys ib itr out vdd vss
 
 * bias mirror
+* The second stage runs at the pre-amplifier's current. At half of it the output
+* lagged a 35 ns pulse enough that the upper threshold moved 7 mV from -40 to 85 C.
 XMBIAS ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two 0.5 uA fingers, pin near 0.6 V
-XMTAIL tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two fingers, 1 uA tail
-XMTAIL2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, 0.5 uA tail
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two 0.2 uA fingers, a 0.4 uA reference saves supply
+XMTAIL tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five fingers, 1 uA tail
+XMTAIL2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five fingers, 1 uA tail
 
 * input pair, common centroid
 XMINA1 left inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1

@@ -38,6 +38,9 @@ def bench_body(vthl, vthh):
         "isig 0 det pwl(0 0 1 0)",
         "cload_lo comp_lo 0 2f",
         "cload_hi comp_hi 0 2f",
+        # The lower comparator's hysteresis makes it bistable near its threshold, and
+        # the operating point can fail there unless it starts from the resting state.
+        ".nodeset v(comp_lo)=0 v(comp_hi)=0",
         ".csparam supply={vdd}",
     ])
 
