@@ -22,6 +22,7 @@ def main():
     # Each search starts from the last threshold found on its side, so later
     # searches begin close to their answer.
     found = {}
+    chain = {}
     guesses = {"lo": LOWER_E, "hi": UPPER_E}
     with Search(settings, workdir, "drift", vthl, vthh) as search:
         for temperature in TEMPERATURES:
@@ -35,6 +36,13 @@ def main():
                     found[side, code, temperature] = charges[side]
                     print(f"{side} code {code:2d} at {temperature:4d} C: {charges[side]:.0f} e")
                 guesses = charges
+
+                # read the baseline and the peak per electron from the last transient
+                base, tops = search.peaks()
+                for side in SIDES:
+                    chain[side, code, temperature] = (base, (tops[side] - base) / search.last_charges[side])
+                print(f"baseline {base:.5f} V, {chain['lo', code, temperature][1] * 1e6:.3f} and "
+                      f"{chain['hi', code, temperature][1] * 1e6:.3f} uV/e at {temperature} C")
             if temperature == TEMPERATURES[0]:
                 guesses = {side: found[side, CODES[0], temperature] for side in SIDES}
         print(f"drift: {search.transients} transients")
@@ -44,6 +52,13 @@ def main():
         for code in CODES:
             change = found[side, code, TEMPERATURES[1]] - found[side, code, TEMPERATURES[0]]
             print(f"{side} code {code:2d}: {change:+.0f} e from -40 to 85 C")
+
+            # split the change into baseline, gain and the rest, which is the comparator
+            (base_cold, gain_cold), (base_hot, gain_hot) = (chain[side, code, t] for t in TEMPERATURES)
+            gain = 0.5 * (gain_cold + gain_hot)
+            from_base = -(base_hot - base_cold) / gain
+            from_gain = -found[side, code, TEMPERATURES[0]] * (gain_hot - gain_cold) / gain
+            print(f"  baseline {from_base:+.0f} e, gain {from_gain:+.0f} e, comparator and trim {change - from_base - from_gain:+.0f} e")
             print(f"drift_{side}_code{code}_e = {change:.1f}")
             worst = max(worst, abs(change))
     print(f"drift_e = {worst:.1f}")

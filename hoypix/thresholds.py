@@ -88,6 +88,7 @@ class Search:
 
     def pulses(self, charges):
         """One transient with a hit of charges[side] electrons in each side's window."""
+        self.last_charges = dict(charges)
         if self.sensor:
             hits = [(PULSE_AT[side], charges[side]) for side in SIDES]
             points = channel.pwl(channel.hit_points(hits))
