@@ -42,10 +42,16 @@ xo5c ib_chi vpc o5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58
 * bandgap reference
 * The loop holds bga and bgb equal, so Q2's eight emitters run at Q1's current and
 * each branch carries VBE/Rc plus ln(8)*UT/R1, a flat voltage over res_high_po.
-* The mirror runs near 0.3 V of overdrive, so its 0.2 uA copies match to about 0.3 %
-* and vbl, a copy times a resistor, holds within a few mV over mismatch.
-xg1 bga vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 um^2 in strong inversion for matching
-xg2 bgb vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xg1
+* Each mirror leg is four long devices in series, so its 0.2 uA copies match to a few
+* tenths of a percent and vbl, a copy times a resistor, holds within a few mV.
+xg1a xg1s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in series, 160 um^2 near 0.7 V of overdrive for matching
+xg1b xg1s2 vg xg1s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg1c xg1s3 vg xg1s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg1d bga vg xg1s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg2a xg2s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xg1
+xg2b xg2s2 vg xg2s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg2c xg2s3 vg xg2s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg2d bgb vg xg2s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
 xq1 vss vss bga sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one emitter, about 0.1 uA
 xq2a vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight emitters, one instance each so the area ratio holds
 xq2b vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
@@ -56,15 +62,21 @@ xq2f vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2g vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2h vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xrd bgb bge vss sky130_fd_pr__res_high_po w=0.35 l=538 $ R1, ln(8)*UT over about 0.1 uA
-xrca bga vss vss sky130_fd_pr__res_high_po w=0.35 l=6100 $ Rc, sets the CTAT share against R1
-xrcb bgb vss vss sky130_fd_pr__res_high_po w=0.35 l=6100 $ matches xrca
+xrca bga vss vss sky130_fd_pr__res_high_po w=0.35 l=5908 $ Rc, sets the CTAT share against R1
+xrcb bgb vss vss sky130_fd_pr__res_high_po w=0.35 l=5908 $ matches xrca
 
 * bandgap amplifier
 xa0 at vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.2 uA tail, a fifth of xn1
-xa1 ax bgb at vss sky130_fd_pr__nfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 200 um^2, its offset reaches vbl about five times over
-xa2 vg bga at vss sky130_fd_pr__nfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xa1
-xa3 ax ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so its gm and offset stay small against the pair
-xa4 vg ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xa3
+xa1 ax bgb at vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 800 um^2, its offset reaches vbl six times over
+xa2 vg bga at vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xa1
+xa3a xa3s1 ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series at the mirror's current density, so ax sits at vg and the offset stays random
+xa3b xa3s2 ax xa3s1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa3c xa3s3 ax xa3s2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa3d ax ax xa3s3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa4a xa4s1 ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xa3
+xa4b xa4s2 ax xa4s1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa4c xa4s3 ax xa4s2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa4d vg ax xa4s3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xcc vg vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF dominant pole on vg
 
 * bandgap start-up
@@ -78,14 +90,26 @@ xsc vg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=
 * vbl is a copy of the branch current times a resistor, so it holds over temperature.
 * vr takes the 0.1 uA of the shaper-input reference on a resistor of its own,
 * because that small copy's mismatch would otherwise move vbl by about 10 mV.
-xg3a vbl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA, matches xg1
-xg3b vbl vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second 0.2 uA
-xrb vbl vss vss sky130_fd_pr__res_high_po w=0.35 l=1613 $ vbl at 0.65 V
-xg5 vr vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA
-xrv vr vss vss sky130_fd_pr__res_high_po w=0.35 l=2335 $ vr about 0.74 V with the 0.1 uA of xsh
+xg3a xg3s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA, matches xg1
+xg3b xg3s2 vg xg3s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg3c xg3s3 vg xg3s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg3d vbl vg xg3s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg6a xg6s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second 0.2 uA
+xg6b xg6s2 vg xg6s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg6c xg6s3 vg xg6s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg6d vbl vg xg6s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xrb vbl vss vss sky130_fd_pr__res_high_po w=0.35 l=1577 $ vbl at 0.65 V
+xg5a xg5s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA
+xg5b xg5s2 vg xg5s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg5c xg5s3 vg xg5s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg5d vr vg xg5s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xrv vr vss vss sky130_fd_pr__res_high_po w=0.35 l=2265 $ vr about 0.74 V with the 0.1 uA of xsh
 
 * flat mirror
-xg4 f1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA into the diode below
+xg4a xg4s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA into the diode below
+xg4b xg4s2 vg xg4s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg4c xg4s3 vg xg4s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg4d f1 vg xg4s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
 xfn1 f1 f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, for matching at 0.2 uA
 xfn2 vf f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xfn1
 xf f0 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, the copies below are scaled from it
