@@ -12,8 +12,8 @@ xshaper cout sin amp fb shp vfb vshin ib_shp vdd 0 shaper
 vinj fb amp dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 xbaseline shp vbl sin ib_bl vdd 0 baseline
-xclo shp vthl 0 0 0 vdd ib_clo itr_lo clo vdd 0 comparator
-xchi shp vthh 0 0 0 vdd ib_chi itr_hi chi vdd 0 comparator
+xclo shp vthl 0 0 0 vdd vdd ib_clo itr_lo clo vdd 0 comparator
+xchi shp vthh 0 0 0 vdd 0 ib_chi itr_hi chi vdd 0 comparator
 xbias vbl vfb vshin ib_csa ib_shp ib_bl ib_clo ib_chi itr_lo itr_hi vdd 0 bias
 vthl vthl 0 0.71
 vthh vthh 0 1.15
@@ -25,8 +25,8 @@ xshaper2 cout2 sin2 amp2 amp2 shp2 vfb2 vshin2 ib_shp2 vdd 0 shaper
 xbaseline2 hin vbl2 sin2 ib_bl2 vdd 0 baseline
 vinj2 hin shp2 dc 0 ac 1
 iinj2 0 hin dc 0 ac 0
-xclo2 shp2 vthl 0 0 0 vdd ib_clo2 itr_lo2 clo2 vdd 0 comparator
-xchi2 shp2 vthh 0 0 0 vdd ib_chi2 itr_hi2 chi2 vdd 0 comparator
+xclo2 shp2 vthl 0 0 0 vdd vdd ib_clo2 itr_lo2 clo2 vdd 0 comparator
+xchi2 shp2 vthh 0 0 0 vdd 0 ib_chi2 itr_hi2 chi2 vdd 0 comparator
 xbias2 vbl2 vfb2 vshin2 ib_csa2 ib_shp2 ib_bl2 ib_clo2 ib_chi2 itr_lo2 itr_hi2 vdd 0 bias
 clo clo 0 2f
 chi chi 0 2f
