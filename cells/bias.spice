@@ -61,7 +61,7 @@ xt3 t3 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 
 xt3c vfb vpc t3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode
 xt4 t4 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA through xsh
 xt4c vshin vpc t4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode
-xsh vshin vshin vr vr sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in deep n-well, a copy of the shaper's output follower at a fifth of its density
+xsh vshin vshin vr vr sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in deep n-well, a copy of the shaper's output follower, so vshin sits near VBL plus its gate-source voltage
 xcs vss vshin vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.7 pF, the shaper amplifies noise on vshin by 1 + Cpz/Cs
 
 * feedback replica

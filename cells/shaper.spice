@@ -23,8 +23,8 @@ XMb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 7 uA, the whole supply current of the amplifier goes into gm
 XMa na vshin tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, so its gate adds little to the input node
 XMb amp sin tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to Ma
-XMpa na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, pole above 200 MHz
-XMpb amp na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mpa
+XMpa na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode, low overdrive so a 15 ke pulse still fits under 1.62 V
+XMpb amp na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches Mpa
 
 * feedback
 * Rs is 1.6 mm of poly, so it is split into eight segments and the kit's end capacitance
@@ -44,7 +44,7 @@ XRs8 rs7 fb vss sky130_fd_pr__res_high_po w=0.35 l=200.2
 * The follower isolates the comparator inputs from the amplifier and drops the output
 * from the level of sin to VBL, so Rs carries almost no standing current. Its own 1/gm
 * against the comparator inputs is the third pole of the pulse.
-XMfo vdd amp shp shp sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in deep n-well, body on source
+XMfo vdd amp shp shp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in deep n-well, body on source, wide so the amplifier output sits low
 XMfs shp ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.5 uA
 
 * wire loads
