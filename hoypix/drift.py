@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 from .spice import corner, run_bench
-from .thresholds import LOWER_E, SIDES, UPPER_E, Search, calibrate
+from .thresholds import CODE_STEP_V, LOWER_E, SIDES, UPPER_E, Search, calibrate
 
 TEMPERATURES = (-40, 85)
 CODES = (8, 15)
@@ -19,23 +19,30 @@ def main():
     print(f"vthl_v = {vthl:.5f}")
     print(f"vthh_v = {vthh:.5f}")
 
-    # Each search starts from the last threshold found on its side, so later
-    # searches begin close to their answer.
+    # Each search starts from the same code at the other temperature, or from
+    # code 8 moved by the nominal step, so it begins close to its answer.
     found = {}
     chain = {}
-    guesses = {"lo": LOWER_E, "hi": UPPER_E}
     with Search(settings, workdir, "drift", vthl, vthh) as search:
         for temperature in TEMPERATURES:
             search.set_temperature(temperature)
             for code in CODES:
                 for side in SIDES:
                     search.set_code(side, code, supply)
-                step = 150.0 if not found else 60.0
+                if (SIDES[0], code, TEMPERATURES[0]) in found:
+                    guesses = {side: found[side, code, TEMPERATURES[0]] for side in SIDES}
+                    step = 60.0
+                elif found:
+                    guesses = {side: found[side, CODES[0], temperature]
+                               + (code - CODES[0]) * CODE_STEP_V / chain[side, CODES[0], temperature][1] for side in SIDES}
+                    step = 60.0
+                else:
+                    guesses = {"lo": LOWER_E, "hi": UPPER_E}
+                    step = 150.0
                 charges = search.charges(guesses, supply, step=step)
                 for side in SIDES:
                     found[side, code, temperature] = charges[side]
                     print(f"{side} code {code:2d} at {temperature:4d} C: {charges[side]:.0f} e")
-                guesses = charges
 
                 # read the baseline and the peak per electron from the last transient
                 base, tops = search.peaks()
@@ -43,8 +50,6 @@ def main():
                     chain[side, code, temperature] = (base, (tops[side] - base) / search.last_charges[side])
                 print(f"baseline {base:.5f} V, {chain['lo', code, temperature][1] * 1e6:.3f} and "
                       f"{chain['hi', code, temperature][1] * 1e6:.3f} uV/e at {temperature} C")
-            if temperature == TEMPERATURES[0]:
-                guesses = {side: found[side, CODES[0], temperature] for side in SIDES}
         print(f"drift: {search.transients} transients")
 
     worst = 0.0

@@ -147,9 +147,11 @@ class Search:
         for side in SIDES:
             self.set_threshold(side, 1.5)
         self.pulses(charges)
-        _, tops = self.peaks()
-        searches = {side: FalsePosition(tops[side] - 5e-3, 4e-3, VOLTAGE_TOLERANCE, PROXY_TOLERANCE, falling=False,
-                                          saturation=SATURATION * supply)
+        base, tops = self.peaks()
+
+        # The comparator fires on a pulse that rises about a fifth above its threshold.
+        searches = {side: FalsePosition(tops[side] - 0.2 * (tops[side] - base), 4e-3, VOLTAGE_TOLERANCE,
+                                        PROXY_TOLERANCE, falling=False, saturation=SATURATION * supply)
                     for side in SIDES}
         while not all(search.done for search in searches.values()):
             for side, search in searches.items():
