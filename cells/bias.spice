@@ -40,8 +40,10 @@ xo5 o5 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.
 xo5c ib_chi vpc o5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, two fingers of xp4c
 
 * bandgap reference
-* The loop holds bga and bgb equal, so Q2's eight emitters run at Q1's current and
-* each branch carries VBE/Rc plus ln(8)*UT/R1, a flat voltage over res_high_po.
+* The loop holds bga and bgb equal, so each of Q2's 24 emitters runs at Q1's current
+* and each branch carries VBE/Rc plus ln(24)*UT/R1, a flat voltage over res_high_po.
+* The ratio is 24 rather than 8 because the amplifier's offset reaches vbl as many
+* times over as vbl is larger than ln(ratio)*UT.
 * Each mirror leg is four long devices in series, so its 0.2 uA copies match to a few
 * tenths of a percent and vbl, a copy times a resistor, holds within a few mV.
 xg1a xg1s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in series, 160 um^2 near 0.7 V of overdrive for matching
@@ -53,7 +55,7 @@ xg2b xg2s2 vg xg2s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=
 xg2c xg2s3 vg xg2s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
 xg2d bgb vg xg2s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
 xq1 vss vss bga sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one emitter, about 0.1 uA
-xq2a vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight emitters, one instance each so the area ratio holds
+xq2a vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 24 emitters, one instance each so the area ratio holds
 xq2b vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2c vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2d vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
@@ -61,9 +63,25 @@ xq2e vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2f vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2g vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2h vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
-xrd bgb bge vss sky130_fd_pr__res_high_po w=0.35 l=538 $ R1, ln(8)*UT over about 0.1 uA
-xrca bga vss vss sky130_fd_pr__res_high_po w=0.35 l=5908 $ Rc, sets the CTAT share against R1
-xrcb bgb vss vss sky130_fd_pr__res_high_po w=0.35 l=5908 $ matches xrca
+xq2i vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2j vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2k vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2l vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2m vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2n vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2o vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2p vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2q vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2r vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2s vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2t vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2u vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2v vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2w vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2x vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xrd bgb bge vss sky130_fd_pr__res_high_po w=0.35 l=826 $ R1, ln(24)*UT over about 0.1 uA
+xrca bga vss vss sky130_fd_pr__res_high_po w=0.35 l=6006 $ Rc, sets the CTAT share against R1
+xrcb bgb vss vss sky130_fd_pr__res_high_po w=0.35 l=6006 $ matches xrca
 
 * bandgap amplifier
 xa0 at vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.2 uA tail, a fifth of xn1
@@ -98,12 +116,12 @@ xg6a xg6s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.
 xg6b xg6s2 vg xg6s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
 xg6c xg6s3 vg xg6s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
 xg6d vbl vg xg6s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
-xrb vbl vss vss sky130_fd_pr__res_high_po w=0.35 l=1577 $ vbl at 0.65 V
+xrb vbl vss vss sky130_fd_pr__res_high_po w=0.35 l=1591 $ vbl at 0.65 V
 xg5a xg5s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA
 xg5b xg5s2 vg xg5s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
 xg5c xg5s3 vg xg5s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
 xg5d vr vg xg5s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
-xrv vr vss vss sky130_fd_pr__res_high_po w=0.35 l=2265 $ vr about 0.74 V with the 0.1 uA of xsh
+xrv vr vss vss sky130_fd_pr__res_high_po w=0.35 l=2285 $ vr about 0.74 V with the 0.1 uA of xsh
 
 * flat mirror
 xg4a xg4s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA into the diode below
