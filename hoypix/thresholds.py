@@ -13,12 +13,12 @@ THRESHOLD_SOURCES = {"lo": "vthl", "hi": "vthh"}
 OUTPUTS = {"lo": "comp_lo", "hi": "comp_hi"}
 
 # Each transient carries one hit for each comparator, the small one first.
-PULSE_AT = {"lo": 100e-9, "hi": 450e-9}
-WINDOW_END = {"lo": 440e-9, "hi": 750e-9}
-WINDOW = "tran 1n 750n 0 1n"
+PULSE_AT = {"lo": 50e-9, "hi": 330e-9}
+WINDOW_END = {"lo": 320e-9, "hi": 600e-9}
+WINDOW = "tran 1n 600n 0 1n"
 
 # Search settings: charge in electrons, threshold voltage in volts
-CHARGE_TOLERANCE = 12
+CHARGE_TOLERANCE = 20
 VOLTAGE_TOLERANCE = 0.2e-3
 PROXY_TOLERANCE = 0.01
 SATURATION = 0.4

@@ -33,7 +33,9 @@ def reference(settings, workdir):
         print(f"shaper baseline {base:.4f} V, {gain['lo'] * 1e6:.2f} and {gain['hi'] * 1e6:.2f} uV/e")
 
         # find the mismatch-free thresholds at code 8
-        found = thresholds_at(search, {"lo": 8, "hi": 8}, NOMINAL, supply, step=300.0)
+        # The comparators fire about a third above their static thresholds.
+        guesses = {side: 1.3 * NOMINAL[side] for side in SIDES}
+        found = thresholds_at(search, {"lo": 8, "hi": 8}, guesses, supply, step=300.0)
         print(f"reference: {search.transients} transients")
     return volts, gain, found
 
