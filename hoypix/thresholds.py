@@ -120,6 +120,11 @@ class Search:
         tops = {side: self.spice.measure(f"meas tran top_{side} max v(xafe.shp) {self.window(side)}") for side in SIDES}
         return base, tops
 
+    def baseline(self):
+        """Shaper baseline from a short transient that ends before the first hit."""
+        self.spice.run(f"tran 1n {PULSE_AT['lo']:.6g} 0 1n")
+        return self.spice.measure(f"meas tran base avg v(xafe.shp) from=20n to={PULSE_AT['lo'] - 1e-9:.6g}")
+
     def fired(self, supply):
         """Whether each comparator's output crossed half the supply in its window."""
         return {side: self.spice.measure(f"meas tran out_{side} max v({OUTPUTS[side]}) {self.window(side)}") > 0.5 * supply

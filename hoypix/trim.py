@@ -37,7 +37,7 @@ def reference(settings, workdir):
         guesses = {side: 1.3 * NOMINAL[side] for side in SIDES}
         found = thresholds_at(search, {"lo": 8, "hi": 8}, guesses, supply, step=300.0)
         print(f"reference: {search.transients} transients")
-    return volts, gain, found
+    return volts, gain, found, base
 
 
 def main():
@@ -46,7 +46,7 @@ def main():
     supply = settings["vdd"]
     print(f"trim bench at {settings['corner']}, seed {settings['seed'] or 'none'}")
 
-    volts, gain, target = reference(settings, workdir)
+    volts, gain, target, base = reference(settings, workdir)
     print(f"vthl_v = {volts['lo']:.5f}")
     print(f"vthh_v = {volts['hi']:.5f}")
     for side in SIDES:
@@ -54,10 +54,12 @@ def main():
     step = {side: CODE_STEP_V / gain[side] for side in SIDES}
 
     with Search(settings, workdir, "sample", volts["lo"], volts["hi"]) as search:
-        # measure the untrimmed thresholds
-        untrimmed = thresholds_at(search, {"lo": 8, "hi": 8}, target, supply)
-        base, _ = search.peaks()
-        print(f"sample shaper baseline {base:.4f} V")
+        # Start from the target moved by the sample's own baseline, which carries
+        # most of the spread, then measure the untrimmed thresholds.
+        shift = search.baseline() - base
+        print(f"sample shaper baseline {shift * 1e3:+.2f} mV from the reference")
+        guesses = {side: target[side] - shift / gain[side] for side in SIDES}
+        untrimmed = thresholds_at(search, {"lo": 8, "hi": 8}, guesses, supply)
         for side in SIDES:
             print(f"{side} code  8: {untrimmed[side]:.1f} e")
 
