@@ -130,9 +130,9 @@ class Search:
         return {side: self.spice.measure(f"meas tran out_{side} max v({OUTPUTS[side]}) {self.window(side)}") > 0.5 * supply
                 for side in SIDES}
 
-    def charges(self, guesses, supply, step=150.0):
+    def charges(self, guesses, supply, step=150.0, tolerance=CHARGE_TOLERANCE):
         """Charge at which each comparator just fires, both searched in the same transients."""
-        searches = {side: FalsePosition(guesses[side], step, CHARGE_TOLERANCE, PROXY_TOLERANCE, falling=True,
+        searches = {side: FalsePosition(guesses[side], step, tolerance, PROXY_TOLERANCE, falling=True,
                                           saturation=SATURATION * supply)
                     for side in SIDES}
         charges = dict(guesses)

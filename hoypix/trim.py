@@ -11,10 +11,10 @@ NOMINAL = {"lo": LOWER_E, "hi": UPPER_E}
 NAMES = {"lo": "_lo", "hi": ""}
 
 
-def thresholds_at(search, codes, guesses, supply, step=150.0):
+def thresholds_at(search, codes, guesses, supply, step=150.0, tolerance=20.0):
     for side in SIDES:
         search.set_code(side, codes[side], supply)
-    return search.charges(guesses, supply, step)
+    return search.charges(guesses, supply, step, tolerance)
 
 
 def reference(settings, workdir):
@@ -35,7 +35,8 @@ def reference(settings, workdir):
         # find the mismatch-free thresholds at code 8
         # The comparators fire about a third above their static thresholds.
         guesses = {side: 1.3 * NOMINAL[side] for side in SIDES}
-        found = thresholds_at(search, {"lo": 8, "hi": 8}, guesses, supply, step=300.0)
+        # An error here moves every sample alike, so it leaves the spread as it is.
+        found = thresholds_at(search, {"lo": 8, "hi": 8}, guesses, supply, step=300.0, tolerance=60.0)
         print(f"reference: {search.transients} transients")
     return volts, gain, found, base
 
@@ -59,7 +60,7 @@ def main():
         shift = search.baseline() - base
         print(f"sample shaper baseline {shift * 1e3:+.2f} mV from the reference")
         guesses = {side: target[side] - shift / gain[side] for side in SIDES}
-        untrimmed = thresholds_at(search, {"lo": 8, "hi": 8}, guesses, supply)
+        untrimmed = thresholds_at(search, {"lo": 8, "hi": 8}, guesses, supply, tolerance=40.0)
         for side in SIDES:
             print(f"{side} code  8: {untrimmed[side]:.1f} e")
 
