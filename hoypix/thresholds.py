@@ -139,6 +139,8 @@ class Search:
         while not all(search.done for search in searches.values()):
             for side, search in searches.items():
                 if not search.done:
+                    if search.next() < 0:
+                        raise ValueError(f"the {side} comparator fires without a hit, so its threshold is out of reach")
                     charges[side] = max(search.next(), 50.0)
             self.pulses(charges)
             values = self.proxies(supply)
