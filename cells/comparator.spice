@@ -75,7 +75,7 @@ XMTP3 t3_n t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * itr is mostly a voltage over res_high_po, and the pair's gm follows the same
 * resistor, so one unit stays near 0.73 mV at the input over temperature.
 XMREF itr itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=26
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 26 unit fingers, 9.1 nA per unit; one draw scales every unit alike
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 26 unit fingers, about 9.5 nA per unit; one draw scales every unit alike
 
 * trim units
 * Every unit is a separate instance so that each one gets its own mismatch draw.
