@@ -13,12 +13,12 @@ THRESHOLD_SOURCES = {"lo": "vthl", "hi": "vthh"}
 OUTPUTS = {"lo": "comp_lo", "hi": "comp_hi"}
 
 # Each transient carries one hit for each comparator, the small one first.
-PULSE_AT = {"lo": 100e-9, "hi": 450e-9}
-WINDOW_END = {"lo": 440e-9, "hi": 750e-9}
-WINDOW = "tran 1n 750n 0 1n"
+PULSE_AT = {"lo": 50e-9, "hi": 330e-9}
+WINDOW_END = {"lo": 320e-9, "hi": 600e-9}
+WINDOW = "tran 1n 600n 0 1n"
 
 # Search settings: charge in electrons, threshold voltage in volts
-CHARGE_TOLERANCE = 12
+CHARGE_TOLERANCE = 20
 VOLTAGE_TOLERANCE = 0.2e-3
 PROXY_TOLERANCE = 0.01
 SATURATION = 0.4
@@ -120,20 +120,27 @@ class Search:
         tops = {side: self.spice.measure(f"meas tran top_{side} max v(xafe.shp) {self.window(side)}") for side in SIDES}
         return base, tops
 
+    def baseline(self):
+        """Shaper baseline from a short transient that ends before the first hit."""
+        self.spice.run(f"tran 1n {PULSE_AT['lo']:.6g} 0 1n")
+        return self.spice.measure(f"meas tran base avg v(xafe.shp) from=20n to={PULSE_AT['lo'] - 1e-9:.6g}")
+
     def fired(self, supply):
         """Whether each comparator's output crossed half the supply in its window."""
         return {side: self.spice.measure(f"meas tran out_{side} max v({OUTPUTS[side]}) {self.window(side)}") > 0.5 * supply
                 for side in SIDES}
 
-    def charges(self, guesses, supply, step=150.0):
+    def charges(self, guesses, supply, step=150.0, tolerance=CHARGE_TOLERANCE):
         """Charge at which each comparator just fires, both searched in the same transients."""
-        searches = {side: FalsePosition(guesses[side], step, CHARGE_TOLERANCE, PROXY_TOLERANCE, falling=True,
+        searches = {side: FalsePosition(guesses[side], step, tolerance, PROXY_TOLERANCE, falling=True,
                                           saturation=SATURATION * supply)
                     for side in SIDES}
         charges = dict(guesses)
         while not all(search.done for search in searches.values()):
             for side, search in searches.items():
                 if not search.done:
+                    if search.next() < 0:
+                        raise ValueError(f"the {side} comparator fires without a hit, so its threshold is out of reach")
                     charges[side] = max(search.next(), 50.0)
             self.pulses(charges)
             values = self.proxies(supply)
@@ -147,9 +154,11 @@ class Search:
         for side in SIDES:
             self.set_threshold(side, 1.5)
         self.pulses(charges)
-        _, tops = self.peaks()
-        searches = {side: FalsePosition(tops[side] - 5e-3, 4e-3, VOLTAGE_TOLERANCE, PROXY_TOLERANCE, falling=False,
-                                          saturation=SATURATION * supply)
+        base, tops = self.peaks()
+
+        # The comparator fires on a pulse that rises about a fifth above its threshold.
+        searches = {side: FalsePosition(tops[side] - 0.2 * (tops[side] - base), 4e-3, VOLTAGE_TOLERANCE,
+                                        PROXY_TOLERANCE, falling=False, saturation=SATURATION * supply)
                     for side in SIDES}
         while not all(search.done for search in searches.values()):
             for side, search in searches.items():

@@ -11,10 +11,10 @@ NOMINAL = {"lo": LOWER_E, "hi": UPPER_E}
 NAMES = {"lo": "_lo", "hi": ""}
 
 
-def thresholds_at(search, codes, guesses, supply, step=150.0):
+def thresholds_at(search, codes, guesses, supply, step=150.0, tolerance=20.0):
     for side in SIDES:
         search.set_code(side, codes[side], supply)
-    return search.charges(guesses, supply, step)
+    return search.charges(guesses, supply, step, tolerance)
 
 
 def reference(settings, workdir):
@@ -33,9 +33,12 @@ def reference(settings, workdir):
         print(f"shaper baseline {base:.4f} V, {gain['lo'] * 1e6:.2f} and {gain['hi'] * 1e6:.2f} uV/e")
 
         # find the mismatch-free thresholds at code 8
-        found = thresholds_at(search, {"lo": 8, "hi": 8}, NOMINAL, supply, step=300.0)
+        # The comparators fire about a third above their static thresholds.
+        guesses = {side: 1.3 * NOMINAL[side] for side in SIDES}
+        # An error here moves every sample alike, so it leaves the spread as it is.
+        found = thresholds_at(search, {"lo": 8, "hi": 8}, guesses, supply, step=300.0, tolerance=60.0)
         print(f"reference: {search.transients} transients")
-    return volts, gain, found
+    return volts, gain, found, base
 
 
 def main():
@@ -44,7 +47,7 @@ def main():
     supply = settings["vdd"]
     print(f"trim bench at {settings['corner']}, seed {settings['seed'] or 'none'}")
 
-    volts, gain, target = reference(settings, workdir)
+    volts, gain, target, base = reference(settings, workdir)
     print(f"vthl_v = {volts['lo']:.5f}")
     print(f"vthh_v = {volts['hi']:.5f}")
     for side in SIDES:
@@ -52,10 +55,12 @@ def main():
     step = {side: CODE_STEP_V / gain[side] for side in SIDES}
 
     with Search(settings, workdir, "sample", volts["lo"], volts["hi"]) as search:
-        # measure the untrimmed thresholds
-        untrimmed = thresholds_at(search, {"lo": 8, "hi": 8}, target, supply)
-        base, _ = search.peaks()
-        print(f"sample shaper baseline {base:.4f} V")
+        # Start from the target moved by the sample's own baseline, which carries
+        # most of the spread, then measure the untrimmed thresholds.
+        shift = search.baseline() - base
+        print(f"sample shaper baseline {shift * 1e3:+.2f} mV from the reference")
+        guesses = {side: target[side] - shift / gain[side] for side in SIDES}
+        untrimmed = thresholds_at(search, {"lo": 8, "hi": 8}, guesses, supply, tolerance=40.0)
         for side in SIDES:
             print(f"{side} code  8: {untrimmed[side]:.1f} e")
 
