@@ -14,6 +14,7 @@ xcsa in core fg cout tp vfb ib_csa vdd 0 csa
 vinj fg core dc 0 ac 1
 iinj 0 fg dc 0 ac 0
 xshaper cout sin amp amp shp vfb vshin ib_shp vdd 0 shaper
+xwires in cout sin shp 0 core_wires
 xbaseline shp vbl sin ib_bl vdd 0 baseline
 xbias vbl vfb vshin ib_csa ib_shp ib_bl ib_clo ib_chi itr_lo itr_hi vdd 0 bias
 xclo ib_clo ib_clo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8

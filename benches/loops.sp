@@ -9,6 +9,7 @@ xsen det in hv 0 sensor ileak=20n
 vtp tp 0 0
 xcsa in core core cout tp vfb ib_csa vdd 0 csa
 xshaper cout sin amp fb shp vfb vshin ib_shp vdd 0 shaper
+xwires in cout sin shp 0 core_wires
 vinj fb amp dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 xbaseline shp vbl sin ib_bl vdd 0 baseline
@@ -22,6 +23,7 @@ vthh vthh 0 1.15
 xsen2 det2 in2 hv 0 sensor ileak=20n
 xcsa2 in2 core2 core2 cout2 tp vfb2 ib_csa2 vdd 0 csa
 xshaper2 cout2 sin2 amp2 amp2 shp2 vfb2 vshin2 ib_shp2 vdd 0 shaper
+xwires2 in2 cout2 sin2 shp2 0 core_wires
 xbaseline2 hin vbl2 sin2 ib_bl2 vdd 0 baseline
 vinj2 hin shp2 dc 0 ac 1
 iinj2 0 hin dc 0 ac 0

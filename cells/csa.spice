@@ -36,7 +36,6 @@ XCc core vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 118 fF, loop crossover nea
 XMso vdd fg out vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 $ weak inversion for the most gm per current
 XMsob out ibf ssob vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 6 uA, the output node carries about 0.35 pF
 XRsob ssob vss vss sky130_fd_pr__res_high_po w=0.35 l=26 $ 27 kohm
-Cwout out vss 10f $ routing to the PZC network
 
 * feedback
 XCf in out sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32 $ 40 fF, 48 mV at 12 ke
@@ -49,8 +48,6 @@ XMf fx vfb out out sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=
 XMcf in vfb fx fx sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, so the gate on vfb leaves Mf in saturation; own deep n-well, no wider because its channel noise reaches the input above gm/C of fx
 
 * test pulse
-XCtp tp in sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ 5 fF, 12 ke from a 0.38 V step
+XCtp tp in sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, the smallest unit the kit generator draws, 12 ke from a 0.21 V step
 
-* wire loads
-Cwin in vss 5f $ input routing to the bump
 .ends csa

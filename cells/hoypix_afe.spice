@@ -15,6 +15,9 @@ xcomp_hi shp vthh th0 th1 th2 th3 vss ib_chi itr_hi comp_hi vdd vss comparator
 xbias vbl vfb vshin ib_csa ib_shp ib_bl ib_clo ib_chi itr_lo itr_hi vdd vss bias
 
 * wire loads
+* The drawn leaves take their own wiring from extraction, and the configuration that
+* simulates their layout swaps core_wires for an empty cell.
+xwires in cout sin shp vss core_wires
 Cwvfb vfb vss 20f $ Mf gate line across the amplifier and the PZC network
 Cwbias ib_csa vss 10f $ bias lines
 .ends hoypix_afe

@@ -47,7 +47,4 @@ XRs8 rs7 fb vss sky130_fd_pr__res_high_po w=0.35 l=200.2
 XMfo vdd amp shp shp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in deep n-well, body on source, wide so the amplifier output sits low
 XMfs shp ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.5 uA
 
-* wire loads
-Cwsin sin vss 5f $ routing
-Cwshp shp vss 10f $ routing to both comparators and the holder
 .ends shaper

@@ -6,7 +6,7 @@ from .spice import Session, compose
 
 LOWER_E = 1400
 UPPER_E = 12000
-CTP = 2e-15 * (1.43 + 0.15) ** 2
+CTP = 2e-15 * (2 + 0.15) ** 2
 SIDES = ("lo", "hi")
 CODE_SOURCES = {"lo": "vtl", "hi": "vth"}
 THRESHOLD_SOURCES = {"lo": "vthl", "hi": "vthh"}
