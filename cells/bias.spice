@@ -34,10 +34,10 @@ xo2 o2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.
 xo2c ib_shp vpc o2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, copy of xp4c
 xo3 o3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.2 uA, the holder needs only its 20 nA tail
 xo3c ib_bl vpc o3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, one finger of xp4c
-xo4 o4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA, copy of xp4
-xo4c ib_clo vpc o4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, copy of xp4c
-xo5 o5 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA, copy of xp4
-xo5c ib_chi vpc o5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, copy of xp4c
+xo4 o4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.4 uA, two fingers of xp4
+xo4c ib_clo vpc o4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, two fingers of xp4c
+xo5 o5 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.4 uA, two fingers of xp4
+xo5c ib_chi vpc o5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, two fingers of xp4c
 xo6 o6 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA PTAT for the flat reference
 xo6c va vpc o6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, copy of xp4c
 
@@ -57,17 +57,28 @@ xt1 t1 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xt1c itr_lo vpc t1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode
 xt2 t2 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA
 xt2c itr_hi vpc t2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode
+* A fifth of each trim reference is PTAT, because the comparator pair's gm does not
+* quite follow 1/R, and a flat unit alone moved the trim step by -6.7 % from -40 to 85 C.
+xt1pa t1pa vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four core fingers in series, about 50 nA PTAT
+xt1pb t1pb vp t1pa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series, so the slope over temperature is the core's own
+xt1pc t1pc vp t1pb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series
+xt1pd t1pd vp t1pc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series
+xt1pe itr_lo vpc t1pd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode
+xt2pa t2pa vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xt1pa
+xt2pb t2pb vp t2pa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series
+xt2pc t2pc vp t2pb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series
+xt2pd t2pd vp t2pc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series
+xt2pe itr_hi vpc t2pd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode
 xt3 t3 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 150 nA replica current
 xt3c vfb vpc t3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode
-xt4 t4 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA lifts vshin above vr
+xt4 t4 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA through xsh
 xt4c vshin vpc t4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode
-xsh vshin vshin vr vr sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ in deep n-well, puts vshin about 0.25 V above vr
+xsh vshin vshin vr vr sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in deep n-well, a copy of the shaper's output follower, so vshin sits near VBL plus its gate-source voltage
 xcs vss vshin vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.7 pF, the shaper amplifies noise on vshin by 1 + Cpz/Cs
 
 * feedback replica
-xm1 vfb vfb m1 vx sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ten Mf units at 15 nA each
-xm2 m1 vfb vx vx sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Mf unit source end
-xmx vx vx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the replica source near 0.6 V
+xm1 vfb vfb vx vx sky130_fd_pr__nfet_01v8 w=11 l=2 m=10 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ ten Mf copies at 15 nA each, in deep n-well, body on source
+xmx vx vx vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ holds the replica source and so the amplifier output near 0.53 V, which leaves the load cascode its headroom at ss
 xcf vss vfb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.7 pF keeps vfb quiet against the Mf and Mpz gate coupling
 
 .ends bias
