@@ -57,6 +57,8 @@ xt1 t1 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xt1c itr_lo vpc t1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode
 xt2 t2 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA
 xt2c itr_hi vpc t2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode
+
+* trim reference share
 * A fifth of each trim reference is PTAT, because the comparator pair's gm does not
 * quite follow 1/R, and a flat unit alone moved the trim step by -6.7 % from -40 to 85 C.
 xt1pa t1pa vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four core fingers in series, about 50 nA PTAT
@@ -69,6 +71,8 @@ xt2pb t2pb vp t2pa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16
 xt2pc t2pc vp t2pb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series
 xt2pd t2pd vp t2pc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series
 xt2pe itr_hi vpc t2pd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode
+
+* replica and shaper-input currents
 xt3 t3 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 150 nA replica current
 xt3c vfb vpc t3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode
 xt4 t4 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA lifts vshin above vr

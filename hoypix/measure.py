@@ -10,27 +10,6 @@ def pulse_current(electrons, width=10e-9):
     return electrons * ELECTRON / width
 
 
-def bisect_threshold(fires, low, high, resolution):
-    """Find the smallest charge at which fires(charge) is true.
-
-    fires must be false at low and true at high; the search stops once the
-    bracket is narrower than resolution and returns its midpoint.
-    """
-    if resolution <= 0:
-        raise ValueError("resolution must be positive")
-    if fires(low):
-        raise ValueError(f"already fires at the low end ({low})")
-    if not fires(high):
-        raise ValueError(f"does not fire at the high end ({high})")
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
-        if fires(middle):
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
-
-
 class FalsePosition:
     """Root of a monotonic function by stepping out to a bracket, then Illinois regula falsi.
 
@@ -114,15 +93,6 @@ def code_for(target, threshold, code, step):
     if step == 0:
         raise ValueError("a zero step per code cannot trim")
     return min(15, max(0, code + round((target - threshold) / step)))
-
-
-def pick_code(threshold_0, threshold_15, target):
-    """Trim code whose threshold, interpolated between codes 0 and 15, lies nearest the target."""
-    span = threshold_15 - threshold_0
-    if span == 0:
-        raise ValueError("codes 0 and 15 give the same threshold")
-    code = round(15 * (target - threshold_0) / span)
-    return min(15, max(0, code))
 
 
 def counts_from_bits(levels, high=0.5):

@@ -11,33 +11,6 @@ def test_pulse_current_carries_the_charge():
     assert measure.pulse_current(6000, 10e-9) * 10e-9 == pytest.approx(6000 * measure.ELECTRON)
 
 
-def test_bisect_finds_a_known_threshold():
-    found = measure.bisect_threshold(lambda charge: charge >= 1234.0, 0, 5000, 1)
-    assert found == pytest.approx(1234.0, abs=1)
-
-
-def test_bisect_refuses_a_bracket_that_does_not_straddle():
-    with pytest.raises(ValueError):
-        measure.bisect_threshold(lambda charge: True, 0, 10, 1)
-    with pytest.raises(ValueError):
-        measure.bisect_threshold(lambda charge: False, 0, 10, 1)
-
-
-@pytest.mark.parametrize("first, last", [(11000.0, 13000.0), (13000.0, 11000.0)])
-def test_pick_code_in_both_directions(first, last):
-    code = measure.pick_code(first, last, 12000.0)
-    assert code in (7, 8)
-    assert measure.pick_code(first, last, first) == 0
-    assert measure.pick_code(first, last, last) == 15
-
-
-def test_pick_code_clamps_and_refuses_a_flat_trim():
-    assert measure.pick_code(11000.0, 13000.0, 20000.0) == 15
-    assert measure.pick_code(11000.0, 13000.0, 0.0) == 0
-    with pytest.raises(ValueError):
-        measure.pick_code(12000.0, 12000.0, 12000.0)
-
-
 def test_counts_from_bits_reads_least_significant_first():
     assert measure.counts_from_bits([1.0, 0.0, 1.0] + [0.0] * 9) == 5
     assert measure.counts_from_bits([0.0, 1.0]) == 2
