@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut of the channel was brought up at
-typical. It gives what was seen, the cause and the fix. They are kept so that the same
-mistake is not made twice.
+Each failure below was met while the channel was brought up, first at typical and then,
+after the plan's revision, over corners and mismatch and in layout. It gives what was
+seen, the cause and the fix. They are kept so that the same mistake is not made twice.
 
 Amplifier loop rang with a long feedback stack
 ----------------------------------------------
@@ -165,6 +165,99 @@ first, record the buffer outputs, and drive the co-simulated logic from them in 
 small deck. On the first-cut channel at tt and 10 nA the counts of every hit were the same
 as in the joint run, and the classification took 2 CPU-minutes. The two-hit bench still
 runs the chain and the logic in one deck.
+
+Mf and Mpz drains at different levels
+-------------------------------------
+
+With Mf and the Mpz units at 2 um length, the Mpz to Mf current ratio was 0.945 at tt,
+1.05 at ss_cold and 0.895 at ff_hot. The drain of Mf sits on the amplifier input, 1.0 to
+1.8 V over the corners, while the Mpz drains sit on the shaper input, and the output
+conductance of a 2 um device in weak inversion moves its current about 12 % over that
+range (still 9 % at 3 um). Mf and each Mpz unit now have an lvt cascode with its gate on
+vfb, so every drain sits about 0.1 V above the amplifier output. The ratio is 0.996,
+1.003 and 0.992 at the three corners.
+
+Noise of the Mf cascode
+-----------------------
+
+The first Mf cascode (w=12 um) added about as much output noise as Mf itself, because its
+channel noise reaches the input above gm/C of its source node, a few MHz at 20 nA. It was
+narrowed to w=8 um. A native cascode put the drain 0.65 V above the output and left no
+headroom at ss_cold, so it was dropped.
+
+Shaper loop below 60 degrees with a distributed Rs
+--------------------------------------------------
+
+Rs of 1.6 Mohm is eight res_high_po segments, whose body capacitance the kit's model
+places at each segment's ends, so no extra capacitors are added. That line delays the Rs
+current by about RC/6, and with an ideal resistor instead the peak came 13 ns earlier. A
+folded-cascode shaper amplifier of 2 to 8 uA reached only 43 to 55 degrees against the
+line and the output RC, and without the RC the shaper rang (-111 mV of undershoot on a
+194 mV pulse). The shaper amplifier is now a single differential stage followed by an lvt
+source follower, whose 1/gm against the comparator inputs is the third pole, and Cs went
+from 8.6 to 11 fF to raise the feedback factor. The loop has 82 to 93 degrees at the three
+corners, and the gain is still above 15 uV/e.
+
+Standing current through Rs
+---------------------------
+
+With the shaper output at VBL and its input near 1.1 V, Rs carried 0.26 uA, so the holder
+ran at 0.32 uA, was noisy and fast, and left a -36 mV undershoot. The output follower
+drops the output to VBL from the level of the shaper input, so Rs carries only 20 to
+50 nA.
+
+Amplifier open-loop gain short of 66 dB
+---------------------------------------
+
+A single PMOS load (w=5 l=4) gave 61.7, 53.8 and 60.8 dB at tt, ss_cold and ff_hot,
+limited by the load and by the short input device's output conductance. Longer load and
+bias devices (l=8) and a longer folding cascode gave 65.1, 60.4 and 64.4 dB. A cascode on
+the load, with the amplifier output moved from 0.6 to 0.53 V for its headroom at ss,
+gives 69.1, 66.5 and 66.5 dB.
+
+Folding sink noise at ff_hot
+----------------------------
+
+With 0.12 V across the sink's degeneration resistor the sink made half of the input
+device's noise, and ENC at ff_hot was 234 e. A 0.25 V drop and a wider sink, a shorter
+shaper input pair, Rs raised from 1.2 to 1.6 Mohm, narrower cascodes and a 7 uA shaper
+tail brought it to about 198 e.
+
+Trim unit four times too large
+------------------------------
+
+The first trim unit was 2.05 mV at the comparator input (a step of about 270 e), because
+its reference device was longer than the units. The reference is now 26 unit fingers, the
+unit about 0.74 mV, and a fifth of the trim current is PTAT, since the pre-amplifier's gm
+does not follow 1/R exactly and a flat unit moved the step by -6.7 % from -40 to 85 C.
+
+Slow upper comparator
+---------------------
+
+At the upper threshold, 0.2 to 0.3 V above the baseline, the pre-amplifier sits fully
+switched until the pulse arrives and its loads recover slowly, so a 35 ns pulse had to
+exceed the static threshold by about 60 mV, and that overdrive moved 6.9 mV from -40 to
+85 C (about 400 e). The second stage now runs at the pre-amplifier's current (1 uA), and
+the overdrive moves 0.6 to 0.7 mV.
+
+Operating point between two states
+----------------------------------
+
+With the hysteresis on, the lower comparator has two stable states near its threshold, and
+gmin and source stepping failed in the trim and seeded-noise decks. Every command bench
+now sets both comparator outputs low with .nodeset before the operating point.
+
+Bandgap too slow to start
+-------------------------
+
+A bandgap on the vertical PNP held VBL within 0.05 to 0.45 mV from -40 to 85 C and cut its
+mismatch spread from about 16 to 3.3 mV rms, but the bias cell then settled 27 to 50 us
+after the supply ramp against the start-up row's 20 us. The bandgap starts after the core,
+its start-up device pulls the amplifier output to ground, every leg overshoots, and the
+amplifier then rings with a period near 10 us. About ten start-up variants were tried
+(weaker pulls, capacitors on the amplifier output, other ratios, a start-up into the other
+input), none under 24 us. VBL went back to the flat reference, and its spread and drift
+stand in the threshold rows below.
 
 Rows still missed
 -----------------
