@@ -29,5 +29,7 @@ meas tran ianalog avg i(vdd) from=1u to=2u
 meas tran ilogic avg i(vddd) from=1u to=2u
 let microwatt = -(ianalog + ilogic) * const.supply * 1e6
 echo supply_uw = $&microwatt
+let analog = -ianalog * const.supply * 1e6
+echo analog_uw = $&analog
 .endc
 .end

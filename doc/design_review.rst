@@ -197,7 +197,7 @@ reviewed again by one reviewer who had no part in it.
      - threatens threshold_drift, degrades threshold_spread
      - Drift budget of 120 e with each threshold's change printed at each code, and an
        untrimmed spread of at most 230 e at either threshold.
-     - ``threshold_drift``, ``threshold_spread``, ``threshold_spread_lo``
+     - ``threshold_drift``, ``threshold_spread``, ``threshold_spread_lower``
 
 Findings of the first channel
 -----------------------------
@@ -230,7 +230,7 @@ These faults were found in the results of the first channel rather than in the p
      - makes threshold_spread unreadable
      - Both comparators are trimmed in the same transients toward the mismatch-free
        design's own test-pulse threshold at code 8.
-     - ``threshold_spread``, ``threshold_spread_lo``
+     - ``threshold_spread``, ``threshold_spread_lower``
    * - F3
      - The trim bench took about 11 CPU-minutes a sample, so the whole run was about 550
        CPU-minutes, beyond what a 2-core machine finishes in 120 minutes.
