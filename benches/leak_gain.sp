@@ -24,6 +24,10 @@ chi10 hi10 0 2f
 clo20 lo20 0 2f
 chi20 hi20 0 2f
 
+
+* Start both comparators low, because the lower one's hysteresis gives the
+* operating point two solutions near its threshold.
+.nodeset v(lo10)=0 v(hi10)=0 v(lo20)=0 v(hi20)=0
 .control
 save v(xafe10.shp) v(xafe20.shp)
 tran 0.2n 2.3u

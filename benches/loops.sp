@@ -35,6 +35,10 @@ chi chi 0 2f
 clo2 clo2 0 2f
 chi2 chi2 0 2f
 
+
+* Start both comparators low, because the lower one's hysteresis gives the
+* operating point two solutions near its threshold.
+.nodeset v(clo)=0 v(chi)=0 v(clo2)=0 v(chi2)=0
 .control
 * voltage and current injection at each break, combined as Middlebrook's return ratio
 ac dec 40 1 2g

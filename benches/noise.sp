@@ -29,6 +29,10 @@ cpad2 pad2 0 1f
 itest 0 det2 dc 0 ac 1
 .csparam leakage={ileak}
 
+
+* Start both comparators low, because the lower one's hysteresis gives the
+* operating point two solutions near its threshold.
+.nodeset v(comp_lo)=0 v(comp_hi)=0
 .control
 tran 0.2n 1.4u
 meas tran base avg v(xafe.shp) from=0.8u to=0.99u

@@ -23,6 +23,10 @@ xafe in tp vthl vthh off off off on off off off on comp_lo comp_hi vdd 0 hoypix_
 xside comp_lo comp_hi lo_d hi_d vddd 0 logic_side
 .csparam supply={vdd}
 
+
+* Start both comparators low, because the lower one's hysteresis gives the
+* operating point two solutions near its threshold.
+.nodeset v(comp_lo)=0 v(comp_hi)=0
 .control
 tran 1n 2u
 meas tran ianalog avg i(vdd) from=1u to=2u

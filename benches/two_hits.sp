@@ -34,6 +34,10 @@ rgate gate_s gate 1k
 vgate gate_s 0 {vdd}
 xlogic lo_d hi_d clk rst_n gate gate c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c0_9 c0_10 c0_11 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c1_9 c1_10 c1_11 vddd 0 logic_cosim
 
+
+* Start both comparators low, because the lower one's hysteresis gives the
+* operating point two solutions near its threshold.
+.nodeset v(comp_lo)=0 v(comp_hi)=0
 .control
 save v(xafe.shp) v(comp_lo) v(comp_hi) v(c0_0) v(c0_1) v(c0_2) v(c0_3) v(c0_4) v(c0_5) v(c0_6) v(c0_7) v(c0_8) v(c0_9) v(c0_10) v(c0_11) v(c1_0) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(c1_6) v(c1_7) v(c1_8) v(c1_9) v(c1_10) v(c1_11)
 tran 0.5n 2.8u

@@ -117,7 +117,7 @@ def replay(spice, workdir, name, supply, sources, reads, stop):
         ".end",
     ])
     with Session(body + "\n", workdir, name) as logic_spice:
-        logic_spice.run(f"tran 0.1n {stop:.6g}")
+        logic_spice.run(f"tran 0.5n {stop:.6g}")
         return [read_counts(logic_spice, time) for time in reads]
 
 

@@ -8,8 +8,8 @@ from .thresholds import calibrate
 
 RAMP = 10e-6
 RESET_UNTIL = 15e-6
-HIT_AT = 100e-6
-READ_AT = 110e-6
+HIT_AT = 40e-6
+READ_AT = 45e-6
 HIT_E = 6000
 
 

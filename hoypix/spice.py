@@ -67,10 +67,12 @@ def compose(settings, body, overrides=""):
 class Session:
     """One ngspice process in pipe mode, driven command by command."""
 
-    def __init__(self, deck, workdir, name):
+    def __init__(self, deck, workdir, name, nodesets=False):
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(SPICEINIT)
+        if nodesets:
+            deck = with_nodesets(deck, self.workdir, name)
         self.deck = self.workdir / f"{name}.sp"
         self.deck.write_text(deck)
         self.log = open(self.workdir / f"{name}.log", "w")
@@ -141,6 +143,37 @@ class Session:
 
     def __exit__(self, *args):
         self.close()
+
+
+NODE_VALUE = re.compile(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+def with_nodesets(deck, workdir, name):
+    """The deck with a .nodeset for every node, from its own operating point.
+
+    A search runs many transients on one deck, and each starts from an operating
+    point. Without a guess the channel's needs gmin stepping and takes about 3 s, which
+    was more than half of every transient; from these nodesets it converges at once.
+    """
+    body, end = deck.rstrip().rsplit("\n", 1)
+    if end.strip().lower() != ".end":
+        raise SpiceError(f"{name}: the deck does not close with .end")
+    values = workdir / f"{name}_op.txt"
+    probe = workdir / f"{name}_op.sp"
+    probe.write_text(f"{body}\n.control\nop\nprint all > {values}\n.endc\n.end\n")
+    values.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", str(probe)], cwd=workdir, capture_output=True, text=True)
+    (workdir / f"{name}_op.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not values.is_file() or re.search(r"^\s*Error|Transient op started|aborted|singular", result.stdout, re.M | re.I):
+        raise SpiceError(f"{name}: the operating point for the nodesets failed, see {name}_op.log")
+    lines = []
+    for line in values.read_text().splitlines():
+        match = NODE_VALUE.match(line)
+        if match:
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise SpiceError(f"{name}: the operating point printed no node voltages")
+    return "\n".join([body, *lines, ".end"]) + "\n"
 
 
 def run_bench(main, label):

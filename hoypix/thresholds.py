@@ -13,9 +13,11 @@ THRESHOLD_SOURCES = {"lo": "vthl", "hi": "vthh"}
 OUTPUTS = {"lo": "comp_lo", "hi": "comp_hi"}
 
 # Each transient carries one hit for each comparator, the small one first.
-PULSE_AT = {"lo": 50e-9, "hi": 330e-9}
-WINDOW_END = {"lo": 320e-9, "hi": 600e-9}
-WINDOW = "tran 1n 600n 0 1n"
+# The small hit's tail adds about 1 % of its peak under the large one, the same in every
+# search, so it leaves differences between thresholds as they are.
+PULSE_AT = {"lo": 30e-9, "hi": 230e-9}
+WINDOW_END = {"lo": 220e-9, "hi": 430e-9}
+WINDOW = "tran 1n 430n 0 1n"
 
 # Search settings: charge in electrons, threshold voltage in volts
 CHARGE_TOLERANCE = 20
@@ -63,7 +65,7 @@ class Search:
         self.sensor = sensor
         self.transients = 0
         self.volts = {"lo": vthl, "hi": vthh}
-        self.spice = Session(compose(settings, bench_body(vthl, vthh), overrides), workdir, name)
+        self.spice = Session(compose(settings, bench_body(vthl, vthh), overrides), workdir, name, nodesets=True)
 
     def close(self):
         self.spice.close()

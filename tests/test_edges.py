@@ -74,3 +74,18 @@ def test_thin_keeps_a_falling_edge_and_refuses_a_garbled_trace():
     assert kept == [(0.0, 1.8), (1.0, 1.8), (2.0, 0.0), (3.0, 0.0)]
     with pytest.raises(ValueError):
         thin([0.0, 1.0], [0.0])
+
+
+def test_nodesets_refuse_a_deck_without_end(tmp_path):
+    from hoypix.spice import SpiceError, with_nodesets
+    with pytest.raises(SpiceError):
+        with_nodesets("* title\nr1 a 0 1k\n", tmp_path, "open")
+
+
+def test_nodesets_of_a_divider(tmp_path):
+    from hoypix.spice import with_nodesets
+    deck = with_nodesets("* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n", tmp_path, "divider")
+    values = dict(line[len(".nodeset v("):].split(")=") for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert float(values["b"]) == pytest.approx(1.5)
+    assert float(values["a"]) == pytest.approx(2.0)
+    assert deck.rstrip().endswith(".end")
