@@ -5,7 +5,6 @@ namespace eval lay {
     variable pins [dict create]
     variable stubs {}
     variable tracks [dict create]
-    variable risers [dict create]
     variable serial 0
 }
 
@@ -50,60 +49,83 @@ proc lay::via3 {x y} {
     sky130::via3_draw
 }
 
-# Open a new top cell
+# Open a new drawing cell
 proc lay::start {name} {
     variable cell $name
     variable pins [dict create]
     variable stubs {}
     variable tracks [dict create]
-    variable risers [dict create]
     load $name
     box values 0 0 0 0
 }
 
-# Kit generator for each device kind, and its gate-to-poly-contact distance
+# Kit generator, gate-to-poly-contact distance and ring layers of each kind
 proc lay::kind {type} {
     switch $type {
-        n    {return {sky130_fd_pr__nfet_01v8 0.275 psd psc psub}}
-        nlvt {return {sky130_fd_pr__nfet_01v8_lvt 0.275 psd psc psub}}
-        p    {return {sky130_fd_pr__pfet_01v8 0.32 nsd nsc nwell}}
-        plvt {return {sky130_fd_pr__pfet_01v8_lvt 0.32 nsd nsc nwell}}
+        n    {return {sky130_fd_pr__nfet_01v8 0.275 psd psc psub vss}}
+        nlvt {return {sky130_fd_pr__nfet_01v8_lvt 0.275 psd psc psub vss}}
+        p    {return {sky130_fd_pr__pfet_01v8 0.32 nsd nsc nwell vdd}}
+        plvt {return {sky130_fd_pr__pfet_01v8_lvt 0.32 nsd nsc nwell vdd}}
     }
     error "unknown device kind $type"
 }
 
-# Draw one transistor in its own cell and place its centre at x, y
-proc lay::mos {inst type w l x y drain gate source {tied 0}} {
+# Draw a kit device in a cell of its own and place its origin at x, y
+proc lay::generate {model params x y} {
     variable cell
-    variable pins
     variable serial
-    lassign [lay::kind $type] model reach
     set name ${cell}_[incr serial]
     load $name
     box values 0 0 0 0
-    set params [dict merge [sky130::${model}_defaults] \
-        [list w $w l $l nf 1 m 1 guard 0 botc [expr {!$tied}]]]
-    sky130::${model}_draw $params
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] $params]
     load $cell
     getcell $name child 0 0 parent [lay::g $x]um [lay::g $y]um
-
-    # Record pins: drain and source strips, top gate contact
-    set side [expr {$l / 2.0 + 0.145}]
-    dict set pins $name [dict create inst $inst x $x y $y w $w l $l type $type \
-        d [list [expr {$x - $side}] $drain] s [list [expr {$x + $side}] $source] \
-        g [list $x $gate] gy [expr {$y + $w / 2.0 + $reach}] tied $tied \
-        half [expr {$w / 2.0 + $reach + 0.165}]]
     return $name
 }
 
-# Place a row of single-finger devices with its ring's lower left corner at
-# x0, y0. Each entry is {inst w l drain gate source}. A short device whose
-# source is the ring's own supply loses its lower gate contact and takes its
-# source down to the ring in li, because at 0.15 um the drain and source
-# via pads would sit closer than the m1 and m2 rules allow.
-proc lay::row {type x0 y0 entries} {
-    set reach [lindex [lay::kind $type] 1]
-    set supply [expr {[string match p* $type] ? "vdd" : "vss"}]
+# One single-finger transistor centred at x, y. Drain and source stubs leave
+# their strips towards sides (up or down), the gate from its contact towards
+# gateside. A device whose gate is its drain is joined in m1 instead.
+proc lay::mos {inst type w l x y drain gate source tied sides gateside} {
+    variable pins
+    lassign [lay::kind $type] model reach
+    set diode [expr {$gate eq $drain}]
+    set name [lay::generate $model [list w $w l $l nf 1 m 1 guard 0 \
+        botc [expr {!$tied}]] $x $y]
+
+    set side [expr {$l / 2.0 + 0.145}]
+    set strip [expr {$sides eq "up" ? $y + $w / 2.0 - 0.13 : $y - $w / 2.0 + 0.13}]
+    set contact [expr {$w / 2.0 + $reach}]
+    set gatey [expr {$gateside eq "up" ? $y + $contact : $y - $contact}]
+
+    # Join a diode's drain strip to its lower gate contact
+    if {$diode} {
+        lay::rect m1 [expr {$x - $side - 0.115}] [expr {$y - $contact - 0.115}] \
+            $x [expr {$y - $w / 2.0 + 0.1}]
+    }
+
+    set found [dict create inst $inst]
+    dict set found d [list $drain [expr {$x - $side}] $strip $sides]
+    if {!$tied} {
+        dict set found s [list $source [expr {$x + $side}] $strip $sides]
+    }
+    if {!$diode} {
+        dict set found g [list $gate $x $gatey $gateside]
+    }
+    dict set pins $name $found
+    return $name
+}
+
+# A row of single-finger devices in one guard ring whose lower left corner
+# is at x0, y0. Entries are {inst w l drain gate source ?gateside?}. The
+# drains and sources of the row leave towards sides, gates go up unless the
+# entry says down.
+#
+# A short device whose source is the ring's own supply loses its lower gate
+# contact and takes its source to the ring in li, because at 0.15 um the
+# drain and source via pads would sit closer than the m1 and m2 rules allow.
+proc lay::row {type x0 y0 entries {sides down}} {
+    lassign [lay::kind $type] model reach plus contact sub supply
     set half 0
     foreach entry $entries {
         set half [expr {max($half, [lindex $entry 1] / 2.0 + $reach + 0.165)}]
@@ -113,11 +135,12 @@ proc lay::row {type x0 y0 entries} {
     set keys {}
     set ties {}
     foreach entry $entries {
-        lassign $entry inst w l drain gate source
+        lassign $entry inst w l drain gate source gateside
+        if {$gateside eq ""} {set gateside up}
         set x [expr {$x + $l / 2.0 + 0.29}]
         set tied [expr {$l < 0.4 && $source eq $supply}]
-        set key [lay::mos $inst $type $w $l $x $y $drain $gate $source $tied]
-        lappend keys $key
+        lappend keys [lay::mos $inst $type $w $l $x $y $drain $gate $source \
+            $tied $sides $gateside]
         if {$tied} {lappend ties [expr {$x + $l / 2.0 + 0.145}]}
         set x [expr {$x + $l / 2.0 + 0.29 + 0.28}]
     }
@@ -146,25 +169,19 @@ proc lay::ring {type x0 y0 x1 y1} {
 }
 
 # Two matched res_high_po_0p35 resistors of the given segments each, drawn
-# as one array of vertical bars centred at cx, cy with the two interleaved.
-# Series jumpers are m2 over the bar heads, the first resistor's at the outer
-# end of each head and the second's further in, so the two never cross.
-# Returns {ring ends}, ends being {x y} of each resistor's first and last bar
-# at the bottom heads.
-proc lay::resistors {segments length cx cy} {
-    variable cell
-    variable serial
+# as one array of vertical bars with the two interleaved and the ring's lower
+# left corner at x0, y0. Series jumpers are m2 over the bar heads, the first
+# resistor's at the outer end of each head and the second's further in, so
+# the two never cross. Returns {ring ends}: the {x y} of the first and last
+# bar of each resistor at its lower head.
+proc lay::resistors {segments length x0 y0} {
     set count [expr {2 * $segments}]
-    set name ${cell}_[incr serial]
-    load $name
-    box values 0 0 0 0
-    set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-        [list w 0.35 l $length nx $count snake 0 guard 1]]
-    sky130::sky130_fd_pr__res_high_po_0p35_draw $params
-    load $cell
-    getcell $name child 0 0 parent [lay::g $cx]um [lay::g $cy]um
-
     set head [expr {$length / 2.0}]
+    set cx [expr {$x0 + ($count - 1) / 2.0 * 0.83 + 0.74}]
+    set cy [expr {$y0 + $head + 2.645}]
+    lay::generate sky130_fd_pr__res_high_po_0p35 \
+        [list w 0.35 l $length nx $count snake 0 guard 1] $cx $cy
+
     set ends {}
     foreach first {0 1} offset {1.75 1.05} {
         set chain {}
@@ -183,18 +200,35 @@ proc lay::resistors {segments length cx cy} {
         set bottom [expr {$cy - $head - 1.75}]
         lappend ends [list [lindex $chain 0] $bottom] [list [lindex $chain end] $bottom]
     }
-    set ring [list [expr {$cx - ($count - 1) / 2.0 * 0.83 - 0.74}] \
-        [expr {$cy - $head - 2.645}] [expr {$cx + ($count - 1) / 2.0 * 0.83 + 0.74}] \
-        [expr {$cy + $head + 2.645}]]
+    set ring [list $x0 $y0 [expr {2 * $cx - $x0}] [expr {2 * $cy - $y0}]]
     return [list $ring $ends]
 }
 
-# Tie a ring corner through m1 and m2 down to its supply track
-proc lay::ringtap {ring corner net ytrack} {
+# Track height of a net in a channel for a pin that arrives from above or
+# below. A channel may hold a net twice, as net:a for the pins that come
+# down into it and net:b for those that come up, so that stubs from the two
+# sides never cross.
+proc lay::track {channel net from} {
+    set tag [expr {$from eq "above" ? "a" : "b"}]
+    if {[dict exists $channel $net:$tag]} {return [dict get $channel $net:$tag]}
+    if {[dict exists $channel $net]} {return [dict get $channel $net]}
+    error "no track for $net from $from"
+}
+
+# Tie a ring corner through m1 and m2 to its supply track, on the side of
+# the ring that faces the track
+proc lay::ringtap {ring corner net side above below} {
     lassign $ring left bottom right top
     set x [expr {$corner eq "left" ? $left : $right}]
-    lay::mcon $x $bottom
-    lay::stub $x $bottom $ytrack $net
+    if {$side eq "up"} {
+        set y $top
+        set ytrack [lay::track $above $net below]
+    } else {
+        set y $bottom
+        set ytrack [lay::track $below $net above]
+    }
+    lay::mcon $x $y
+    lay::stub $x $y $ytrack $net
 }
 
 # Vertical m2 from a via1 at y0 to a via2 at y1. A stub that lands next to
@@ -205,45 +239,39 @@ proc lay::stub {x y0 y1 net} {
     variable tracks
     lay::via1 $x $y0
     lay::rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    lappend stubs [list $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}] $net]
     set key "$net [lay::g $y1]"
     if {[dict exists $tracks $key]} {
         foreach other [dict get $tracks $key] {
             if {abs($other - $x) < 0.5} {
                 lay::rect m2 $x [expr {$y1 - 0.19}] $other [expr {$y1 + 0.19}]
-                lappend stubs [list $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}] $net]
-                lappend stubs [list $other [expr {$y1 - 0.13}] [expr {$y1 + 0.13}] $net]
+                lappend stubs [list $other [expr {$y1 - 0.19}] [expr {$y1 + 0.19}] $net]
                 return
             }
         }
     }
     lay::via2 $x $y1
-    lappend stubs [list $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}] $net]
     dict lappend tracks $key $x
 }
 
-# Pin of a device: its net and the point where a stub starts
-proc lay::pin {key term} {
-    variable pins
-    set dev [dict get $pins $key]
-    lassign [dict get $dev $term] x net
-    if {$term eq "g"} {
-        return [list $net $x [dict get $dev gy]]
-    }
-    set bottom [expr {[dict get $dev y] - [dict get $dev w] / 2.0 + 0.13}]
-    return [list $net $x $bottom]
-}
-
-# Drop the gates of a row up and its drains and sources down to their tracks.
-# The track height of each net comes from the channel dictionaries.
+# Run every pin of the given devices to its net's track in the channel on
+# its side, above or below (dictionaries of net to track height)
 proc lay::wire {keys above below} {
     variable pins
     foreach key $keys {
-        lassign [lay::pin $key g] net x y
-        lay::stub $x $y [dict get $above $net] $net
-        foreach term {d s} {
-            if {$term eq "s" && [dict get $pins $key tied]} continue
-            lassign [lay::pin $key $term] net x y
-            lay::stub $x $y [dict get $below $net] $net
+        dict for {term pin} [dict get $pins $key] {
+            if {$term eq "inst"} continue
+            lassign $pin net x y side
+            if {[catch {
+                if {$side eq "up"} {
+                    set ytrack [lay::track $above $net below]
+                } else {
+                    set ytrack [lay::track $below $net above]
+                }
+            } message]} {
+                error "[dict get $pins $key inst]: $message"
+            }
+            lay::stub $x $y $ytrack $net
         }
     }
 }
@@ -259,45 +287,68 @@ proc lay::channel {base nets} {
     return $found
 }
 
-# m4 riser joining every track of a net, placed at x
-proc lay::riser {net x} {
-    variable risers
-    dict set risers $net $x
-}
-
-# Draw tracks and risers once every stub is placed
-proc lay::finish {} {
+# Draw the tracks, an m4 riser for every net on more than one track, and the
+# port labels. Each riser stands over the mean of its net's stubs, moved
+# sideways in 0.7 um steps until it clears the risers already placed.
+proc lay::finish {order ports} {
     variable tracks
-    variable risers
     set heights [dict create]
+    set spots [dict create]
     dict for {key xs} $tracks {
         lassign $key net y
-        if {[dict exists $risers $net]} {
-            lappend xs [dict get $risers $net]
-            dict lappend heights $net $y
+        dict lappend heights $net $y
+        foreach x $xs {dict lappend spots $net $x}
+    }
+    set placed {}
+    set risers [dict create]
+    foreach net [concat $order [dict keys $heights]] {
+        if {[dict exists $risers $net] || ![dict exists $heights $net]} continue
+        set ys [lsort -real [dict get $heights $net]]
+        if {[llength $ys] < 2} continue
+        set low [lindex $ys 0]
+        set high [lindex $ys end]
+        set xs [dict get $spots $net]
+        set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+        set mean [expr {round($mean / 0.7) * 0.7}]
+        foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10} {
+            set x [expr {$mean + 0.7 * $step}]
+            set free 1
+            foreach other $placed {
+                lassign $other ox olow ohigh
+                if {abs($ox - $x) < 0.65 && $low < $ohigh + 0.5 && $olow < $high + 0.5} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
         }
+        if {!$free} {error "no room for the riser of $net"}
+        lappend placed [list $x $low $high]
+        dict set risers $net $x
+        foreach y $ys {
+            dict lappend tracks "$net $y" $x
+            lay::via3 $x $y
+        }
+        lay::rect m4 [expr {$x - 0.165}] [expr {$low - 0.165}] \
+            [expr {$x + 0.165}] [expr {$high + 0.165}]
+    }
+
+    # Ports get a bare stretch of track at its left end for the label
+    foreach net $ports {
+        set keys [lsort [dict keys $tracks "$net *"]]
+        if {![llength $keys]} {error "no track for port $net"}
+        set key [lindex $keys 0]
+        set left [lindex [lsort -real [dict get $tracks $key]] 0]
+        dict lappend tracks $key [expr {$left - 0.8}]
+        lay::square [expr {$left - 0.7}] [lindex $key 1] 0
+        label $net c metal3
+    }
+
+    dict for {key xs} $tracks {
+        set y [lindex $key 1]
         set xs [lsort -real $xs]
         lay::rect m3 [expr {[lindex $xs 0] - 0.19}] [expr {$y - 0.165}] \
             [expr {[lindex $xs end] + 0.19}] [expr {$y + 0.165}]
-    }
-    dict for {net ys} $heights {
-        if {[llength [lsort -unique $ys]] < 2} {
-            error "riser of $net joins a single track"
-        }
-    }
-    dict for {key xs} $tracks {
-        lassign $key net y
-        foreach other [dict keys $tracks] {
-            if {[lindex $other 0] eq $net && [lindex $other 1] != $y && ![dict exists $risers $net]} {
-                error "$net has tracks at several heights and no riser"
-            }
-        }
-    }
-    dict for {net x} $risers {
-        set ys [lsort -real -unique [dict get $heights $net]]
-        foreach y $ys {lay::via3 $x $y}
-        lay::rect m4 [expr {$x - 0.165}] [expr {[lindex $ys 0] - 0.165}] \
-            [expr {$x + 0.165}] [expr {[lindex $ys end] + 0.165}]
     }
     lay::check
 }
@@ -313,32 +364,14 @@ proc lay::check {} {
             lassign [lindex $stubs $j] xb lowb highb netb
             if {$neta eq $netb} continue
             if {abs($xa - $xb) < 0.42 && $lowa < $highb + 0.32 && $lowb < $higha + 0.32} {
-                lappend clashes "$neta and $netb at x [lay::g $xa] and [lay::g $xb], y [lay::g $lowa] to [lay::g $higha]"
+                lappend clashes "$neta and $netb at x [lay::g $xa] and [lay::g $xb],\
+                    y [lay::g $lowa] to [lay::g $higha]"
             }
         }
     }
     if {[llength $clashes]} {
         error "m2 stubs clash: [join $clashes {; }]"
     }
-}
-
-# Label a port on the m3 track of its net, clear of the vias at the riser
-proc lay::port {net} {
-    variable tracks
-    variable risers
-    foreach key [dict keys $tracks] {
-        lassign $key name y
-        if {$name ne $net} continue
-        if {[dict exists $risers $net]} {
-            set x [expr {[dict get $risers $net] + 0.5}]
-        } else {
-            set x [expr {[lindex [lsort -real [dict get $tracks $key]] 0] + 0.5}]
-        }
-        lay::square $x $y 0
-        label $net c metal3
-        return
-    }
-    error "no track for port $net"
 }
 
 # Flatten the drawing into the named cell and write its GDS
@@ -348,6 +381,6 @@ proc lay::write {name path} {
     select top cell
     flatten $name
     load $name
-    cellname delete $cell
+    file mkdir [file dirname $path]
     gds write $path
 }

@@ -1,0 +1,174 @@
+* comparator alone on shaped pulses near its threshold
+.include ../cells/comparator.spice
+
+vdd vdd 0 {vdd}
+iib vdd ib 1u
+iitr vdd itr 200n
+vthr inn 0 0.71
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+
+* input: base, slow ramp and a CR-RC2 pulse of 35 ns peaking at 235 ns
+vbase base 0 0.65
+vramp ramp base pwl(0 0 1u 0)
+eshape inp ramp shape 0 0
+vshape shape 0 pwl(0 0 200n 0.0000 205n 0.1133 210n 0.3406 215n 0.5759 220n 0.7694 225n
++ 0.9035 230n 0.9777 235n 1.0000 240n 0.9815 245n 0.9335 250n 0.8661 260n 0.7043 270n
++ 0.5413 280n 0.3993 290n 0.2854 300n 0.1990 320n 0.0914 340n 0.0397 370n 0.0105 400n
++ 0.0026 450n 0.0002 500n 0)
+
+xdut inp inn t0 t1 t2 t3 ib itr out vdd 0 comparator
+xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+.control
+set num_threads=1
+op
+let level = v(vdd)
+set supply = "$&level"
+set errors = 0
+set worst = 0
+
+* Thresholds sit 4 ke and 12 ke above a 0.65 V baseline at 15 uV/e. The
+* pulse threshold is searched up to 100 mV above the static trip and found to
+* 0.1 mV. The two pulses that are judged peak 1 mV (about 65 e) below and
+* above it.
+set delta = 1m
+
+foreach threshold 0.71 0.83
+  alter vthr dc = $threshold
+  let level = $threshold - 0.65
+  set amplitude = "$&level"
+  set trips = ""
+  foreach code 0 8 15
+    let bits = vector(4)
+    let bits[0] = $code - 2 * floor($code / 2)
+    let bits[1] = floor($code / 2) - 2 * floor($code / 4)
+    let bits[2] = floor($code / 4) - 2 * floor($code / 8)
+    let bits[3] = floor($code / 8)
+    let level = bits[0] * $supply
+    alter vt0 dc = $&level
+    let level = bits[1] * $supply
+    alter vt1 dc = $&level
+    let level = bits[2] * $supply
+    alter vt2 dc = $&level
+    let level = bits[3] * $supply
+    alter vt3 dc = $&level
+
+    * find the static trip on a 2 mV/us ramp
+    alter vbase dc = $threshold
+    alter @eshape[gain] = 0
+    alter @vramp[pwl] = [ 0 -40m 40u 40m ]
+    tran 20n 40u
+    let crossing = -1
+    meas tran crossing when v(out)=$supply/2 rise=1
+    set found = 1
+    if crossing < 0
+      echo "threshold $threshold code $code: no trip on the ramp"
+      let level = $errors + 1
+      set errors = "$&level"
+      set found = 0
+    end
+    if $found = 1
+      let level = $threshold - 40m + 80m * crossing / 40u
+      set trip = "$&level"
+      let level = ($trip - $threshold) * 1000
+      echo "threshold $threshold code $code: static trip $&level mV from the threshold"
+
+      * pulse threshold by bisection on the peak, from the static trip up
+      alter @vramp[pwl] = [ 0 0 1u 0 ]
+      alter @eshape[gain] = $amplitude
+      set low = 0
+      set high = 100m
+      let level = $trip - $amplitude + $high
+      alter vbase dc = $&level
+      tran 0.5n 0.7u
+      meas tran peak max v(out) from=0.2u to=0.7u
+      if peak < $supply/2
+        echo "threshold $threshold code $code: no decision within 100 mV of the static trip"
+        let level = $errors + 1
+        set errors = "$&level"
+        set found = 0
+      end
+    end
+    if $found = 1
+      foreach step 1 2 3 4 5 6 7 8 9 10
+        let level = ($low + $high) / 2
+        set middle = "$&level"
+        let level = $trip - $amplitude + $middle
+        alter vbase dc = $&level
+        tran 0.5n 0.7u
+        meas tran peak max v(out) from=0.2u to=0.7u
+        if peak > $supply/2
+          set high = "$middle"
+        else
+          set low = "$middle"
+        end
+      end
+      let level = $trip + ($low + $high) / 2
+      set edge = "$&level"
+      set trips = "$trips $edge"
+      let level = ($low + $high) * 500
+      echo "threshold $threshold code $code: pulse threshold $&level mV above the static trip"
+      let level = max($worst, ($low + $high) * 500)
+      set worst = "$&level"
+
+      * below: no crossing
+      let level = $edge - $amplitude - $delta
+      alter vbase dc = $&level
+      tran 0.5n 0.7u
+      meas tran peak max v(out) from=0.2u to=0.7u
+      if peak > $supply/2
+        echo "threshold $threshold code $code: fired on a pulse below its threshold"
+        let level = $errors + 1
+        set errors = "$&level"
+      end
+
+      * above: one rising edge, low again at the end
+      let level = $edge - $amplitude + $delta
+      alter vbase dc = $&level
+      tran 0.5n 0.7u
+      meas tran peak max v(out) from=0.2u to=0.7u
+      meas tran final find v(out) at=0.69u
+      let second = -1
+      meas tran second when v(out)=$supply/2 rise=2
+      if peak < $supply/2
+        echo "threshold $threshold code $code: missed a pulse above its threshold"
+        let level = $errors + 1
+        set errors = "$&level"
+      end
+      if second > 0
+        echo "threshold $threshold code $code: toggled twice on one pulse"
+        let level = $errors + 1
+        set errors = "$&level"
+      end
+      if final > 0.1 * $supply
+        echo "threshold $threshold code $code: still high after the pulse"
+        let level = $errors + 1
+        set errors = "$&level"
+      end
+    end
+    destroy all
+  end
+
+  * trim must move the threshold one way from code 0 through 8 to 15
+  let edges = vector(3)
+  set index = 0
+  foreach edge $trips
+    let edges[$index] = $edge
+    let level = $index + 1
+    set index = "$&level"
+  end
+  if $index = 3
+    if (edges[1] - edges[0]) * (edges[2] - edges[1]) <= 0
+      echo "threshold $threshold: trim codes 0, 8 and 15 out of order"
+      let level = $errors + 1
+      set errors = "$&level"
+    end
+  end
+end
+echo "overdrive_mv = $worst"
+echo "errors = $errors"
+.endc
+.end
