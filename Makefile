@@ -46,3 +46,23 @@ test: logic unit signoff
 
 clean:
 	rm -rf build
+
+# drawn core cells, from the Magic scripts in layout/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+DRAWN := comparator csa shaper
+
+.PHONY: layout images
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -f $@
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+doc/images/%.png: build/gds/%.gds layout/png.py
+	mkdir -p doc/images
+	$(PYTHON_EXE) layout/png.py $< $@
+
+images: $(DRAWN:%=doc/images/%.png)
