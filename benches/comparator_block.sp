@@ -59,8 +59,8 @@ foreach threshold 0.71 0.83
     * find the static trip on a 2 mV/us ramp
     alter vbase dc = $threshold
     alter @eshape[gain] = 0
-    alter @vramp[pwl] = [ 0 -40m 40u 40m ]
-    tran 20n 40u
+    alter @vramp[pwl] = [ 0 -60m 60u 60m ]
+    tran 20n 60u
     let crossing = -1
     meas tran crossing when v(out)=$supply/2 rise=1
     set found = 1
@@ -71,7 +71,7 @@ foreach threshold 0.71 0.83
       set found = 0
     end
     if $found = 1
-      let level = $threshold - 40m + 80m * crossing / 40u
+      let level = $threshold - 60m + 120m * crossing / 60u
       set trip = "$&level"
       let level = ($trip - $threshold) * 1000
       echo "threshold $threshold code $code: static trip $&level mV from the threshold"

@@ -1,6 +1,7 @@
 # Drawing procs shared by the core cells
 
 namespace eval lay {
+    variable keepout {}
     variable cell ""
     variable pins [dict create]
     variable stubs {}
@@ -51,6 +52,7 @@ proc lay::via3 {x y} {
 
 # Open a new drawing cell
 proc lay::start {name} {
+    variable keepout {}
     variable cell $name
     variable pins [dict create]
     variable stubs {}
@@ -119,37 +121,142 @@ proc lay::mos {inst type w l x y drain gate source tied sides gateside} {
 # A row of single-finger devices in one guard ring whose lower left corner
 # is at x0, y0. Entries are {inst w l drain gate source ?gateside?}. The
 # drains and sources of the row leave towards sides, gates go up unless the
-# entry says down.
+# entry says down. An n row whose body is not vss sits in its own deep
+# n-well, the ring then being its body tap. Returns a dictionary: keys (the
+# devices), outer (the box the row takes) and taps ({ring net} pairs).
 #
 # A short device whose source is the ring's own supply loses its lower gate
 # contact and takes its source to the ring in li, because at 0.15 um the
 # drain and source via pads would sit closer than the m1 and m2 rules allow.
-proc lay::row {type x0 y0 entries {sides down}} {
+proc lay::row {type x0 y0 entries {sides down} {body ""}} {
     lassign [lay::kind $type] model reach plus contact sub supply
+    if {$body eq ""} {set body $supply}
+    set isolated [expr {$body ne $supply}]
+    set margin [expr {$isolated ? 2.6 : 0}]
     set half 0
     foreach entry $entries {
         set half [expr {max($half, [lindex $entry 1] / 2.0 + $reach + 0.165)}]
     }
-    set y [expr {$y0 + 0.345 + $half}]
-    set x [expr {$x0 + 0.425}]
+    set y [expr {$y0 + $margin + 0.345 + $half}]
+    set x [expr {$x0 + $margin + 0.425}]
     set keys {}
     set ties {}
     foreach entry $entries {
         lassign $entry inst w l drain gate source gateside
         if {$gateside eq ""} {set gateside up}
         set x [expr {$x + $l / 2.0 + 0.29}]
-        set tied [expr {$l < 0.4 && $source eq $supply}]
+        set tied [expr {$l < 0.4 && $source eq $body}]
         lappend keys [lay::mos $inst $type $w $l $x $y $drain $gate $source \
             $tied $sides $gateside]
         if {$tied} {lappend ties [expr {$x + $l / 2.0 + 0.145}]}
         set x [expr {$x + $l / 2.0 + 0.29 + 0.28}]
     }
-    set ring [lay::ring $type [expr {$x0 + 0.425}] [expr {$y - $half}] \
+    set ring [lay::ring $type [expr {$x0 + $margin + 0.425}] [expr {$y - $half}] \
         [expr {$x - 0.28}] [expr {$y + $half}]]
     foreach tie $ties {
         lay::rect li [expr {$tie - 0.085}] [lindex $ring 1] [expr {$tie + 0.085}] $y
     }
-    return [list $ring $keys]
+    set taps [list [list $ring $body]]
+    lassign $ring left bottom right top
+    if {$isolated} {
+        # Deep n-well 2 um outside the ring, its n tap ring on vdd
+        box values [lay::g [expr {$left - 2.0}]]um [lay::g [expr {$bottom - 2.0}]]um \
+            [lay::g [expr {$right + 2.0}]]um [lay::g [expr {$top + 2.0}]]um
+        sky130::deep_nwell_draw
+        lappend taps [list [list [expr {$left - 2.03}] [expr {$bottom - 2.03}] \
+            [expr {$right + 2.03}] [expr {$top + 2.03}]] vdd]
+        # Other n-wells keep 4.5 um from the deep n-well (nwell.7)
+        set grow 6.5
+    } else {
+        set grow [expr {$sub eq "nwell" ? 0.265 : 0.085}]
+    }
+    set outer [list [expr {$left - $grow}] [expr {$bottom - $grow}] \
+        [expr {$right + $grow}] [expr {$top + $grow}]]
+    return [dict create keys $keys outer $outer taps $taps]
+}
+
+# Stack bands of rows from y0 upwards with a channel below every band and
+# one on top. A band is a list of rows {kind sides entries ?body?} placed
+# left to right from x0; channels are lists of nets. Returns {tracks placed}:
+# the channel dictionaries and, per band, the row dictionaries.
+proc lay::bands {x0 y0 bands channels {margin 0.9} {gap 2.1}} {
+    set y $y0
+    set tracks {}
+    set placed {}
+    foreach band $bands channel [lrange $channels 0 end-1] {
+        set channel [lay::channel $y $channel]
+        lappend tracks $channel
+        set y [expr {$y + 0.7 * ([dict size $channel] - 1) + $margin}]
+        set x $x0
+        set top $y
+        set rows {}
+        foreach row $band {
+            lassign $row kind sides entries body
+            if {$kind eq "cap"} {
+                set found [lay::caprow $x $y $entries]
+            } else {
+                set found [lay::row $kind $x $y $entries $sides $body]
+            }
+            dict set found sides $sides
+            lappend rows $found
+            set x [expr {[lindex [dict get $found outer] 2] + $gap}]
+            set top [expr {max($top, [lindex [dict get $found outer] 3])}]
+        }
+        lappend placed $rows
+        set y [expr {$top + $margin}]
+    }
+    lappend tracks [lay::channel $y [lindex $channels end]]
+    return [list $tracks $placed]
+}
+
+# Wire every row of every band to the channels below and above it, and tie
+# both lower or upper corners of each of its rings to the ring's net
+proc lay::connect {tracks placed} {
+    set index 0
+    foreach rows $placed {
+        set below [lindex $tracks $index]
+        set above [lindex $tracks [expr {$index + 1}]]
+        foreach row $rows {
+            lay::wire [dict get $row keys] $above $below
+            foreach tap [dict get $row taps] {
+                lassign $tap ring net
+                foreach corner {left right} {
+                    lay::ringtap $ring $corner $net [dict get $row sides] $above $below
+                }
+            }
+        }
+        incr index
+    }
+}
+
+# A row of square MIM units {inst side top bottom} from x0, their m3 plates'
+# lower edge at y0. Both pins of every unit leave upwards in m4. Plates and
+# tracks keep 1.4 um from other m3, above the 1.2 um of capm.2b and the
+# 1.34 um of Magic's capm.11. Returns a dictionary like lay::row.
+proc lay::caprow {x0 y0 entries} {
+    variable pins
+    variable keepout
+    set x [expr {$x0 + 0.6}]
+    set y [expr {$y0 + 0.6}]
+    set keys {}
+    set high $y
+    foreach entry $entries {
+        lassign $entry inst side top bottom
+        set ox [expr {$x + ($side + 1.86) / 2.0}]
+        set oy [expr {$y + $side / 2.0 + 0.2}]
+        set name [lay::generate sky130_fd_pr__cap_mim_m3_1 \
+            [list w $side l $side nx 1 ny 1] $ox $oy]
+        set cx [expr {$ox - 0.73}]
+        dict set pins $name [dict create inst $inst \
+            t [list $top $cx [expr {$oy + $side / 2.0 - 0.4}] up m4] \
+            b [list $bottom [expr {$cx + $side / 2.0 + 1.4}] [expr {$oy + $side / 2.0 - 0.2}] up m4]]
+        lappend keys $name
+        set x [expr {$x + $side + 1.86 + 1.4}]
+        set high [expr {max($high, $y + $side + 0.4)}]
+    }
+    lappend keepout [list [expr {$x0 + 0.6}] $y [expr {$x - 1.4}] $high]
+    set outer [list $x0 $y0 [expr {$x - 0.8}] [expr {$high + 0.6}]]
+    return [dict create keys $keys outer $outer taps {}]
 }
 
 # Guard ring around a core box, spaced as the kit generator spaces its own.
@@ -231,26 +338,34 @@ proc lay::ringtap {ring corner net side above below} {
     lay::stub $x $y $ytrack $net
 }
 
-# Vertical m2 from a via1 at y0 to a via2 at y1. A stub that lands next to
-# a via2 of its own net on the same track joins that via with a short m2 jog
-# instead, because two via2 cuts that close break the cut spacing rule.
-proc lay::stub {x y0 y1 net} {
+# Vertical m2 from a via1 at y0 to a via2 at y1, or for a pin already on m4
+# an m4 stub to a via3. A stub that lands next to a via of its own net on
+# the same track joins that via with a short jog instead, because two cuts
+# that close break the cut spacing rule.
+proc lay::stub {x y0 y1 net {layer m2}} {
     variable stubs
     variable tracks
-    lay::via1 $x $y0
-    lay::rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
-    lappend stubs [list $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}] $net]
+    if {$layer eq "m2"} {
+        lay::via1 $x $y0
+        set half 0.13
+        set pad 0.19
+    } else {
+        set half 0.15
+        set pad 0.165
+    }
+    lay::rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+    lappend stubs [list $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}] $net $layer]
     set key "$net [lay::g $y1]"
     if {[dict exists $tracks $key]} {
         foreach other [dict get $tracks $key] {
             if {abs($other - $x) < 0.5} {
-                lay::rect m2 $x [expr {$y1 - 0.19}] $other [expr {$y1 + 0.19}]
-                lappend stubs [list $other [expr {$y1 - 0.19}] [expr {$y1 + 0.19}] $net]
+                lay::rect $layer $x [expr {$y1 - $pad}] $other [expr {$y1 + $pad}]
+                lappend stubs [list $other [expr {$y1 - $pad}] [expr {$y1 + $pad}] $net $layer]
                 return
             }
         }
     }
-    lay::via2 $x $y1
+    if {$layer eq "m2"} {lay::via2 $x $y1} else {lay::via3 $x $y1}
     dict lappend tracks $key $x
 }
 
@@ -261,7 +376,8 @@ proc lay::wire {keys above below} {
     foreach key $keys {
         dict for {term pin} [dict get $pins $key] {
             if {$term eq "inst"} continue
-            lassign $pin net x y side
+            lassign $pin net x y side layer
+            if {$layer eq ""} {set layer m2}
             if {[catch {
                 if {$side eq "up"} {
                     set ytrack [lay::track $above $net below]
@@ -271,7 +387,7 @@ proc lay::wire {keys above below} {
             } message]} {
                 error "[dict get $pins $key inst]: $message"
             }
-            lay::stub $x $y $ytrack $net
+            lay::stub $x $y $ytrack $net $layer
         }
     }
 }
@@ -292,6 +408,8 @@ proc lay::channel {base nets} {
 # sideways in 0.7 um steps until it clears the risers already placed.
 proc lay::finish {order ports} {
     variable tracks
+    variable keepout
+    variable stubs
     set heights [dict create]
     set spots [dict create]
     dict for {key xs} $tracks {
@@ -310,9 +428,23 @@ proc lay::finish {order ports} {
         set xs [dict get $spots $net]
         set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
         set mean [expr {round($mean / 0.7) * 0.7}]
-        foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10} {
+        for {set n 0} {$n < 120} {incr n} {
+            set step [expr {$n % 2 ? ($n + 1) / 2 : -$n / 2}]
             set x [expr {$mean + 0.7 * $step}]
             set free 1
+            foreach box $keepout {
+                lassign $box bx0 by0 bx1 by1
+                if {$x > $bx0 - 0.5 && $x < $bx1 + 0.5 && $low < $by1 && $by0 < $high} {
+                    set free 0
+                }
+            }
+            foreach stub $stubs {
+                lassign $stub sx slow shigh snet slayer
+                if {$slayer eq "m4" && $snet ne $net && abs($sx - $x) < 0.65 \
+                        && $low < $shigh + 0.5 && $slow < $high + 0.5} {
+                    set free 0
+                }
+            }
             foreach other $placed {
                 lassign $other ox olow ohigh
                 if {abs($ox - $x) < 0.65 && $low < $ohigh + 0.5 && $olow < $high + 0.5} {
@@ -359,11 +491,12 @@ proc lay::check {} {
     set count [llength $stubs]
     set clashes {}
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $stubs $i] xa lowa higha neta
+        lassign [lindex $stubs $i] xa lowa higha neta layera
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $stubs $j] xb lowb highb netb
-            if {$neta eq $netb} continue
-            if {abs($xa - $xb) < 0.42 && $lowa < $highb + 0.32 && $lowb < $higha + 0.32} {
+            lassign [lindex $stubs $j] xb lowb highb netb layerb
+            if {$neta eq $netb || $layera ne $layerb} continue
+            set reach [expr {$layera eq "m2" ? 0.42 : 0.62}]
+            if {abs($xa - $xb) < $reach && $lowa < $highb + 0.32 && $lowb < $higha + 0.32} {
                 lappend clashes "$neta and $netb at x [lay::g $xa] and [lay::g $xb],\
                     y [lay::g $lowa] to [lay::g $higha]"
             }

@@ -30,9 +30,9 @@ proc ref {index} {
 set dummy_unit [list DUM $w_unit $l_unit vss vss vss]
 
 # Bands from the bottom, each a list of rings placed left to right:
-# {kind sides entries}, entries {inst w l drain gate source ?gateside?}.
+# {kind sides entries ?body?}, entries {inst w l drain gate source ?gateside?}.
 # Band 3 runs every fast node (left, right, left2, right2, tail, tail2,
-# fold, gain, out) into channel 3 from below and band 4 from above, so none
+# fold, gain, out) into channel 4 from band 3 below and band 4 above, so none
 # of them needs a riser.
 set bands {}
 lappend bands [list [list n down [list $dummy_unit \
@@ -112,34 +112,13 @@ set channels {
 }
 
 # Stack channels and bands
-set margin 0.9
-set gap 2.1
-set y 0
-set tracks {}
-set placed {}
-foreach band $bands channel [lrange $channels 0 end-1] {
-    set channel [lay::channel $y $channel]
-    lappend tracks $channel
-    set y [expr {$y + 0.7 * ([dict size $channel] - 1) + $margin}]
-    set x 0
-    set top $y
-    set rings {}
-    foreach row $band {
-        lassign $row kind sides entries
-        lassign [lay::row $kind $x $y $entries $sides] ring keys
-        lappend rings [list $kind $ring $keys]
-        set x [expr {[lindex $ring 2] + $gap}]
-        set top [expr {max($top, [lindex $ring 3])}]
-    }
-    lappend placed $rings
-    set y [expr {$top + $margin}]
-}
-lappend tracks [lay::channel $y [lindex $channels end]]
+lassign [lay::bands 0 0 $bands $channels] tracks placed
 
 # Load resistors beside the pair, their ends dropped to channel 4
 set fast [lindex $tracks 4]
-set res_x [expr {[lindex $placed end end 1 2] + $gap}]
-set res_y [lindex $placed end end 1 1]
+set pair [dict get [lindex $placed end end] outer]
+set res_x [expr {[lindex $pair 2] + 2.1}]
+set res_y [expr {[lindex $pair 1] + 0.085}]
 lassign [lay::resistors $res_segments [expr {$l_load_res / $res_segments}] \
     $res_x $res_y] res_ring ends
 foreach end $ends net {vdd left vdd right} {
@@ -148,21 +127,7 @@ foreach end $ends net {vdd left vdd right} {
 }
 lay::ringtap $res_ring left vss down {} $fast
 
-# Wire every ring to the channels below and above it
-set index 0
-foreach rings $placed band $bands {
-    set below [lindex $tracks $index]
-    set above [lindex $tracks [expr {$index + 1}]]
-    foreach placement $rings row $band {
-        lassign $placement kind ring keys
-        lay::wire $keys $above $below
-        set supply [lindex [lay::kind $kind] 5]
-        foreach corner {left right} {
-            lay::ringtap $ring $corner $supply [lindex $row 1] $above $below
-        }
-    }
-    incr index
-}
+lay::connect $tracks $placed
 
 lay::finish {left right gain fold out left2 right2 tail tail2} \
     {inp inn t0 t1 t2 t3 ib itr out vdd vss}
