@@ -194,6 +194,8 @@ proc lay::bands {x0 y0 bands channels {margin 0.9} {gap 2.1}} {
             lassign $row kind sides entries body
             if {$kind eq "cap"} {
                 set found [lay::caprow $x $y $entries]
+            } elseif {$kind eq "res"} {
+                set found [lay::resrow $x $y {*}$entries]
             } else {
                 set found [lay::row $kind $x $y $entries $sides $body]
             }
@@ -275,14 +277,15 @@ proc lay::ring {type x0 y0 x1 y1} {
         [expr {$cx + $gx / 2.0}] [expr {$cy + $gy / 2.0}]]
 }
 
-# Two matched res_high_po_0p35 resistors of the given segments each, drawn
-# as one array of vertical bars with the two interleaved and the ring's lower
-# left corner at x0, y0. Series jumpers are m2 over the bar heads, the first
-# resistor's at the outer end of each head and the second's further in, so
-# the two never cross. Returns {ring ends}: the {x y} of the first and last
-# bar of each resistor at its lower head.
-proc lay::resistors {segments length x0 y0} {
-    set count [expr {2 * $segments}]
+# Resistors of res_high_po_0p35 bars, one chain of series segments each,
+# drawn as one array of vertical bars with the ring's lower left corner at
+# x0, y0. With two chains the bars alternate between them. Jumpers are m2
+# over the bar heads, the first chain's at the outer end of each head and
+# the second's further in, so the two never cross. Returns {ring ends}: for
+# each chain the {x y side} of its first bar's lower head and of its last
+# bar's free head, side being down or up.
+proc lay::resistors {chains segments length x0 y0} {
+    set count [expr {$chains * $segments}]
     set head [expr {$length / 2.0}]
     set cx [expr {$x0 + ($count - 1) / 2.0 * 0.83 + 0.74}]
     set cy [expr {$y0 + $head + 2.645}]
@@ -290,9 +293,10 @@ proc lay::resistors {segments length x0 y0} {
         [list w 0.35 l $length nx $count snake 0 guard 1] $cx $cy
 
     set ends {}
-    foreach first {0 1} offset {1.75 1.05} {
+    for {set first 0} {$first < $chains} {incr first} {
+        set offset [lindex {1.75 1.05} $first]
         set chain {}
-        for {set i $first} {$i < $count} {incr i 2} {
+        for {set i $first} {$i < $count} {incr i $chains} {
             lappend chain [expr {$cx + ($i - ($count - 1) / 2.0) * 0.83}]
         }
         for {set j 0} {$j < [llength $chain] - 1} {incr j} {
@@ -304,11 +308,38 @@ proc lay::resistors {segments length x0 y0} {
             lay::via1 $xb $y
             lay::rect m2 $xa [expr {$y - 0.13}] $xb [expr {$y + 0.13}]
         }
-        set bottom [expr {$cy - $head - 1.75}]
-        lappend ends [list [lindex $chain 0] $bottom] [list [lindex $chain end] $bottom]
+        set low [expr {$cy - $head - 1.75}]
+        set high [expr {$cy + $head + 1.75}]
+        lappend ends [list [lindex $chain 0] $low down]
+        if {$segments % 2 == 0} {
+            lappend ends [list [lindex $chain end] $low down]
+        } else {
+            lappend ends [list [lindex $chain end] $high up]
+        }
     }
     set ring [list $x0 $y0 [expr {2 * $cx - $x0}] [expr {2 * $cy - $y0}]]
     return [list $ring $ends]
+}
+
+# Resistors as a band row: chains of series segments whose ends go to the
+# nets listed, two a chain, first end then last end
+proc lay::resrow {x0 y0 chains segments length nets} {
+    variable pins
+    variable serial
+    lassign [lay::resistors $chains $segments $length [expr {$x0 + 0.3}] \
+        [expr {$y0 + 0.3}]] ring ends
+    set found [dict create inst R[incr serial]]
+    set index 0
+    foreach end $ends net $nets {
+        lassign $end x y side
+        dict set found e[incr index] [list $net $x $y $side]
+    }
+    set key res[incr serial]
+    dict set pins $key $found
+    lassign $ring left bottom right top
+    set outer [list [expr {$left - 0.3}] [expr {$bottom - 0.3}] \
+        [expr {$right + 0.3}] [expr {$top + 0.3}]]
+    return [dict create keys [list $key] outer $outer taps [list [list $ring vss]]]
 }
 
 # Track height of a net in a channel for a pin that arrives from above or

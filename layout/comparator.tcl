@@ -31,6 +31,7 @@ set dummy_unit [list DUM $w_unit $l_unit vss vss vss]
 
 # Bands from the bottom, each a list of rings placed left to right:
 # {kind sides entries ?body?}, entries {inst w l drain gate source ?gateside?}.
+# The load resistors are two interleaved chains {chains segments length ends}.
 # Band 3 runs every fast node (left, right, left2, right2, tail, tail2,
 # fold, gain, out) into channel 4 from band 3 below and band 4 above, so none
 # of them needs a riser.
@@ -94,7 +95,9 @@ lappend bands [list \
         [list XMINA2 $w_pair $l_pair left inp tail] \
         [list DUM $w_pair $l_pair vss vss vss down] \
         [list XMP2L $w_second $l_second left2 left tail2 down] \
-        [list XMP2R $w_second $l_second right2 right tail2 down]]]]
+        [list XMP2R $w_second $l_second right2 right tail2 down]]] \
+    [list res down [list 2 $res_segments [expr {$l_load_res / $res_segments}] \
+        {vdd left vdd right}]]]
 
 # Channel tracks from the bottom, one channel below every band and one on
 # top. Channel 4 holds every fast node, with one track for the pins that come
@@ -113,19 +116,6 @@ set channels {
 
 # Stack channels and bands
 lassign [lay::bands 0 0 $bands $channels] tracks placed
-
-# Load resistors beside the pair, their ends dropped to channel 4
-set fast [lindex $tracks 4]
-set pair [dict get [lindex $placed end end] outer]
-set res_x [expr {[lindex $pair 2] + 2.1}]
-set res_y [expr {[lindex $pair 1] + 0.085}]
-lassign [lay::resistors $res_segments [expr {$l_load_res / $res_segments}] \
-    $res_x $res_y] res_ring ends
-foreach end $ends net {vdd left vdd right} {
-    lassign $end x y
-    lay::stub $x $y [lay::track $fast $net above] $net
-}
-lay::ringtap $res_ring left vss down {} $fast
 
 lay::connect $tracks $placed
 
