@@ -107,8 +107,10 @@ proc lay::mos {inst type w l x y drain gate source tied sides gateside} {
     }
 
     set found [dict create inst $inst]
-    dict set found d [list $drain [expr {$x - $side}] $strip $sides]
-    if {!$tied} {
+    if {![string match =* $drain]} {
+        dict set found d [list $drain [expr {$x - $side}] $strip $sides]
+    }
+    if {!$tied && ![string match =* $source]} {
         dict set found s [list $source [expr {$x + $side}] $strip $sides]
     }
     if {!$diode} {
@@ -124,6 +126,9 @@ proc lay::mos {inst type w l x y drain gate source tied sides gateside} {
 # entry says down. An n row whose body is not vss sits in its own deep
 # n-well, the ring then being its body tap. Returns a dictionary: keys (the
 # devices), outer (the box the row takes) and taps ({ring net} pairs).
+#
+# A drain named =net is strapped in m1 to the previous device's source of
+# that name, for series stacks whose middle node goes nowhere else.
 #
 # A short device whose source is the ring's own supply loses its lower gate
 # contact and takes its source to the ring in li, because at 0.15 um the
@@ -141,6 +146,7 @@ proc lay::row {type x0 y0 entries {sides down} {body ""}} {
     set x [expr {$x0 + $margin + 0.425}]
     set keys {}
     set ties {}
+    set previous ""
     foreach entry $entries {
         lassign $entry inst w l drain gate source gateside
         if {$gateside eq ""} {set gateside up}
@@ -149,6 +155,15 @@ proc lay::row {type x0 y0 entries {sides down} {body ""}} {
         lappend keys [lay::mos $inst $type $w $l $x $y $drain $gate $source \
             $tied $sides $gateside]
         if {$tied} {lappend ties [expr {$x + $l / 2.0 + 0.145}]}
+
+        # Strap a series node, named =net, to the previous device's source
+        if {[string match =* $drain]} {
+            if {$previous ne $drain} {error "$inst: $drain is not the previous source"}
+            lay::rect m1 $strap [expr {$y - 0.115}] [expr {$x - $l / 2.0 - 0.03}] \
+                [expr {$y + 0.115}]
+        }
+        set previous $source
+        set strap [expr {$x + $l / 2.0 + 0.03}]
         set x [expr {$x + $l / 2.0 + 0.29 + 0.28}]
     }
     set ring [lay::ring $type [expr {$x0 + $margin + 0.425}] [expr {$y - $half}] \
@@ -507,11 +522,13 @@ proc lay::finish {order ports} {
         label $net c metal3
     }
 
+    # Every track at least 0.8 um long for the m3 area rule
     dict for {key xs} $tracks {
         set y [lindex $key 1]
         set xs [lsort -real $xs]
+        set right [expr {max([lindex $xs end], [lindex $xs 0] + 0.42)}]
         lay::rect m3 [expr {[lindex $xs 0] - 0.19}] [expr {$y - 0.165}] \
-            [expr {[lindex $xs end] + 0.19}] [expr {$y + 0.165}]
+            [expr {$right + 0.19}] [expr {$y + 0.165}]
     }
     lay::check
 }
