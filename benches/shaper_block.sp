@@ -22,7 +22,7 @@ is2 s2 0 0.5u
 * A servo current into sin holds shp at 0.65 V at DC, as the holder does. Its
 * 1 s filter leaves it silent at every frequency of the loop gain.
 vbl bl 0 0.65
-eservo err 0 bl shp 1
+eservo err 0 shp bl 1000
 rservo err hold 1g
 choldf hold 0 1
 gservo 0 sin hold 0 1u
