@@ -14,7 +14,7 @@ set w_steer 0.42;  set l_steer 0.5
 set w_unit 1;      set l_unit 4
 set w_ref 1;       set l_ref 4.4
 set l_load_res 442.6
-set res_segments 16
+set res_segments 8
 
 lay::start comparator_draw
 
