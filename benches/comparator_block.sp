@@ -9,6 +9,7 @@ vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
+vhys hys 0 0
 
 * input: base, slow ramp and a CR-RC2 pulse of 35 ns peaking at 235 ns
 vbase base 0 0.65
@@ -19,7 +20,7 @@ vshape shape 0 pwl(0 0 200n 0.0000 205n 0.1133 210n 0.3406 215n 0.5759 220n 0.76
 + 0.5413 280n 0.3993 290n 0.2854 300n 0.1990 320n 0.0914 340n 0.0397 370n 0.0105 400n
 + 0.0026 450n 0.0002 500n 0)
 
-xdut inp inn t0 t1 t2 t3 ib itr out vdd 0 comparator
+xdut inp inn t0 t1 t2 t3 hys ib itr out vdd 0 comparator
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
@@ -30,14 +31,19 @@ set supply = "$&level"
 set errors = 0
 set worst = 0
 
-* Thresholds sit 4 ke and 12 ke above a 0.65 V baseline at 15 uV/e. The
-* pulse threshold is searched up to 100 mV above the static trip and found to
-* 0.1 mV. The two pulses that are judged peak 1 mV (about 65 e) below and
-* above it.
+* Thresholds sit 1.4 ke and 12 ke above a 0.65 V baseline at 20 uV/e, the
+* lower one with its hysteresis on as in the channel. The pulse threshold is
+* searched up to 150 mV above the static trip and found to 0.1 mV. The two
+* pulses that are judged peak 1 mV (50 e) below and above it.
 set delta = 1m
 
-foreach threshold 0.71 0.83
+foreach threshold 0.678 0.89
   alter vthr dc = $threshold
+  if $threshold < 0.8
+    alter vhys dc = $supply
+  else
+    alter vhys dc = 0
+  end
   let level = $threshold - 0.65
   set amplitude = "$&level"
   set trips = ""
@@ -59,8 +65,8 @@ foreach threshold 0.71 0.83
     * find the static trip on a 2 mV/us ramp
     alter vbase dc = $threshold
     alter @eshape[gain] = 0
-    alter @vramp[pwl] = [ 0 -60m 60u 60m ]
-    tran 20n 60u
+    alter @vramp[pwl] = [ 0 -30m 30u 30m ]
+    tran 20n 30u
     let crossing = -1
     meas tran crossing when v(out)=$supply/2 rise=1
     set found = 1
@@ -71,7 +77,7 @@ foreach threshold 0.71 0.83
       set found = 0
     end
     if $found = 1
-      let level = $threshold - 60m + 120m * crossing / 60u
+      let level = $threshold - 30m + 60m * crossing / 30u
       set trip = "$&level"
       let level = ($trip - $threshold) * 1000
       echo "threshold $threshold code $code: static trip $&level mV from the threshold"
@@ -80,20 +86,20 @@ foreach threshold 0.71 0.83
       alter @vramp[pwl] = [ 0 0 1u 0 ]
       alter @eshape[gain] = $amplitude
       set low = 0
-      set high = 100m
+      set high = 150m
       let level = $trip - $amplitude + $high
       alter vbase dc = $&level
       tran 0.5n 0.7u
       meas tran peak max v(out) from=0.2u to=0.7u
       if peak < $supply/2
-        echo "threshold $threshold code $code: no decision within 100 mV of the static trip"
+        echo "threshold $threshold code $code: no decision within 150 mV of the static trip"
         let level = $errors + 1
         set errors = "$&level"
         set found = 0
       end
     end
     if $found = 1
-      foreach step 1 2 3 4 5 6 7 8 9 10
+      foreach step 1 2 3 4 5 6 7 8 9 10 11
         let level = ($low + $high) / 2
         set middle = "$&level"
         let level = $trip - $amplitude + $middle
