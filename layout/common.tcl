@@ -511,14 +511,18 @@ proc lay::finish {order ports} {
             [expr {$x + 0.165}] [expr {$high + 0.165}]
     }
 
-    # Ports get a bare stretch of track at its left end for the label
+    # Ports run out to a common left edge, clear of every riser, for the labels
+    set edge 0
+    dict for {key xs} $tracks {
+        set edge [expr {min($edge, [tcl::mathfunc::min {*}$xs])}]
+    }
+    set edge [expr {$edge - 1.5}]
     foreach net $ports {
         set keys [lsort [dict keys $tracks "$net *"]]
         if {![llength $keys]} {error "no track for port $net"}
         set key [lindex $keys 0]
-        set left [lindex [lsort -real [dict get $tracks $key]] 0]
-        dict lappend tracks $key [expr {$left - 0.8}]
-        lay::square [expr {$left - 0.7}] [lindex $key 1] 0
+        dict lappend tracks $key $edge
+        lay::square [expr {$edge + 0.1}] [lindex $key 1] 0
         label $net c metal3
     }
 
