@@ -11,9 +11,9 @@ xcsa in core fg out tp vfb ib vdd 0 csa
 vinj fg core dc 0 ac 1
 iinj 0 fg dc 0 ac 0
 
-* PZC stand-in: ten units of Cf into the shaper's virtual ground
-xcpz out sin sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=10
-vsin sin 0 0.65
+* PZC stand-in: three units of Cf into the shaper's virtual ground
+xcpz out sin sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32 m=3
+vsin sin 0 1
 
 * Mf gate bias
 * A servo holds the output at 0.6 V, as the bias cell's replica does. Its
