@@ -10,14 +10,17 @@ iinj 0 fb dc 0 ac 0
 * amplifier output feeding the PZC network, at its 0.6 V
 vcin cin 0 0.6
 
-* Mf replica for vfb: one Mf copy at the 20 nA leakage, source on cin
+* Mf replica for vfb: one Mf copy at the 20 nA leakage, source on cin, and
+* the bias cell's 1.7 pF on vfb and on vshin
 xmf vfb vfb cin cin sky130_fd_pr__nfet_01v8 w=11 l=2
 ifb vdd vfb 20n
+xcf 0 vfb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 m=2
 
 * follower copy for vshin, 0.1 uA above VBL
 vbl vbl 0 0.65
 xsh vshin vshin vbl vbl sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 ish vdd vshin 0.1u
+xcs 0 vshin 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 m=2
 
 * two comparator inputs, each the inp half of an input pair
 xin1 d1 shp s1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=2
@@ -27,13 +30,9 @@ vd2 d2 0 1.5
 is1 s1 0 1.25u
 is2 s2 0 1.25u
 
-* baseline holder stand-in
-* A servo current into sin holds shp at VBL at DC, as the holder does. Its
-* 1 s filter leaves it silent at every frequency of the loop gain.
-eservo err 0 shp vbl 1000
-rservo err hold 1g
-chold hold 0 1
-gservo 0 sin hold 0 1u
+* baseline holder stand-in: at balance the holder sources N times the
+* leakage into sin, the current of the three Mpz units
+ihold vdd sin 60n
 
 .control
 * voltage and current injection at the break, combined as Middlebrook's return ratio

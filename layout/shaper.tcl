@@ -60,15 +60,17 @@ lappend bands [list \
 
 # Channel tracks from the bottom, one channel below every band and one on
 # top. A net that reaches a channel from both sides gets one track for the
-# pins that come up (net:b) and one for those that come down (net:a).
+# pins that come up (net:b) and one for those that come down (net:a). The
+# amplifier output has quiet neighbours only, because its coupling into the
+# mirror gate (na) and into vshin costs the shaper loop several degrees.
 set channels {
     {vss}
     {vss}
     {vss cin sin fb}
     {vss cin pz1 pz2 pz3 vdd}
     {vfb cin sin pz1 pz2 pz3 vdd shp}
-    {vfb amp vshin sin}
-    {ib tail shp vss:b na:b amp:b amp:a na:a vdd sin fb vss:a}
+    {amp vfb sin vshin}
+    {na:b ib tail shp vss:b amp:b amp:a vdd na:a vss:a sin fb}
     {na}
 }
 
