@@ -28,7 +28,9 @@ for {set i 1} {$i <= $pz_units} {incr i} {
 lappend middle $dummy
 
 # Mpz units in one deep n-well row between dummies, bodies on cin; each
-# cascode and the follower in a deep n-well of its own, body on its source
+# cascode and the follower in a deep n-well of its own, body on its source.
+# The follower's gate faces the amplifier output's channel, so amp needs no
+# riser across a band.
 set units [list [list DUM $w_mpz $l_mpz cin cin cin]]
 set cascodes {}
 for {set i 1} {$i <= $pz_units} {incr i} {
@@ -42,8 +44,7 @@ lappend bands [list [list cap up $ends]]
 lappend bands [list [list cap up $middle]]
 lappend bands [list [list cap up $ends]]
 lappend bands [list [list n down $units cin]]
-lappend bands [concat $cascodes [list \
-    [list nlvt down [list [list XMfo $w_follow $l_follow vdd amp shp]] shp]]]
+lappend bands $cascodes
 lappend bands [list \
     [list n up [list \
         [list XMb0 $w_ref $l_ref ib ib vss] \
@@ -56,6 +57,7 @@ lappend bands [list \
     [list plvt down [list \
         [list XMpa $w_mirror $l_mirror na na vdd] \
         [list XMpb $w_mirror $l_mirror amp na vdd]]] \
+    [list nlvt up [list [list XMfo $w_follow $l_follow vdd amp shp down]] shp] \
     [list res down [list 1 $rs_segments [expr {$l_rs / $rs_segments}] {sin fb}]]]
 
 # Channel tracks from the bottom, one channel below every band and one on
@@ -68,10 +70,10 @@ set channels {
     {vss}
     {vss cin sin fb}
     {vss cin pz1 pz2 pz3 vdd}
-    {vfb cin sin pz1 pz2 pz3 vdd shp}
-    {amp vfb sin vshin}
+    {vfb cin sin pz1 pz2 pz3 vdd}
+    {vfb sin vshin}
     {na:b ib tail shp vss:b amp:b amp:a vdd na:a vss:a sin fb}
-    {na}
+    {na vdd shp}
 }
 
 lassign [lay::bands 0 0 $bands $channels] tracks placed
