@@ -137,7 +137,7 @@ proc lay::row {type x0 y0 entries {sides down} {body ""}} {
     lassign [lay::kind $type] model reach plus contact sub supply
     if {$body eq ""} {set body $supply}
     set isolated [expr {$body ne $supply}]
-    set margin [expr {$isolated ? 2.6 : 0}]
+    set margin [expr {$isolated ? 6.5 : 0}]
     set half 0
     foreach entry $entries {
         set half [expr {max($half, [lindex $entry 1] / 2.0 + $reach + 0.165)}]
@@ -451,7 +451,8 @@ proc lay::channel {base nets} {
 
 # Draw the tracks, an m4 riser for every net on more than one track, and the
 # port labels. Each riser stands over the mean of its net's stubs, moved
-# sideways in 0.7 um steps until it clears the risers already placed.
+# sideways in 0.7 um steps until it clears the risers already placed. The
+# fast nets, listed in order, keep 2.8 um between their risers.
 proc lay::finish {order ports} {
     variable tracks
     variable keepout
@@ -492,8 +493,9 @@ proc lay::finish {order ports} {
                 }
             }
             foreach other $placed {
-                lassign $other ox olow ohigh
-                if {abs($ox - $x) < 0.65 && $low < $ohigh + 0.5 && $olow < $high + 0.5} {
+                lassign $other ox olow ohigh onet
+                set clearance [expr {$net in $order && $onet in $order ? 2.8 : 0.65}]
+                if {abs($ox - $x) < $clearance && $low < $ohigh + 0.5 && $olow < $high + 0.5} {
                     set free 0
                     break
                 }
@@ -501,7 +503,7 @@ proc lay::finish {order ports} {
             if {$free} break
         }
         if {!$free} {error "no room for the riser of $net"}
-        lappend placed [list $x $low $high]
+        lappend placed [list $x $low $high $net]
         dict set risers $net $x
         foreach y $ys {
             dict lappend tracks "$net $y" $x
@@ -511,19 +513,23 @@ proc lay::finish {order ports} {
             [expr {$x + 0.165}] [expr {$high + 0.165}]
     }
 
-    # Ports run out to a common left edge, clear of every riser, for the labels
-    set edge 0
-    dict for {key xs} $tracks {
-        set edge [expr {min($edge, [tcl::mathfunc::min {*}$xs])}]
-    }
-    set edge [expr {$edge - 1.5}]
+    # Each port label sits halfway along the longest stub of its net, on bare
+    # metal between the two vias
     foreach net $ports {
-        set keys [lsort [dict keys $tracks "$net *"]]
-        if {![llength $keys]} {error "no track for port $net"}
-        set key [lindex $keys 0]
-        dict lappend tracks $key $edge
-        lay::square [expr {$edge + 0.1}] [lindex $key 1] 0
-        label $net c metal3
+        set best ""
+        foreach stub $stubs {
+            lassign $stub x low high name layer
+            if {$name ne $net} continue
+            if {$best eq "" || $high - $low > [lindex $best 2] - [lindex $best 1]} {
+                set best $stub
+            }
+        }
+        if {$best eq "" || [lindex $best 2] - [lindex $best 1] < 1.0} {
+            error "no stub long enough for the label of $net"
+        }
+        lassign $best x low high name layer
+        lay::square $x [expr {($low + $high) / 2.0}] 0
+        label $net c [expr {$layer eq "m2" ? "metal2" : "metal4"}]
     }
 
     # Every track at least 0.8 um long for the m3 area rule

@@ -17,7 +17,8 @@ set l_rs 1601.6;    set rs_segments 32
 
 lay::start shaper_draw
 
-# Cs and the Cpz units sit in one MIM array inside a ring of dummy units
+# Cs and the Cpz units sit in one MIM array inside a ring of dummy units,
+# with Rs beside its upper row so that fb stays in one channel
 set dummy [list DUM $c_pz vss vss]
 set ends [lrepeat [expr {$pz_units + 3}] $dummy]
 set middle [list $dummy]
@@ -29,8 +30,9 @@ lappend middle $dummy
 
 # Mpz units in one deep n-well row between dummies, bodies on cin; each
 # cascode and the follower in a deep n-well of its own, body on its source.
-# The follower's gate faces the amplifier output's channel, so amp needs no
-# riser across a band.
+# The follower sits beside the amplifier pair with its gate facing the
+# amplifier output's channel, so amp stays short and needs no riser across
+# a band.
 set units [list [list DUM $w_mpz $l_mpz cin cin cin]]
 set cascodes {}
 for {set i 1} {$i <= $pz_units} {incr i} {
@@ -42,23 +44,23 @@ lappend units [list DUM $w_mpz $l_mpz cin cin cin]
 set bands {}
 lappend bands [list [list cap up $ends]]
 lappend bands [list [list cap up $middle]]
-lappend bands [list [list cap up $ends]]
+lappend bands [list [list cap up $ends] \
+    [list res down [list 1 $rs_segments [expr {$l_rs / $rs_segments}] {sin fb}]]]
 lappend bands [list [list n down $units cin]]
 lappend bands $cascodes
 lappend bands [list \
     [list n up [list \
-        [list XMb0 $w_ref $l_ref ib ib vss] \
-        [list XMtail $w_tail $l_tail tail ib vss] \
-        [list XMfs $w_fsink $l_fsink shp ib vss]]] \
-    [list n up [list \
         [list XMa $w_pair $l_pair na vshin tail down] \
-        [list XMb $w_pair $l_pair amp sin tail down]]]]
+        [list XMb $w_pair $l_pair amp sin tail down] \
+        [list XMtail $w_tail $l_tail tail ib vss]]] \
+    [list nlvt down [list [list XMfo $w_follow $l_follow vdd amp shp]] shp] \
+    [list n up [list \
+        [list XMb0 $w_ref $l_ref ib ib vss] \
+        [list XMfs $w_fsink $l_fsink shp ib vss]]]]
 lappend bands [list \
     [list plvt down [list \
         [list XMpa $w_mirror $l_mirror na na vdd] \
-        [list XMpb $w_mirror $l_mirror amp na vdd]]] \
-    [list nlvt up [list [list XMfo $w_follow $l_follow vdd amp shp down]] shp] \
-    [list res down [list 1 $rs_segments [expr {$l_rs / $rs_segments}] {sin fb}]]]
+        [list XMpb $w_mirror $l_mirror amp na vdd]]]]
 
 # Channel tracks from the bottom, one channel below every band and one on
 # top. A net that reaches a channel from both sides gets one track for the
@@ -68,12 +70,12 @@ lappend bands [list \
 set channels {
     {vss}
     {vss}
-    {vss cin sin fb}
+    {sin:b vss:b cin fb:b fb:a vss:a sin:a}
     {vss cin pz1 pz2 pz3 vdd}
     {vfb cin sin pz1 pz2 pz3 vdd}
-    {vfb sin vshin}
-    {na:b ib tail shp vss:b amp:b amp:a vdd na:a vss:a sin fb}
-    {na vdd shp}
+    {vfb sin vshin vdd shp}
+    {amp:b - tail na:b ib shp vss:b vdd na:a vss:a - amp:a}
+    {na}
 }
 
 lassign [lay::bands 0 0 $bands $channels] tracks placed
