@@ -138,11 +138,12 @@ proc lay::row {type x0 y0 entries {sides down} {body ""}} {
     if {$body eq ""} {set body $supply}
     set isolated [expr {$body ne $supply}]
     set margin [expr {$isolated ? 6.5 : 0}]
+    set rise [expr {$isolated ? 2.6 : 0}]
     set half 0
     foreach entry $entries {
         set half [expr {max($half, [lindex $entry 1] / 2.0 + $reach + 0.165)}]
     }
-    set y [expr {$y0 + $margin + 0.345 + $half}]
+    set y [expr {$y0 + $rise + 0.345 + $half}]
     set x [expr {$x0 + $margin + 0.425}]
     set keys {}
     set ties {}
@@ -180,13 +181,17 @@ proc lay::row {type x0 y0 entries {sides down} {body ""}} {
         sky130::deep_nwell_draw
         lappend taps [list [list [expr {$left - 2.03}] [expr {$bottom - 2.03}] \
             [expr {$right + 2.03}] [expr {$top + 2.03}]] vdd]
-        # Other n-wells keep 4.5 um from the deep n-well (nwell.7)
+        # Other n-wells keep 4.5 um from the deep n-well (nwell.7) sideways.
+        # Above and below, the channels give that room, and a shorter way
+        # out keeps the stubs off the n-well ring.
         set grow 6.5
+        set lift 2.6
     } else {
         set grow [expr {$sub eq "nwell" ? 0.265 : 0.085}]
+        set lift $grow
     }
-    set outer [list [expr {$left - $grow}] [expr {$bottom - $grow}] \
-        [expr {$right + $grow}] [expr {$top + $grow}]]
+    set outer [list [expr {$left - $grow}] [expr {$bottom - $lift}] \
+        [expr {$right + $grow}] [expr {$top + $lift}]]
     return [dict create keys $keys outer $outer taps $taps]
 }
 

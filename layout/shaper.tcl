@@ -66,14 +66,16 @@ lappend bands [list \
 # top. A net that reaches a channel from both sides gets one track for the
 # pins that come up (net:b) and one for those that come down (net:a). The
 # amplifier output has quiet neighbours only, because its coupling into the
-# mirror gate (na) and into vshin costs the shaper loop several degrees.
+# mirror gate (na) and into vshin costs the shaper loop several degrees. The
+# empty last track of channel 5 keeps the deep n-wells of bands 4 and 5 the
+# 6.3 um apart that dnwell.2 asks.
 set channels {
     {vss}
     {vss}
     {sin:b vss:b cin fb:b fb:a vss:a sin:a}
     {vss cin pz1 pz2 pz3 vdd}
     {vfb cin sin pz1 pz2 pz3 vdd}
-    {vfb sin vshin vdd shp}
+    {vfb sin vshin vdd shp -}
     {amp:b - tail na:b ib shp vss:b vdd na:a vss:a - amp:a}
     {na}
 }
