@@ -50,9 +50,9 @@ lappend bands [list [list n down $units cin]]
 lappend bands $cascodes
 lappend bands [list \
     [list n up [list \
+        [list XMtail $w_tail $l_tail tail ib vss] \
         [list XMa $w_pair $l_pair na vshin tail down] \
-        [list XMb $w_pair $l_pair amp sin tail down] \
-        [list XMtail $w_tail $l_tail tail ib vss]]] \
+        [list XMb $w_pair $l_pair amp sin tail down]]] \
     [list nlvt down [list [list XMfo $w_follow $l_follow vdd amp shp]] shp] \
     [list n up [list \
         [list XMb0 $w_ref $l_ref ib ib vss] \
