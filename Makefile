@@ -62,10 +62,12 @@ CROSSING_BENCHES := csa_loop loops noise startup two_hits
 
 crossings: logic
 	mkdir -p build/crossings
+	# A missed row is a result to record here, so only a run that did not finish stops the loop.
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim crossings/hoypix_crossings.toml $$bench --corner $(CROSSING_CORNERS) \
-	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || exit 1; \
-	  grep -E '^(row|[a-z_]+ [a-z_]+ )' build/crossings/$$bench.log; \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+	  grep -q '^Not a sign-off' build/crossings/$$bench.log || { tail -5 build/crossings/$$bench.log; exit 1; }; \
+	  grep -E '^row ' build/crossings/$$bench.log; \
 	done
 
 # drawn core cells, from the Magic scripts in layout/
