@@ -41,7 +41,7 @@ unit:
 # A failed configuration does not stop the others, but fails the target at the end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic
+signoff: logic layout
 	@failed=""; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -51,7 +51,7 @@ signoff: logic
 	cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
-test: logic unit signoff
+test: logic layout unit signoff
 
 clean:
 	rm -rf build

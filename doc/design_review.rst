@@ -57,15 +57,15 @@ First review
    * - R6
      - An 8 um² Mf gave 3.7 % Mf to Mpz mismatch, beyond the trim range.
      - blocks the spread row
-     - Partly applied. Mf is two 0.42 x 8 um segments (6.7 um²), because longer stacks
-       made the amplifier loop ring (see ``doc/failures.rst``). The trimmed spread is still
-       above its limit and listed.
+     - Mf and each of the three Mpz units are 11 x 2 um (22 um²), each a separate
+       instance, with a cascode that holds every drain 0.1 V above the amplifier output.
+       The untrimmed spread is still dominated by VBL and is listed.
      - ``threshold_spread``, ``threshold_spread_untrimmed``
    * - R7
      - A fast hit dipped the shaper input until Mpz left saturation near 12 ke.
      - threatens drift and window
-     - The amplifier output sits near 0.58 V at tt and the shaper input near 1.1 V, so Mpz
-       keeps more than 0.4 V.
+     - The Mpz cascodes hold each Mpz drain 0.1 V above the amplifier output, whatever the
+       shaper input does during a hit.
      - ``window`` (hits up to 40 ke); linearity on the model is open as ``model``
    * - R8
      - Rs in xhigh_po drifted against a constant-gm pole.
@@ -124,7 +124,7 @@ was planned. Each was checked with the shortest simulation that could show it.
        comp_lo's rising edge.
      - edge orders belong to the logic bench, open as ``logic_bench``
    * - C3
-     - Mf and its ten copies load the amplifier output too heavily for the rise time.
+     - Mf and its copies load the amplifier output too heavily for the rise time.
      - misses the peaking time
      - A source follower inside the loop drives Cf, Mf and the PZC network. The peaking
        time is printed at every corner.
@@ -132,8 +132,11 @@ was planned. Each was checked with the shortest simulation that could show it.
    * - C4
      - Rows required on the extracted core are judged without an extracted core.
      - coupling could double count
-     - Not built yet. The core layout and its configuration of kind analog come next.
-     - ``core_layout``
+     - The amplifier, shaper and comparator are drawn by a Magic Tcl script and
+       extracted, and every channel row in ``signoff/hoypix.toml`` runs on that
+       extraction. ``signoff/hoypix_core.toml`` checks DRC and LVS and one row on each
+       drawn leaf alone.
+     - ``csa_alone``, ``shaper_alone``, ``comparator_alone`` and every channel row
    * - C5
      - The window bench left a gap around the upper threshold, so supply drift passed.
      - window holds only at 1.8 V
