@@ -259,6 +259,57 @@ amplifier then rings with a period near 10 us. About ten start-up variants were 
 input), none under 24 us. VBL went back to the flat reference, and its spread and drift
 stand in the threshold rows below.
 
+Layout: generators without a box
+--------------------------------
+
+Magic's device generators drew a wrong device (w=3.88 l=1.06, its gate on the guard
+ring) when no box existed at the call. The script sets an empty box after every load.
+
+Layout: label on the wrong net
+------------------------------
+
+The first csa build shorted the ports in and ib in LVS, because the ib label sat over the
+m4 riser of in and Magic attached it there. Labels now sit on the longest m2 stub of their
+own net, where no m4 runs.
+
+Layout: short devices and close stubs
+-------------------------------------
+
+The 0.15 um trim inverters put their drain and source via1 pads 0.44 um apart (m1.2,
+m2.2), and two stubs of one net landing 0.18 um apart on a track made a notch (via2.2,
+m2.2). Short devices whose source is the ring's supply now drop the lower gate contact and
+tie the source in li, and a second stub joins the first via with an m2 jog. MIM plates
+keep 1.4 um between each other and from tracks (capm.2b_a, capm.11), and rows in deep
+n-well keep their spacing sideways (nwell.7, dnwell.2).
+
+Layout: slow comparator from its wiring
+---------------------------------------
+
+In the first floorplan the comparator's gain node carried 22.5 fF of wiring, and on a
+35 ns pulse it needed 47 mV of overdrive at the lower threshold and made no decision within
+100 mV at the upper one. Every fast node now lives in one routing channel with split
+tracks and a short riser (gain 7.5 fF). The drawn comparator still needs 83 to 97 mV at the
+upper threshold against 25 mV on the schematic. The channel's calibration absorbs the mean.
+
+Layout: shaper loop from its wiring
+-----------------------------------
+
+The drawn shaper alone first had 47.6 degrees at tt. The bench's replicas of vfb and vshin
+had no capacitance, so the amplifier output coupled into vshin; the bias cell's 1.7 pF
+capacitors were added to the bench. The sin and fb risers ran side by side and added
+16.6 fF across Cs (11 fF), so Rs moved beside the MIM array and fast risers keep 2.8 um
+apart (1.3 fF left). Its amplifier output node is the most sensitive, 5 to 10 degrees for
+12 fF of wiring at ff_hot, and the block keeps 61.2 degrees there.
+
+Extracted core slower and noisier
+---------------------------------
+
+With the channel rows on the extracted core, ENC rose from 184, 175 and 192 e to 203, 196
+and 209 e at tt, ss_cold and ff_hot, and the peaking time from 41, 47 and 37 ns to 52, 58
+and 45 ns. The wiring on the amplifier input (about 23 fF against 5 fF estimated), on the
+amplifier output and shaper input (about 80 fF together) and on the shaper's virtual
+ground (about 38 fF) costs noise and loop bandwidth.
+
 Rows still missed
 -----------------
 
