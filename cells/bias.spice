@@ -22,10 +22,11 @@ xnpb vpc vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 xppb vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, leaves about 0.25 V across xp4
 
 * start-up
-* The trickle into vnc stops only when vfb is up, and vfb can only rise once the
-* core runs. Do not add a pull-up on vfb, because it ends the trickle too early at ss.
-xs1 vnc vfb s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ high vt, off while vfb is within about 0.8 V of vdd
-xs2 s1 vfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second l=8 halves the off current
+* The trickle into vnc runs until the bandgap mirrors lift sn. vfb alone cannot end it,
+* because at ff and 85 C vfb sits 1.2 V below vdd, so the trickle stayed on and moved vbl by 1 mV.
+xs1 s0 vfb s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high vt
+xs2 s1 vfb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to start the core within the ramp at ss and -40 C
+xs3 vnc sn s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once sn is high
 
 * ptat outputs
 xo1 o1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA, copy of xp4
@@ -38,21 +39,102 @@ xo4 o4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.
 xo4c ib_clo vpc o4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, two fingers of xp4c
 xo5 o5 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.4 uA, two fingers of xp4
 xo5c ib_chi vpc o5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, two fingers of xp4c
-xo6 o6 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA PTAT for the flat reference
-xo6c va vpc o6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, copy of xp4c
 
-* flat reference
-* vr is the gate-source voltage of xna plus the PTAT drop on xrp, sized for the flattest vbl
-xna va vr ra ra sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=101 ps=101 $ in deep n-well, body on source avoids body effect
-xrp ra vss vss sky130_fd_pr__res_high_po w=0.35 l=270.0 $ 270 kohm, PTAT term cancels the gate-source slope
-xnb vf va vr vr sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt in deep n-well keeps va under 1.3 V at ss
-xca va vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, phase margin above 80 degrees
-xra vr vbl vss sky130_fd_pr__res_high_po w=0.35 l=89.4 $ 90 kohm, divider top
-xrb vbl vss vss sky130_fd_pr__res_high_po w=0.35 l=646.3 $ 645 kohm, 1 uA flat through the divider, vbl at 0.65 V
+* bandgap reference
+* The loop holds bga and bgb equal, so each branch carries VBE/Rc plus ln(24)*UT/R1.
+* Each mirror leg is four long devices in series, because vbl is a copy of that current
+* times a resistor and a 1 % copy error is 6.5 mV.
+xg1a xg1s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 160 um^2 at about 0.5 V of overdrive
+xg1b xg1s2 vg xg1s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg1c xg1s3 vg xg1s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg1d bga vg xg1s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg2a xg2s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xg1
+xg2b xg2s2 vg xg2s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg2c xg2s3 vg xg2s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg2d bgb vg xg2s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xq1 vss vss bga sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one emitter, about 0.1 uA
+xq2a vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 24 emitters, one instance each so the area ratio holds
+xq2b vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2c vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2d vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2e vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2f vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2g vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2h vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2i vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2j vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2k vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2l vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2m vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2n vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2o vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2p vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2q vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2r vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2s vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2t vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2u vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2v vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2w vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq2x vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xrd bgb bge vss sky130_fd_pr__res_high_po w=0.35 l=826 $ R1, ln(24)*UT over about 0.1 uA
+xrca bga vss vss sky130_fd_pr__res_high_po w=0.35 l=6006 $ Rc, sets the CTAT share against R1
+xrcb bgb vss vss sky130_fd_pr__res_high_po w=0.35 l=6006 $ matches xrca
+
+* bandgap amplifier
+xa0 at vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.2 uA tail from the core
+xa1 ax bgb at at sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um^2 for about 0.5 mV of offset, in deep n-well with the body on the tail so its gate load on bgb stays low
+xa2 vg bga at at sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xa1
+xa3a xa3s1 ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series at the mirror density, so ax sits at vg
+xa3b xa3s2 ax xa3s1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa3c xa3s3 ax xa3s2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa3d ax ax xa3s3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa4a xa4s1 ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xa3
+xa4b xa4s2 ax xa4s1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa4c xa4s3 ax xa4s2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa4d vg ax xa4s3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xcc vg vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF with the mirror gates sets the dominant pole, above 60 degrees at every corner
+
+* bandgap start-up
+* While bga is below the threshold of xsb, su is high, xse pulls vg down with a limited
+* current and xsi lifts bgb. Without the lift bgb trails bga by several us, the amplifier
+* keeps pulling vg down and the branches overshoot to twice their current.
+xsa su vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 nA from the core
+xsb su bga vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, pulls su down at the 0.5 V of bga at ff and 85 C
+xsc vg su sc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xse sc vn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 0.5 uA, half of xn1
+xcn sn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF holds sn low through the supply ramp
+xsn sn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts sn once the mirrors conduct, no current after that
+xsi si vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ one core finger, 0.2 uA into bgb
+xsj bgb su si vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+
+* vbl and vr
+* vr takes the 0.1 uA of xsh on a resistor of its own, because that small copy
+* would move vbl by about 10 mV.
+xg3a xg3s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA, matches xg1
+xg3b xg3s2 vg xg3s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg3c xg3s3 vg xg3s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg3d vbl vg xg3s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg6a xg6s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second 0.2 uA
+xg6b xg6s2 vg xg6s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg6c xg6s3 vg xg6s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg6d vbl vg xg6s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xrb vbl vss vss sky130_fd_pr__res_high_po w=0.35 l=1591 $ vbl at 0.65 V
+xg5a xg5s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA
+xg5b xg5s2 vg xg5s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg5c xg5s3 vg xg5s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg5d vr vg xg5s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xrv vr vss vss sky130_fd_pr__res_high_po w=0.35 l=2285 $ vr about 0.74 V with the 0.1 uA of xsh
 
 * flat mirror
-xf f0 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the flat current
-xfc vf vpc f0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ shares vpc
+xg4a xg4s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA into the diode below
+xg4b xg4s2 vg xg4s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg4c xg4s3 vg xg4s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xg4d f1 vg xg4s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
+xfn1 f1 f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, for matching at 0.2 uA
+xfn2 vf f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xfn1
+xf f0 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, the copies below are scaled from it
+xfc vf vpc f0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ shares vpc
 xt1 t1 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA
 xt1c itr_lo vpc t1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode
 xt2 t2 vf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA
