@@ -41,7 +41,9 @@ xo5 o5 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.
 xo5c ib_chi vpc o5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, two fingers of xp4c
 
 * bandgap reference
-* The loop holds bga and bgb equal, so each branch carries VBE/Rc plus ln(24)*UT/R1.
+* The loop holds bga and bgb equal, so each branch carries VBE/Rc plus ln(48)*UT/R1.
+* The ratio is 48 rather than 24 because the amplifier offset reaches vbl in inverse
+* proportion to ln(ratio), and 48 brought the vbl spread from 3.9 to 2.9 mV rms.
 * Each mirror leg is four long devices in series, because vbl is a copy of that current
 * times a resistor and a 1 % copy error is 6.5 mV.
 xg1a xg1s1 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 160 um^2 at about 0.5 V of overdrive
@@ -53,7 +55,7 @@ xg2b xg2s2 vg xg2s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=
 xg2c xg2s3 vg xg2s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
 xg2d bgb vg xg2s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series
 xq1 vss vss bga sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one emitter, about 0.1 uA
-xq2a vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 24 emitters, one instance each so the area ratio holds
+xq2a vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 48 emitters, one instance each so the area ratio holds
 xq2b vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2c vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2d vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
@@ -77,15 +79,39 @@ xq2u vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2v vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2w vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
 xq2x vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
-xrd bgb bge vss sky130_fd_pr__res_high_po w=0.35 l=826 $ R1, ln(24)*UT over about 0.1 uA
+xq3a vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3b vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3c vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3d vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3e vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3f vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3g vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3h vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3i vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3j vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3k vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3l vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3m vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3n vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3o vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3p vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3q vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3r vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3s vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3t vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3u vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3v vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3w vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xq3x vss vss bge sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+xrd bgb bge vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ R1, ln(48)*UT over about 0.1 uA, trimmed for the flattest vbl
 xrca bga vss vss sky130_fd_pr__res_high_po w=0.35 l=6006 $ Rc, sets the CTAT share against R1
 xrcb bgb vss vss sky130_fd_pr__res_high_po w=0.35 l=6006 $ matches xrca
 
 * bandgap amplifier
-xa0 at vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.2 uA tail from the core
+xa0 at vn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.15 uA from the core, sets the crossover near 25 kHz
 xa1 ax bgb at at sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um^2 for about 0.5 mV of offset, in deep n-well with the body on the tail so its gate load on bgb stays low
 xa2 vg bga at at sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xa1
-xa3a xa3s1 ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series at the mirror density, so ax sits at vg
+xa3a xa3s1 ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series like the mirror legs, ax sits 10 to 80 mV above vg
 xa3b xa3s2 ax xa3s1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xa3c xa3s3 ax xa3s2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xa3d ax ax xa3s3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
