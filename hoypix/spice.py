@@ -72,7 +72,8 @@ class Session:
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(SPICEINIT)
         if nodesets:
-            deck = with_nodesets(deck, self.workdir, name)
+            self.nodesets = operating_point(deck, self.workdir, name, [] if nodesets is True else nodesets)
+            deck = insert_lines(deck, self.nodesets, name)
         self.deck = self.workdir / f"{name}.sp"
         self.deck.write_text(deck)
         self.log = open(self.workdir / f"{name}.log", "w")
@@ -148,19 +149,26 @@ class Session:
 NODE_VALUE = re.compile(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
-def with_nodesets(deck, workdir, name):
-    """The deck with a .nodeset for every node, from its own operating point.
-
-    A search runs many transients on one deck, and each starts from an operating
-    point. Without a guess the channel's needs gmin stepping and takes about 3 s, which
-    was more than half of every transient; from these nodesets it converges at once.
-    """
+def insert_lines(deck, lines, name):
+    """The deck with lines added just before its .end."""
     body, end = deck.rstrip().rsplit("\n", 1)
     if end.strip().lower() != ".end":
         raise SpiceError(f"{name}: the deck does not close with .end")
+    return "\n".join([body, *lines, ".end"]) + "\n"
+
+
+def operating_point(deck, workdir, name, start=()):
+    """A .nodeset line for every node of the deck, from its own operating point.
+
+    A search runs many transients on one deck, and each starts from an operating
+    point. Without a guess the channel's needs gmin stepping and takes several
+    seconds, which was more than half of every transient; from these nodesets it
+    converges at once. The start lines, nodesets of a nearby deck, speed up this
+    operating point in the same way.
+    """
     values = workdir / f"{name}_op.txt"
     probe = workdir / f"{name}_op.sp"
-    probe.write_text(f"{body}\n.control\nop\nprint all > {values}\n.endc\n.end\n")
+    probe.write_text(insert_lines(deck, [*start, ".control", "op", f"print all > {values}", ".endc"], name))
     values.unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", str(probe)], cwd=workdir, capture_output=True, text=True)
     (workdir / f"{name}_op.log").write_text(result.stdout + result.stderr)
@@ -173,7 +181,12 @@ def with_nodesets(deck, workdir, name):
             lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
     if not lines:
         raise SpiceError(f"{name}: the operating point printed no node voltages")
-    return "\n".join([body, *lines, ".end"]) + "\n"
+    return lines
+
+
+def with_nodesets(deck, workdir, name):
+    """The deck with a .nodeset for every node, from its own operating point."""
+    return insert_lines(deck, operating_point(deck, workdir, name), name)
 
 
 def run_bench(main, label):

@@ -8,7 +8,6 @@ LOWER_E = 1400
 UPPER_E = 12000
 CTP = 2e-15 * (2 + 0.15) ** 2
 SIDES = ("lo", "hi")
-CODE_SOURCES = {"lo": "vtl", "hi": "vth"}
 THRESHOLD_SOURCES = {"lo": "vthl", "hi": "vthh"}
 OUTPUTS = {"lo": "comp_lo", "hi": "comp_hi"}
 
@@ -34,9 +33,10 @@ def test_pulse_volts(electrons):
     return electrons * ELECTRON / CTP
 
 
-def bench_body(vthl, vthh):
+def bench_body(vthl, vthh, codes=None):
+    codes = codes or {"lo": 8, "hi": 8}
     return "\n".join([
-        channel.front_end(vthl, vthh).replace("vtp tp_s 0 0", "vtp tp_s 0 pwl(0 0 1 0)"),
+        channel.front_end(vthl, vthh, codes["lo"], codes["hi"]).replace("vtp tp_s 0 0", "vtp tp_s 0 pwl(0 0 1 0)"),
         "isig 0 det pwl(0 0 1 0)",
         "cload_lo comp_lo 0 2f",
         "cload_hi comp_hi 0 2f",
@@ -62,13 +62,41 @@ class Search:
     """
 
     def __init__(self, settings, workdir, name, vthl=0.71, vthh=1.15, overrides="", sensor=False):
+        self.settings = settings
+        self.workdir = workdir
+        self.name = name
+        self.overrides = overrides
         self.sensor = sensor
         self.transients = 0
+        self.sessions = 0
         self.volts = {"lo": vthl, "hi": vthh}
-        self.spice = Session(compose(settings, bench_body(vthl, vthh), overrides), workdir, name, nodesets=True)
+        self.codes = {"lo": 8, "hi": 8}
+        self.temperature = None
+        self.spice = None
+        self.nodesets = None
+        self.restart()
+
+    def restart(self):
+        """Load the deck again with the present codes, thresholds and temperature.
+
+        Each session starts its transients from nodesets of its own operating point.
+        A new code or temperature moves that point, and from stale nodesets the
+        bandgap and the comparators needed gmin stepping, about 30 s a transient.
+        """
+        if self.spice:
+            self.spice.close()
+        overrides = self.overrides
+        if self.temperature is not None:
+            overrides += f"\n.temp {self.temperature}"
+        self.sessions += 1
+        deck = compose(self.settings, bench_body(self.volts["lo"], self.volts["hi"], self.codes), overrides)
+        self.spice = Session(deck, self.workdir, f"{self.name}_{self.sessions}", nodesets=self.nodesets or True)
+        self.nodesets = self.spice.nodesets
+        self.stale = False
 
     def close(self):
-        self.spice.close()
+        if self.spice:
+            self.spice.close()
 
     def __enter__(self):
         return self
@@ -77,19 +105,23 @@ class Search:
         self.close()
 
     def set_code(self, side, code, supply):
-        for bit in range(4):
-            level = supply if code >> bit & 1 else 0
-            self.spice.command(f"alter {CODE_SOURCES[side]}{bit} dc={level}")
+        if code != self.codes[side]:
+            self.codes[side] = code
+            self.stale = True
 
     def set_threshold(self, side, volts):
         self.volts[side] = volts
         self.spice.command(f"alter {THRESHOLD_SOURCES[side]} dc={volts:.6f}")
 
     def set_temperature(self, celsius):
-        self.spice.command(f"option temp={celsius}")
+        if celsius != self.temperature:
+            self.temperature = celsius
+            self.stale = True
 
     def pulses(self, charges):
         """One transient with a hit of charges[side] electrons in each side's window."""
+        if self.stale:
+            self.restart()
         self.last_charges = dict(charges)
         if self.sensor:
             hits = [(PULSE_AT[side], charges[side]) for side in SIDES]
@@ -124,6 +156,8 @@ class Search:
 
     def baseline(self):
         """Shaper baseline from a short transient that ends before the first hit."""
+        if self.stale:
+            self.restart()
         self.spice.run(f"tran 1n {PULSE_AT['lo']:.6g} 0 1n")
         return self.spice.measure(f"meas tran base avg v(xafe.shp) from=20n to={PULSE_AT['lo'] - 1e-9:.6g}")
 
