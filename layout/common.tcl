@@ -457,8 +457,9 @@ proc lay::channel {base nets} {
 # Draw the tracks, an m4 riser for every net on more than one track, and the
 # port labels. Each riser stands over the mean of its net's stubs, moved
 # sideways in 0.7 um steps until it clears the risers already placed. The
-# fast nets, listed in order, keep 2.8 um between their risers.
-proc lay::finish {order ports} {
+# fast nets, listed in order, keep 2.8 um between their risers and apart
+# from the risers of every other net.
+proc lay::finish {order ports {apart 0.65}} {
     variable tracks
     variable keepout
     variable stubs
@@ -499,7 +500,13 @@ proc lay::finish {order ports} {
             }
             foreach other $placed {
                 lassign $other ox olow ohigh onet
-                set clearance [expr {$net in $order && $onet in $order ? 2.8 : 0.65}]
+                if {$net in $order && $onet in $order} {
+                    set clearance 2.8
+                } elseif {$net in $order || $onet in $order} {
+                    set clearance $apart
+                } else {
+                    set clearance 0.65
+                }
                 if {abs($ox - $x) < $clearance && $low < $ohigh + 0.5 && $olow < $high + 0.5} {
                     set free 0
                     break

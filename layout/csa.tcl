@@ -44,7 +44,10 @@ proc chain {length first last} {
 
 # Bands from the bottom, each a list of rings placed left to right:
 # {kind sides entries ?body?}, entries {inst w l drain gate source ?gateside?}.
-# Cf and Ctp sit in one MIM array inside a ring of dummy units.
+# Cf and Ctp sit in one MIM array inside a ring of dummy units. The input
+# device, its cascode Mcf and the feedback devices sit in the band right
+# above the array, so the amplifier input and output stay in the two
+# channels next to it and need no riser across the cell.
 set dummy [list DUM $c_f vss vss]
 set bands {}
 lappend bands [list [list cap up [list $dummy $dummy $dummy $dummy]]]
@@ -52,56 +55,55 @@ lappend bands [list [list cap up [list $dummy [list XCf $c_f in out] \
     [list XCtp $c_tp tp in] $dummy]]]
 lappend bands [list [list cap up [list $dummy $dummy $dummy $dummy]]]
 lappend bands [list \
+    [list plvt up [concat \
+        [list [list XMb3 $w_pcas $l_pcas vcn pb vdd]] \
+        [list [list XMb2 $w_pref $l_pref pb pb vdd]] \
+        [list [list XMloadc $w_loadc $l_loadc core pbc =lc down]] \
+        [list [list XMload $w_load $l_load =lc pb vdd]] \
+        [fingers $input_fingers [list XM1 $w_input $l_input fold in vdd down]]]] \
+    [list nlvt down [list [list XMcf $w_mcf $l_mcf in vfb fx]] fx] \
+    [list n down [list \
+        [list DUM $w_mf $l_mf out out out] \
+        [list XMf $w_mf $l_mf fx vfb out] \
+        [list DUM $w_mf $l_mf out out out]] out] \
+    [list nlvt down [fingers $follow_fingers [list XMso $w_follow $l_follow vdd fg out]]] \
+    [list n down [list [list XMsob $w_fsink $l_fsink out ibf ssob]]]]
+lappend bands [list \
     [list cap up [list [list XCc $c_c core vss]]] \
+    [list n down [concat \
+        [fingers $sink_fingers [list XMsink $w_sink $l_sink fold ibf ssink]] \
+        [list [list XMcas $w_cas $l_cas core vcn fold]] \
+        [list [list XMb4 $w_diode $l_diode vcn vcn vcm]] \
+        [list [list XMb5 $w_diode $l_diode2 vcm vcm vss]] \
+        [list [list XMb0 $w_ref $l_ref ib ib sb0]] \
+        [list [list XMb1 $w_ref $l_ref pbc ibf sb1]]]] \
+    [list n up [concat \
+        [fingers 2 [list XCfl $w_filter $l_filter vss ibf vss]] \
+        [fingers 2 [list XCvcn $w_filter $l_filter vss vcn vss]]]]]
+lappend bands [list \
     [chain $l_degen sb0 vss] \
     [chain $l_degen sb1 vss] \
     [chain $l_filter_res ib ibf] \
     [chain $l_cas_res pb pbc] \
     [chain $l_sink_res ssink vss] \
     [chain $l_fsink_res ssob vss]]
-lappend bands [list \
-    [list n down [list \
-        [list DUM $w_mf $l_mf out out out] \
-        [list XMf $w_mf $l_mf fx vfb out] \
-        [list DUM $w_mf $l_mf out out out]] out] \
-    [list nlvt down [list [list XMcf $w_mcf $l_mcf in vfb fx]] fx] \
-    [list nlvt down [fingers $follow_fingers [list XMso $w_follow $l_follow vdd fg out]]] \
-    [list n down [list [list XMsob $w_fsink $l_fsink out ibf ssob]]]]
-lappend bands [list \
-    [list n up [concat \
-        [list [list XMb0 $w_ref $l_ref ib ib sb0]] \
-        [list [list XMb1 $w_ref $l_ref pbc ibf sb1]] \
-        [list [list XMb4 $w_diode $l_diode vcn vcn vcm]] \
-        [list [list XMb5 $w_diode $l_diode2 vcm vcm vss]] \
-        [list [list XMcas $w_cas $l_cas core vcn fold]] \
-        [fingers $sink_fingers [list XMsink $w_sink $l_sink fold ibf ssink]]]] \
-    [list n up [concat \
-        [fingers 2 [list XCfl $w_filter $l_filter vss ibf vss]] \
-        [fingers 2 [list XCvcn $w_filter $l_filter vss vcn vss]]]]]
-lappend bands [list \
-    [list plvt down [concat \
-        [fingers $input_fingers [list XM1 $w_input $l_input fold in vdd]] \
-        [list [list XMb2 $w_pref $l_pref pb pb vdd]] \
-        [list [list XMb3 $w_pcas $l_pcas vcn pb vdd down]] \
-        [list [list XMloadc $w_loadc $l_loadc core pbc =lc]] \
-        [list [list XMload $w_load $l_load =lc pb vdd down]]]]]
 
 # Channel tracks from the bottom, one channel below every band and one on
 # top. A net that reaches a channel from both sides gets one track for the
-# pins that come up (net:b) and one for those that come down (net:a).
+# pins that come up (net:b) and one for those that come down (net:a). Empty
+# tracks (-, --) keep the input and output away from their neighbours.
 set channels {
     {vss}
     {vss}
-    {vss tp in out}
-    {vss:b vss:a sb0 sb1 ib ibf pb pbc ssink ssob}
-    {core vss:b vss:a out fx in vdd ssob}
-    {vfb out fg ibf}
-    {sb0 sb1 ssink vcm ib ibf pbc vss vcn:b core:b fold:b fold:a core:a vcn:a pb vdd}
-    {in pbc}
+    {vss tp - in -- out}
+    {vss vdd - in -- fx out ssob pbc}
+    {vfb fg ibf pb vdd vcn:b core:b fold:b fold:a core:a vcn:a vss pbc ib vcm ssink sb1 sb0}
+    {core vss:b vcn ibf:b ibf:a vss:a sb0 sb1 ib pb pbc ssink ssob}
+    {vss}
 }
 
 lassign [lay::bands 0 0 $bands $channels] tracks placed
 lay::connect $tracks $placed
-lay::finish {in out fold core fg fx} {in core fg out tp vfb ib vdd vss}
+lay::finish {in out fold core fg fx} {in core fg out tp vfb ib vdd vss} 2.1
 lay::write csa build/gds/csa.gds
 quit -noprompt
