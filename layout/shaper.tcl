@@ -72,16 +72,16 @@ lappend bands [list \
 set channels {
     {vss}
     {vss}
-    {sin:b vss:b cin fb:b fb:a vss:a sin:a}
+    {sin:b -- vss:b cin fb:b fb:a vss:a --- sin:a}
     {vss cin pz1 pz2 pz3 vdd}
     {vfb cin sin pz1 pz2 pz3 vdd}
-    {vfb sin vshin vdd shp -}
+    {vfb -- sin --- vshin vdd shp -}
     {amp:b - tail na:b ib shp vss:b vdd na:a vss:a - amp:a}
     {na}
 }
 
 lassign [lay::bands 0 0 $bands $channels] tracks placed
 lay::connect $tracks $placed
-lay::finish {sin amp shp fb} {cin sin amp fb shp vfb vshin ib vdd vss}
+lay::finish {sin amp shp fb} {cin sin amp fb shp vfb vshin ib vdd vss} 2.1
 lay::write shaper build/gds/shaper.gds
 quit -noprompt
