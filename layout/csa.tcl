@@ -55,28 +55,28 @@ lappend bands [list [list cap up [list $dummy [list XCf $c_f in out] \
     [list XCtp $c_tp tp in] $dummy]]]
 lappend bands [list [list cap up [list $dummy $dummy $dummy $dummy]]]
 lappend bands [list \
-    [list plvt up [concat \
-        [list [list XMb3 $w_pcas $l_pcas vcn pb vdd]] \
-        [list [list XMb2 $w_pref $l_pref pb pb vdd]] \
-        [list [list XMloadc $w_loadc $l_loadc core pbc =lc down]] \
-        [list [list XMload $w_load $l_load =lc pb vdd]] \
-        [fingers $input_fingers [list XM1 $w_input $l_input fold in vdd down]]]] \
+    [list plvt up [fingers $input_fingers [list XM1 $w_input $l_input fold in vdd down]]] \
     [list nlvt down [list [list XMcf $w_mcf $l_mcf in vfb fx]] fx] \
     [list n down [list \
         [list DUM $w_mf $l_mf out out out] \
         [list XMf $w_mf $l_mf fx vfb out] \
         [list DUM $w_mf $l_mf out out out]] out] \
     [list nlvt down [fingers $follow_fingers [list XMso $w_follow $l_follow vdd fg out]]] \
-    [list n down [list [list XMsob $w_fsink $l_fsink out ibf ssob]]]]
+    [list n down [list [list XMsob $w_fsink $l_fsink out ibf ssob]]] \
+    [list cap up [list [list XCc $c_c core vss]]]]
 lappend bands [list \
-    [list cap up [list [list XCc $c_c core vss]]] \
     [list n down [concat \
         [fingers $sink_fingers [list XMsink $w_sink $l_sink fold ibf ssink]] \
-        [list [list XMcas $w_cas $l_cas core vcn fold]] \
         [list [list XMb4 $w_diode $l_diode vcn vcn vcm]] \
         [list [list XMb5 $w_diode $l_diode2 vcm vcm vss]] \
         [list [list XMb0 $w_ref $l_ref ib ib sb0]] \
-        [list [list XMb1 $w_ref $l_ref pbc ibf sb1]]]] \
+        [list [list XMb1 $w_ref $l_ref pbc ibf sb1]] \
+        [list [list XMcas $w_cas $l_cas core vcn fold]]]] \
+    [list plvt down [concat \
+        [list [list XMloadc $w_loadc $l_loadc core pbc =lc]] \
+        [list [list XMload $w_load $l_load =lc pb vdd]] \
+        [list [list XMb2 $w_pref $l_pref pb pb vdd]] \
+        [list [list XMb3 $w_pcas $l_pcas vcn pb vdd]]]] \
     [list n up [concat \
         [fingers 2 [list XCfl $w_filter $l_filter vss ibf vss]] \
         [fingers 2 [list XCvcn $w_filter $l_filter vss vcn vss]]]]]
@@ -96,9 +96,9 @@ set channels {
     {vss}
     {vss}
     {vss tp - in -- out}
-    {vss vdd - in -- fx out ssob pbc}
-    {vfb fg ibf pb vdd vcn:b core:b fold:b fold:a core:a vcn:a vss pbc ib vcm ssink sb1 sb0}
-    {core vss:b vcn ibf:b ibf:a vss:a sb0 sb1 ib pb pbc ssink ssob}
+    {vss vdd - in -- fx out ssob}
+    {vfb fg ibf vdd:b fold:b core:b core:a fold:a vcn pb vdd:a vss pbc ib vcm ssink sb1 sb0}
+    {vss:b vcn ibf:b ibf:a vss:a sb0 sb1 ib pb:b pb:a pbc:b pbc:a ssink ssob}
     {vss}
 }
 

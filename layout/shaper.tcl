@@ -54,9 +54,9 @@ lappend bands [list \
         [list XMa $w_pair $l_pair na vshin tail down] \
         [list XMb $w_pair $l_pair amp sin tail down]]] \
     [list nlvt down [list [list XMfo $w_follow $l_follow vdd amp shp]] shp] \
-    [list n up [list \
-        [list XMb0 $w_ref $l_ref ib ib vss] \
-        [list XMfs $w_fsink $l_fsink shp ib vss]]]]
+    [list n down [list \
+        [list XMfs $w_fsink $l_fsink shp ib vss] \
+        [list XMb0 $w_ref $l_ref ib ib vss]]]]
 lappend bands [list \
     [list plvt down [list \
         [list XMpa $w_mirror $l_mirror na na vdd] \
@@ -75,7 +75,7 @@ set channels {
     {sin:b -- vss:b cin fb:b fb:a vss:a --- sin:a}
     {vss cin pz1 pz2 pz3 vdd}
     {vfb cin sin pz1 pz2 pz3 vdd}
-    {vfb -- sin --- vshin vdd shp -}
+    {vfb -- sin --- vshin vdd shp ib vss -}
     {amp:b - tail na:b ib shp vss:b vdd na:a vss:a - amp:a}
     {na}
 }
