@@ -76,7 +76,7 @@ set channels {
     {vss cin pz1 pz2 pz3 vdd}
     {vfb cin sin pz1 pz2 pz3 vdd}
     {vfb -- sin --- vshin vdd shp ib vss -}
-    {amp:b - tail na:b ib shp vss:b vdd na:a vss:a - amp:a}
+    {amp:b - tail na:b ib vss:b vdd na:a vss:a - amp:a}
     {na}
 }
 
