@@ -16,7 +16,7 @@ OUTPUTS = {"lo": "comp_lo", "hi": "comp_hi"}
 # search, so it leaves differences between thresholds as they are.
 PULSE_AT = {"lo": 30e-9, "hi": 230e-9}
 WINDOW_END = {"lo": 220e-9, "hi": 430e-9}
-WINDOW = "tran 1n 430n 0 1n"
+WINDOW = "tran 2n 430n 0 2n"
 
 # Search settings: charge in electrons, threshold voltage in volts
 CHARGE_TOLERANCE = 20
