@@ -310,50 +310,72 @@ and 45 ns. The wiring on the amplifier input (about 23 fF against 5 fF estimated
 amplifier output and shaper input (about 80 fF together) and on the shaper's virtual
 ground (about 38 fF) costs noise and loop bandwidth.
 
+Upper threshold moved by the lower comparator's code
+----------------------------------------------------
+
+In the trim bench the upper threshold of one sample moved from 16,005 to 16,327 e when
+only the lower comparator's code went from 8 to 11, so the two searches do not settle
+independently and that sample's upper figure ended 291 e from its target. The shaper's
+output follower runs at 0.5 uA, and the comparators' input pairs load it directly, so the
+lower comparator's switching during a large pulse reaches the upper one's input. This is
+not fixed yet and is part of the threshold_spread row below.
+
 Rows still missed
 -----------------
 
-The rows below miss their limits in the schematic run that ``make test`` makes. Each
-stays in ``signoff/pending`` with its best figure. The attempts made so far are listed
-with what each changed. Figures are from ``signoff run signoff/hoypix.toml`` on the
-schematic, at the corner named.
+The rows below miss their limits, and each stays in ``signoff/pending`` with its best
+figure. Figures are from the runs named in the README. The first cut's attempts are kept
+where they still apply.
 
-window, at ss_cold and ff_hot
-  Attempts: sensor bias moved above the input (ff_hot leakage no longer collapses);
-  thresholds calibrated with sensor charge instead of the test pulse (capacitor corner no
-  longer shifts the upper threshold); a stronger Mf replica (worse, reverted); 5 pF on
-  vfb (no change); a lead network on the amplifier's output node (no change); a 600 kohm
-  load on that node (ss_cold went from 6 to 2 wrong counts and 1.62 V at tt from 6 to 0).
-  What remains at ff_hot is a small-signal gain at 1.98 V and 85 C so far below that of
-  the 1.8 V, 27 C calibration that 1 ke crosses the lower threshold, and a 40 ke hit whose
-  recovery crosses it again.
+window, window_leakage and window_supply
+  First cut: six attempts (sensor bias, calibration with sensor charge, replica strength,
+  a capacitor on vfb, a lead network, a 600 kohm load). Revised channel: Cf of 40 fF with
+  an unloaded amplifier, and a bandgap for VBL, which took the ff_hot misses from 10 to 2
+  wrong counts (a 1.8 ke hit 2 us after a 40 ke one is lost). The upper threshold's
+  misses (12.5 ke counted at ss_cold and at 1.62 V) follow the gain at large hits.
 
-enc, at ff_hot
-  Met at every corner (163 to 184 e) before the 600 kohm load went in. The load lowers the
-  amplifier's gain at signal frequencies and so the shaper's gain per electron, which
-  raised ENC at ff_hot above 200 e. Attempts before that: filtered sink gate, decoupled
-  vshin, sink at 0.35 V overdrive (254 e to 182 e at tt).
-
-threshold_spread
-  Mf is 6.7 um² instead of the plan's 35 um², because longer stacks made the amplifier
-  loop ring (five 1 x 8 um segments, two 1 x 8 um segments, two 0.42 x 8 um segments were
-  tried). The untrimmed spread at 12 ke is about 650 e rms, beyond the trim range of
-  about plus or minus 900 e, so samples saturate at code 0 or 15.
+threshold_spread and threshold_spread_lower
+  First cut: three attempts at the size of Mf. Revised channel: Mf and each Mpz unit
+  22 um² with cascodes (current ratio within 0.8 %); a larger comparator input pair
+  (offset 2.5 mV rms); a bandgap for VBL (spread 2.9 mV rms against 16 mV for the flat
+  reference). The lower threshold now trims to about 60 e; the upper one is disturbed by
+  the lower comparator's code (above).
 
 threshold_drift
-  Attempts: all resistors in res_high_po so the temperature coefficient is simulated;
-  one follower for Mf and the PZC network (the 12 ke gain at -40 C no longer collapses);
-  lvt devices on the shaper's folding side (output swing at -40 C). The gain per electron
-  still moves about 4 % between -40 and 85 C at 12 ke, and the trim step of the upper
-  comparator changes with it.
+  First cut: three attempts. Revised channel: an unloaded amplifier with 66 dB, PTAT share
+  in the trim current, a faster second comparator stage (its overdrive moves 0.6 mV instead
+  of 6.9 mV over temperature), a bandgap for VBL. The remaining term is the shaper's peak
+  per electron at 12 ke, which falls with temperature while it holds at 1.5 ke, the same
+  large-hit behaviour as csa_stability_hit.
 
-loop_stability (shaper)
-  Attempts: 35 fF on the shaper output (43 degrees), a smaller output mirror
-  (48.75 degrees), and the earlier standard-PMOS folding side (87 degrees, but its swing
-  collapsed at -40 C). The feedback network, Rs and Cs against the 100 fF of Cpz at the
-  shaper input, adds about 55 degrees of lag near the 6 MHz crossover.
+csa_stability_hit and gain_leakage
+  Three attempts: Cc of 100 fF with a 4.3 uA follower (28 and 24 degrees); Cc near 35 fF
+  with 6.4 uA (about 49 and 46 degrees, but csa_stability fell to 43 degrees); 40 to
+  120 fF on the Mf and Mpz cascode nodes (worse). At 120 nA the Mf zero gf/Cf sits at 12 to
+  17 MHz, at the loop's 17 MHz crossover. A resistor in series with Cc (90 kohm, 75 fF)
+  gave 80, 80 and 62 degrees with csa_stability above 69, but lowered the 12 ke gain by
+  about 8 % and raised ENC to 201 e at tt and 210 e at ff_hot, so it was not kept.
 
-peaking_time, at ss_cold
-  Attempts: Rs from 1.13 Mohm to 750 kohm (54 to 46 ns at tt); the amplifier's
-  compensation from 27 fF to 9 fF and then none; lvt folding side. At ss_cold the peak
-  still comes after 50 ns.
+enc and peaking_time, on the extracted core
+  Met on the schematic at every corner. The drawn amplifier and shaper were moved twice
+  to shorten the input, output and virtual-ground nets (input 35.8 to 20 fF, shaper
+  virtual ground 55 to 46 fF). Dropping every extracted capacitor of the shaper brings the
+  peak at tt from 50.8 to 43 ns, and most of that is device-level capacitance (the isolated
+  p-wells of Mf and Mpz against their deep n-wells, drain metal over the bodies) that
+  routing cannot remove.
+
+power_analog
+  Not attempted yet. The amplifier draws about 22 uA and the shaper 8.5 uA against
+  budgets of 17 and 6 uA, raised for noise and loop margin.
+
+powerup_count
+  The lower comparator fires 4 to 14 us after the reset release at 15 us, while VBL and
+  the baseline settle (VBL overshoots about 70 mV from 12 to 21 us at tt), so a second
+  count appears. Not attempted yet.
+
+Splitting Mf and the Mpz units
+  With Mf and each Mpz unit split into two series segments of 11 x 1 um, the peak per
+  electron at 12 ke and 20 nA moved from 22.506 to 22.909 uV/e (+1.8 %) at tt and by
+  +1.0 % at ss_cold, against the 1 % that shows the quasi-static model is enough. The run
+  used a temporary copy of the cells and the hit deck of the amplifier's design notes. It
+  stays listed as ``mf_split``.
