@@ -57,13 +57,13 @@ lappend bands [list [list cap up [list $dummy $dummy $dummy $dummy]]]
 lappend bands [list \
     [list plvt up [fingers $input_fingers [list XM1 $w_input $l_input fold in vdd down]]] \
     [list nlvt down [list [list XMcf $w_mcf $l_mcf in vfb fx]] fx] \
+    [list cap up [list [list XCc $c_c core vss]]] \
     [list n down [list \
         [list DUM $w_mf $l_mf out out out] \
         [list XMf $w_mf $l_mf fx vfb out] \
         [list DUM $w_mf $l_mf out out out]] out] \
     [list nlvt down [fingers $follow_fingers [list XMso $w_follow $l_follow vdd fg out]]] \
-    [list n down [list [list XMsob $w_fsink $l_fsink out ibf ssob]]] \
-    [list cap up [list [list XCc $c_c core vss]]]]
+    [list n down [list [list XMsob $w_fsink $l_fsink out ibf ssob]]]]
 lappend bands [list \
     [list n down [concat \
         [fingers $sink_fingers [list XMsink $w_sink $l_sink fold ibf ssink]] \
@@ -97,7 +97,7 @@ set channels {
     {vss}
     {vss tp - in -- out}
     {vss vdd - in -- fx out ssob}
-    {vfb fg ibf vdd:b fold:b core:b core:a fold:a vcn pb vdd:a vss pbc ib vcm ssink sb1 sb0}
+    {vfb fg ibf vdd:b fold:b core fold:a vcn pb vdd:a vss pbc ib vcm ssink sb1 sb0}
     {vss:b vcn ibf:b ibf:a vss:a sb0 sb1 ib pb:b pb:a pbc:b pbc:a ssink ssob}
     {vss}
 }
