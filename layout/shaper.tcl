@@ -60,7 +60,7 @@ lappend bands [list \
 lappend bands [list \
     [list plvt down [list \
         [list XMpa $w_mirror $l_mirror na na vdd] \
-        [list XMpb $w_mirror $l_mirror amp na vdd]]]]
+        [list XMpb $w_mirror $l_mirror amp na vdd down]]]]
 
 # Channel tracks from the bottom, one channel below every band and one on
 # top. A net that reaches a channel from both sides gets one track for the
@@ -77,7 +77,7 @@ set channels {
     {vfb cin sin pz1 pz2 pz3 vdd}
     {vfb -- sin --- vshin vdd shp ib vss -}
     {amp:b - tail na:b ib vss:b vdd na:a vss:a - amp:a}
-    {na}
+    {-}
 }
 
 lassign [lay::bands 0 0 $bands $channels] tracks placed
