@@ -47,7 +47,8 @@ proc chain {length first last} {
 # Cf and Ctp sit in one MIM array inside a ring of dummy units. The input
 # device, its cascode Mcf and the feedback devices sit in the band right
 # above the array, so the amplifier input and output stay in the two
-# channels next to it and need no riser across the cell.
+# channels next to it and need no riser across the cell. The input fingers
+# have a ring of their own, so their gates are not centred in a tall row.
 set dummy [list DUM $c_f vss vss]
 set bands {}
 lappend bands [list [list cap up [list $dummy $dummy $dummy $dummy]]]
