@@ -11,7 +11,11 @@ were made once outside CI on the schematics (no extracted layout) with
    make crossings CROSSING_BENCHES="startup"
 
 which runs ``signoff sim crossings/hoypix_crossings.toml BENCH --corner ...`` for each
-bench. The corners are defined in ``crossings/hoypix_crossings.toml``.
+bench. The corners are defined in ``crossings/hoypix_crossings.toml``. The first command
+ran on commit ea941f3, before the bandgap reference for VBL and before the channel ran
+on the extracted core, so its figures are from the schematics with the earlier flat
+VBL reference. The start-up runs are from commit a34ee63, with the bandgap, on the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -111,9 +115,32 @@ Results
      - 47.95
      - 2, 2
 
-STARTUP_TABLE
+.. list-table:: Start-up after a 10 us supply ramp (commit a34ee63)
+   :header-rows: 1
 
-Every block kept working at every crossing. Three figures miss their rows there:
+   * - corner
+     - bias cell settled (us)
+     - whole channel settled (us)
+   * - ss_cold
+     - 15.26
+     - 56.9
+   * - ff_hot_low
+     - 12.21
+     - 31.6
+   * - ss_cold_rc_low
+     - 13.71
+     - 48.0
+   * - ff_hot_rc_high
+     - 10.98
+     - 34.3
+   * - tt_rc_low
+     - 11.57
+     - 35.1
+   * - tt_rc_high
+     - 21.25
+     - 41.0
+
+Every block kept working at every crossing. Four figures miss their rows there:
 
 * The amplifier's open-loop gain falls to 63.6 dB at ss_cold_rc_low and 65.1 dB at
   ff_hot_low, below its 66 dB row. Both are at 1.62 V, where the folding node and the
@@ -122,3 +149,7 @@ Every block kept working at every crossing. Three figures miss their rows there:
 * ENC reaches 209 e at ff_hot_rc_high, above the 200 e row. High-value capacitors
   lower the gain per electron (Cf, Cs) while the hot devices are at their noisiest, but
   the terms have not been split by a run. It is listed as ``crossing_enc``.
+* The bias cell settles 21.2 us after the ramp at tt with resistors and capacitors high,
+  above the start-up row's 20 us. The bandgap loop's dominant pole is a 2.5 pF
+  capacitor, and high resistors are expected to slow that loop, but no run has yet split
+  the cause. It is listed as ``crossing_startup``.

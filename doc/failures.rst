@@ -338,8 +338,9 @@ threshold_spread and threshold_spread_lower
   First cut: three attempts at the size of Mf. Revised channel: Mf and each Mpz unit
   22 um² with cascodes (current ratio within 0.8 %); a larger comparator input pair
   (offset 2.5 mV rms); a bandgap for VBL (spread 2.9 mV rms against 16 mV for the flat
-  reference). The lower threshold now trims to about 60 e; the upper one is disturbed by
-  the lower comparator's code (above).
+  reference). Over 30 samples on the extracted core the spread after trim is 124.9 e rms
+  at the upper threshold and 160.8 e rms at the lower one (482 and 630 e before trim).
+  The upper one is disturbed by the lower comparator's code (above).
 
 threshold_drift
   First cut: three attempts. Revised channel: an unloaded amplifier with 66 dB, PTAT share
@@ -356,13 +357,14 @@ csa_stability_hit and gain_leakage
   gave 80, 80 and 62 degrees with csa_stability above 69, but lowered the 12 ke gain by
   about 8 % and raised ENC to 201 e at tt and 210 e at ff_hot, so it was not kept.
 
-enc and peaking_time, on the extracted core
+peaking_time, on the extracted core
   Met on the schematic at every corner. The drawn amplifier and shaper were moved twice
   to shorten the input, output and virtual-ground nets (input 35.8 to 20 fF, shaper
   virtual ground 55 to 46 fF). Dropping every extracted capacitor of the shaper brings the
   peak at tt from 50.8 to 43 ns, and most of that is device-level capacitance (the isolated
   p-wells of Mf and Mpz against their deep n-wells, drain metal over the bodies) that
-  routing cannot remove.
+  routing cannot remove. The same two attempts brought ENC on the extracted core from
+  203, 196 and 209 e to 192, 184 and 198 e, within its row.
 
 power_analog
   Not attempted yet. The amplifier draws about 22 uA and the shaper 8.5 uA against

@@ -75,7 +75,57 @@ bench on the schematics of every block).
 
 ## Results
 
-RESULTS_TABLE
+The extracted figures come from one run of `bash .ci/run` on a fresh clone of commit
+a34ee63 with an empty HOME (`signoff run` on every configuration, 41.7 minutes of wall time on 8 cores and 184.7 CPU-minutes, while the schematic run below shared the machine). The
+schematic figures come from `signoff sim signoff/hoypix.toml BENCH ... --schematic` on
+the same commit, run once outside CI for every bench but the trim bench (whose 30
+samples ran only on the extracted core in that CI run). Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
+resistors and capacitors low). Where a row runs at two leakages or supplies, both
+figures are given, 10 nA (or 1.62 V) first. "none" is a run that gave no figure: the
+window run at ss_cold and 10 nA on the extracted core had not finished after 30 minutes,
+the drift search at ff_hot failed a transient at 85 C, and the gain bench's operating
+point failed at ss_cold on the schematic (it ran on the extracted core). The schematic
+run took 64 CPU-minutes. In the CI run the channel's
+configuration ended in SIGNOFF FAIL, because two rows that miss only on the extracted
+core (window_typical and noise_hits_lost) were not yet in `signoff/pending`. They were
+added after the run, which was not repeated, and with them every failing row of the
+channel is listed, so its verdict is SIGNOFF OPEN.
+
+| row | limit | schematic tt | ss_cold | ff_hot | extracted tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| window_typical | 0 | 0, 0 |  |  | 2, 2 |  |  |
+| window | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 2 | none, 4 | 2, 0 |
+| two_hits | 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
+| enc, e | 200 | 183 | 173 | 193 | 192 | 184 | 198 |
+| threshold_drift, e | 150 | 375 | 308 | 358 | 543 | 464 | none |
+| threshold_spread after trim, upper and lower, e rms | 50 | not run | | | 124.9, 160.8 | | |
+| threshold_spread before trim, upper and lower, e rms | printed | not run | | | 482, 630 | | |
+| power, uW | 80 | 78.8 |  |  | 79.7 |  |  |
+| csa_stability, deg | 60 min | 69.3 | 69.1 | 65.6 | 63.4 | 63.1 | 60.3 |
+| loop_stability, deg | 60 min | 86.0 | 90.2 | 82.6 | 69.6 | 73.8 | 66.8 |
+| startup, us | 20 | 11.5 | 15.3 | 10.4 | 11.5 | 15.3 | 10.4 |
+| power_analog, uW | 65 | 78.8 |  |  | 79.7 |  |  |
+| window_leakage | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 0 | 6, 2 | 2, 0 |
+| noise_hits_lost | 0 | 0 |  |  | 1 |  |  |
+| noise_hits_doubled | 0 | 0 |  |  | 0 |  |  |
+| powerup_count | 1 | 2 | 0 | 1 | 0 | 0 | 1 |
+| peaking_time, ns | 50 | 39.7 | 45.9 | 34.9 | 50.1 | 56.9 | 44.5 |
+| window_supply | 0 | 0, 0 |  |  | 2, 0 |  |  |
+| leakage_shot_noise | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
+| csa_stability_hit, deg | 60 min | 30.6 | 25.7 | 27.7 | 31.6 | 23.2 | 31.5 |
+| csa_open_loop_gain, dB | 66 min | 69.3 | 66.2 | 67.3 | 69.4 | 66.3 | 67.3 |
+| gain_leakage, % | -1 to 1 | -0.64 | none | 0.73 | -1.49 | -2.92 | -0.47 |
+| shaper_gain, uV/e | 15 min | 22.4 | none | 24.2 | 19.5 | 17.5 | 20.9 |
+
+The core configuration `signoff/hoypix_core.toml` passes DRC and LVS on all three drawn
+leaves and its three rows at every corner (SIGNOFF PASS in the same CI run; areas 15,704 um² for the amplifier, 12,142 um² for the shaper and 10,960 um² for the comparator), and its planted layout fault
+is caught by LVS. The schematic configuration runs the window bench at typical
+(SIGNOFF PASS in the same CI run, 0 wrong counts at 10 and 20 nA). Crossings of the corners, outside CI, are in `doc/crossings.rst`.
+
+Rows that miss are listed in `signoff/pending` with their best figures, and
+`doc/failures.rst` records the attempts on each. The model, the logic's own bench, reset
+test and flow, the production trim procedure and the datasheet are not built yet.
 
 ## Repository
 
@@ -89,4 +139,4 @@ RESULTS_TABLE
 | `tests/` | unit tests of the measurements, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
-| `doc/` | the design review table, the design failures, the crossing runs and the layout pictures |
+| `doc/` | the design review table, the design failures, the crossing runs and the layout pictures (`doc/images/`, made by `make images`) |
