@@ -117,6 +117,10 @@ channel is listed, so its verdict is SIGNOFF OPEN.
 | csa_open_loop_gain, dB | 66 min | 69.3 | 66.2 | 67.3 | 69.4 | 66.3 | 67.3 |
 | gain_leakage, % | -1 to 1 | -0.64 | none | 0.73 | -1.49 | -2.92 | -0.47 |
 | shaper_gain, uV/e | 15 min | 22.4 | none | 24.2 | 19.5 | 17.5 | 20.9 |
+| csa_alone (drawn amplifier alone), deg | 60 min | | | | 69.3 | 68.3 | 69.9 |
+| shaper_alone (drawn shaper alone), deg | 60 min | | | | 72.1 | 84.3 | 62.7 |
+| comparator_alone (drawn comparator alone), wrong decisions | 0 | | | | 0 | 0 | 0 |
+| window_schematic | 0 | 0, 0 | | | | | |
 
 The core configuration `signoff/hoypix_core.toml` passes DRC and LVS on all three drawn
 leaves and its three rows at every corner (SIGNOFF PASS in the same CI run; areas 15,704 um² for the amplifier, 12,142 um² for the shaper and 10,960 um² for the comparator), and its planted layout fault
