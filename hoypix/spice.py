@@ -184,11 +184,6 @@ def operating_point(deck, workdir, name, start=()):
     return lines
 
 
-def with_nodesets(deck, workdir, name):
-    """The deck with a .nodeset for every node, from its own operating point."""
-    return insert_lines(deck, operating_point(deck, workdir, name), name)
-
-
 def run_bench(main, label):
     """Run a command bench, turning a simulation or measurement fault into a failing exit."""
     try:

@@ -77,14 +77,15 @@ def test_thin_keeps_a_falling_edge_and_refuses_a_garbled_trace():
 
 
 def test_nodesets_refuse_a_deck_without_end(tmp_path):
-    from hoypix.spice import SpiceError, with_nodesets
+    from hoypix.spice import SpiceError, operating_point
     with pytest.raises(SpiceError):
-        with_nodesets("* title\nr1 a 0 1k\n", tmp_path, "open")
+        operating_point("* title\nr1 a 0 1k\n", tmp_path, "open")
 
 
 def test_nodesets_of_a_divider(tmp_path):
-    from hoypix.spice import with_nodesets
-    deck = with_nodesets("* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n", tmp_path, "divider")
+    from hoypix.spice import insert_lines, operating_point
+    divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
+    deck = insert_lines(divider, operating_point(divider, tmp_path, "divider"), "divider")
     values = dict(line[len(".nodeset v("):].split(")=") for line in deck.splitlines() if line.startswith(".nodeset"))
     assert float(values["b"]) == pytest.approx(1.5)
     assert float(values["a"]) == pytest.approx(2.0)
