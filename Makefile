@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CELLS_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC := build/logic
 
-.PHONY: all logic typical test unit signoff crossings clean
+.PHONY: all logic model typical test unit signoff crossings clean
 
-all: logic
+all: logic model
 
 # verilated logic for d_cosim
 # vlnggen takes its output name from a .v argument and exits 0 even when
@@ -28,6 +28,13 @@ $(LOGIC)/sky130_fd_sc_hd__buf_1.spice: $(CELLS_HD)
 
 logic: $(LOGIC)/hoypix_logic.so $(LOGIC)/sky130_fd_sc_hd__buf_1.spice
 
+# behavioural model for ngspice
+build/model/hoypix_model.osdi: model/hoypix_model.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/hoypix_model.osdi
+
 # channel at typical
 typical: logic
 	$(SIGNOFF) sim signoff/hoypix.toml window --corner tt
@@ -41,7 +48,7 @@ unit:
 # A failed configuration does not stop the others, but fails the target at the end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic layout
+signoff: logic model layout
 	@failed=""; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -51,7 +58,7 @@ signoff: logic layout
 	cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
-test: logic layout unit signoff
+test: logic model layout unit signoff
 
 clean:
 	rm -rf build

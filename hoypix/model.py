@@ -1,0 +1,348 @@
+"""Model bench: block fits, then the model against the transistor chain."""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import modelfit
+from .edges import read_columns
+from .measure import ELECTRON, pulse_current
+from .spice import ROOT, Session, SpiceError, compose, corner, run_bench
+
+OSDI = ROOT / "build" / "model" / "hoypix_model.osdi"
+MODEL = ROOT / "model" / "hoypix_model.spice"
+SENSOR = ROOT / "benches" / "sensor.spice"
+
+HIT_WIDTH = 10e-9
+SETTLE = 0.3e-6
+CHARGES = (2000, 6000, 12000)
+FIT_CHARGE = 6000
+# The output stage needs about 0.3 V below the supply, a design value.
+HEADROOM = 0.3
+SPACING = 0.4e-6
+PEAK_WINDOW = 300e-9
+AMPLIFIER_WINDOW = 150e-9
+HOLD_WINDOW = 0.6e-6
+RECOVERY_FROM = 200e-9
+# The holder's transconductor saturates a few tens of mV from balance; this
+# width is a design value, and only its rate is fitted.
+HOLD_WIDTH = 40e-3
+QUIET = 1.5
+LOAD = "2f"
+# A finer output step than this makes ngspice take far smaller internal steps on the model.
+MODEL_STEP = 1e-9
+
+# comparator step for the delay, then ramps up and down through both thresholds
+RAMP_LOW = 0.60
+RAMP_HIGH = 0.95
+STEP_AT = 20e-9
+STEP_BACK = 220e-9
+RAMP_AT = 450e-9
+RAMP_TIME = 1e-6
+LOWER_VTH = 0.678
+UPPER_VTH = 0.89
+
+
+def hits(charges, first=SETTLE, spacing=SPACING):
+    """(start, electrons) of each hit."""
+    return [(first + k * spacing, electrons) for k, electrons in enumerate(charges)]
+
+
+def current_pwl(hit_list):
+    """Sensor current source text for a list of hits."""
+    points = ["0 0"]
+    for start, electrons in hit_list:
+        current = pulse_current(electrons, HIT_WIDTH)
+        points += [f"{start:.6g} 0", f"{start + 0.1e-9:.6g} {current:.6g}",
+                   f"{start + HIT_WIDTH:.6g} {current:.6g}", f"{start + HIT_WIDTH + 0.1e-9:.6g} 0"]
+    return "isig 0 det pwl(" + " ".join(points) + ")"
+
+
+def bias_lines():
+    return ["vdd vdd 0 {vdd}",
+            "xbias vbl vfb vshin ib_csa ib_shp ib_bl ib_clo ib_chi itr_lo itr_hi vdd 0 bias"]
+
+
+def sensor_lines(hit_list):
+    return [f".include {SENSOR}", "vsen hv 0 5", "xsen det in hv 0 sensor ileak={ileak}", current_pwl(hit_list)]
+
+
+def transient(settings, workdir, name, body, analysis, vectors):
+    """Run one transient of a transistor deck and return its saved vectors as columns."""
+    path = Path(workdir) / f"{name}.txt"
+    with Session(compose(settings, body), workdir, name, nodesets=True) as spice:
+        spice.command("save " + " ".join(vectors))
+        spice.run(analysis)
+        spice.command(f"wrdata {path} " + " ".join(vectors))
+    columns = read_columns(path, 2 * len(vectors))
+    return np.asarray(columns[0]), [np.asarray(columns[2 * k + 1]) for k in range(len(vectors))]
+
+
+def before(times, values, stop, span=0.2e-6):
+    """Mean level in the span that ends at stop."""
+    inside = (times > stop - span) & (times < stop)
+    if not np.any(inside):
+        raise ValueError("no points before the first hit")
+    return float(np.mean(values[inside]))
+
+
+# amplifier loaded by the shaper, holder and wiring that follow it
+def amplifier(settings, workdir):
+    hit_list = hits([FIT_CHARGE])
+    body = "\n".join([
+        *bias_lines(), *sensor_lines(hit_list), "vtp tp 0 0",
+        "xcsa in core core cout tp vfb ib_csa vdd 0 csa",
+        "xshaper cout sin amp amp shp vfb vshin ib_shp vdd 0 shaper",
+        "xbaseline shp vbl sin ib_bl vdd 0 baseline",
+        "xwires in cout sin shp 0 core_wires",
+        "cwvfb vfb 0 20f",
+        "cwbias ib_csa 0 10f",
+    ])
+    start = hit_list[0][0]
+    times, (cout,) = transient(settings, workdir, "amplifier", body, f"tran 0.05n {start + AMPLIFIER_WINDOW:.6g}", ["v(cout)"])
+    level = before(times, cout, start, span=0.1e-6)
+    window = times >= start - 20e-9
+    shifted = times[window] - times[window][0]
+    current = np.where((times[window] >= start) & (times[window] < start + HIT_WIDTH),
+                       pulse_current(FIT_CHARGE, HIT_WIDTH), 0.0)
+    fit = modelfit.fit_amplifier(shifted, current, level - cout[window])
+    fit["trace"] = (times, cout)
+    return fit
+
+
+def replay(times, cout, start, stop, hold_at, step):
+    """PWL points of the amplifier's recorded output, then a held step for the holder."""
+    inside = (times >= start - 20e-9) & (times <= stop)
+    picked = [(0.0, cout[inside][0])] + list(zip(times[inside][::4], cout[inside][::4]))
+    level = cout[inside][-1]
+    picked += [(hold_at, level), (hold_at + 1e-9, level - step)]
+    return " ".join(f"{time:.9g} {value:.7f}" for time, value in picked)
+
+
+# shaper with holder, comparators as its load, driven by the amplifier's recorded output
+def shaper(settings, workdir, amplifier_trace, step):
+    times, cout = amplifier_trace
+    start = SETTLE
+    hold_at = start + AMPLIFIER_WINDOW + 50e-9
+    body = "\n".join([
+        *bias_lines(),
+        f"vcin cin_s 0 pwl({replay(times, cout, start, start + AMPLIFIER_WINDOW, hold_at, step)})",
+        "rcin cin_s cout 1k",
+        "xshaper cout sin amp amp shp vfb vshin ib_shp vdd 0 shaper",
+        "xbaseline shp vbl sin ib_bl vdd 0 baseline",
+        "xwires 0 cout sin shp 0 core_wires",
+        "cwvfb vfb 0 20f",
+        f"vquiet quiet 0 {QUIET}",
+        "xlo shp quiet 0 0 0 vdd vdd ib_clo itr_lo lo vdd 0 comparator",
+        "xhi shp quiet 0 0 0 vdd 0 ib_chi itr_hi hi vdd 0 comparator",
+        f"clo lo 0 {LOAD}",
+        f"chi hi 0 {LOAD}",
+    ])
+    stop = hold_at + HOLD_WINDOW
+    times, (cin, shp) = transient(settings, workdir, "shaper", body, f"tran 0.1n {stop:.6g}", ["v(cout)", "v(shp)"])
+    baseline = before(times, shp, start, span=0.1e-6)
+    level = before(times, cin, start, span=0.1e-6)
+    # Fit up to the fall to a tenth of the peak, before the holder and the slow
+    # ringing of the shaper input take over the tail.
+    top, when = modelfit.peak(times, shp, start, start + AMPLIFIER_WINDOW)
+    end = modelfit.crossing(times, shp, baseline + 0.1 * (top - baseline), rising=False, after=when)
+    window = (times >= start - 20e-9) & (times <= end)
+    shifted = times[window] - times[window][0]
+    fit = modelfit.fit_shaper(shifted, level - cin[window], shp[window] - baseline)
+
+    # The holder returns the held step's pole-zero tail; its recovery sets the rate.
+    recovery = (times >= hold_at + RECOVERY_FROM) & (times <= stop)
+    fit["hold_width"] = HOLD_WIDTH
+    fit["hold_rate"] = HOLD_WIDTH / modelfit.decay_time(times[recovery], shp[recovery] - baseline)
+    fit["vbl"] = baseline
+    return fit
+
+
+# both comparators on a step and on slow ramps through their thresholds, at three codes
+def comparators(settings, workdir, supply):
+    ramp_end = RAMP_AT + RAMP_TIME
+    source = (f"pwl(0 {RAMP_LOW} {STEP_AT:.6g} {RAMP_LOW} {STEP_AT + 1e-9:.6g} {RAMP_HIGH} "
+              f"{STEP_BACK:.6g} {RAMP_HIGH} {STEP_BACK + 1e-9:.6g} {RAMP_LOW} {RAMP_AT:.6g} {RAMP_LOW} "
+              f"{ramp_end:.6g} {RAMP_HIGH} {ramp_end + RAMP_TIME:.6g} {RAMP_LOW})")
+    body = "\n".join([
+        *bias_lines(),
+        f"vin in_s 0 {source}",
+        "rin in_s shp 1k",
+        f"vthl thl_s 0 {LOWER_VTH}",
+        "rthl thl_s vthl 1k",
+        f"vthh thh_s 0 {UPPER_VTH}",
+        "rthh thh_s vthh 1k",
+        *[f"vc{bit} c{bit} 0 0" for bit in range(3)],
+        "vc3 c3 0 {vdd}",
+        "xlo shp vthl c0 c1 c2 c3 vdd ib_clo itr_lo lo vdd 0 comparator",
+        "xhi shp vthh c0 c1 c2 c3 0 ib_chi itr_hi hi vdd 0 comparator",
+        f"clo lo 0 {LOAD}",
+        f"chi hi 0 {LOAD}",
+    ])
+    result = {}
+    path = Path(workdir) / "comparators.txt"
+    half = supply / 2
+    with Session(compose(settings, body), workdir, "comparators", nodesets=True) as spice:
+        spice.command("save v(shp) v(lo) v(hi)")
+        for code in (8, 0, 15):
+            for bit in range(4):
+                spice.command(f"alter vc{bit} dc = {supply * (code >> bit & 1):.6g}")
+            stop = ramp_end + RAMP_TIME if code == 8 else ramp_end
+            spice.run(f"tran 0.1n {stop:.6g} 0 2n")
+            spice.command(f"wrdata {path} v(shp) v(lo) v(hi)")
+            columns = read_columns(path, 6)
+            times, shp, lo, hi = (np.asarray(columns[k]) for k in (0, 1, 3, 5))
+            for name, out, vth in (("lo", lo, LOWER_VTH), ("hi", hi, UPPER_VTH)):
+                if code == 8:
+                    edge = modelfit.crossing(times, shp, vth, rising=True, after=STEP_AT - 1e-9)
+                    result[f"delay_{name}"] = modelfit.crossing(times, out, half, rising=True, after=STEP_AT - 1e-9) - edge
+
+                # The output switches one delay after the ramp crosses the trip.
+                lag = result[f"delay_{name}"]
+                up = modelfit.crossing(times, out, half, rising=True, after=RAMP_AT)
+                result[f"trip_{name}_{code}"] = float(np.interp(up - lag, times, shp)) - vth
+                if code == 8:
+                    low = modelfit.crossing(times, out, 0.1 * supply, rising=True, after=RAMP_AT)
+                    high = modelfit.crossing(times, out, 0.9 * supply, rising=True, after=RAMP_AT)
+                    span = float(np.interp(high, times, shp) - np.interp(low, times, shp))
+                    result[f"width_{name}"] = max(span, 1e-5) / (2 * math.atanh(0.8))
+                    down = modelfit.crossing(times, out, half, rising=False, after=ramp_end)
+                    result[f"fall_{name}"] = float(np.interp(down - lag, times, shp)) - vth
+    fit = {
+        "offset_lo": result["trip_lo_8"], "offset_hi": result["trip_hi_8"],
+        "step_lo": (result["trip_lo_15"] - result["trip_lo_0"]) / 15,
+        "step_hi": (result["trip_hi_15"] - result["trip_hi_0"]) / 15,
+        "hysteresis": result["trip_lo_8"] - result["fall_lo"],
+        "width": 0.5 * (result["width_lo"] + result["width_hi"]),
+        "delay": 0.5 * (result["delay_lo"] + result["delay_hi"]),
+    }
+    if fit["hysteresis"] <= 0 or fit["delay"] <= 0:
+        raise ValueError("the comparator fit gave no hysteresis or no delay")
+    return fit
+
+
+def chain(settings, workdir):
+    """Shaper output of the transistor channel for the hits."""
+    body = "\n".join([
+        f".include {SENSOR}", "vdd vdd 0 {vdd}", "vsen hv 0 5", "xsen det in hv 0 sensor ileak={ileak}",
+        current_pwl(hits(CHARGES)), "vtp tp 0 0",
+        f"vthl vthl 0 {QUIET}", f"vthh vthh 0 {QUIET}", "von on 0 {vdd}", "voff off 0 0",
+        "xafe in tp vthl vthh off off off on off off off on lo hi vdd 0 hoypix_afe",
+        f"clo lo 0 {LOAD}", f"chi hi 0 {LOAD}",
+    ])
+    stop = hits(CHARGES)[-1][0] + PEAK_WINDOW
+    times, (shp,) = transient(settings, workdir, "chain", body, f"tran 0.2n {stop:.6g}", ["v(xafe.shp)"])
+    return times, shp
+
+
+def model_parameters(amplifier_fit, shaper_fit, comparator_fit, supply):
+    names = {"gain_csa": amplifier_fit, "tau_rise": amplifier_fit, "tau_fall": amplifier_fit,
+             "gain_shaper": shaper_fit, "tau_zero": shaper_fit, "tau_shaper": shaper_fit, "tau_third": shaper_fit,
+             "tau_amp": shaper_fit,
+             "vbl": shaper_fit, "hold_rate": shaper_fit, "hold_width": shaper_fit,
+             "offset_lo": comparator_fit, "offset_hi": comparator_fit, "step_lo": comparator_fit,
+             "step_hi": comparator_fit, "hysteresis": comparator_fit, "width": comparator_fit, "delay": comparator_fit}
+    parameters = {name: source[name] for name, source in names.items()}
+    parameters["swing"] = supply - HEADROOM - parameters["vbl"]
+    return parameters
+
+
+def model_deck(parameters, supply, ileak, hit_list, stop, vthl=QUIET, vthh=QUIET, vectors="v(xm.shp)", output="model.txt"):
+    """A behavioural channel deck in batch mode, writing vectors to output."""
+    values = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
+    return "\n".join([
+        "* hoypix model channel",
+        f".include {MODEL}",
+        f".include {SENSOR}",
+        f"vdd vdd 0 {supply}",
+        "vsen hv 0 5",
+        f"xsen det in hv 0 sensor ileak={ileak}",
+        current_pwl(hit_list),
+        "vtp tp 0 0",
+        f"vthl vthl 0 {vthl}",
+        f"vthh vthh 0 {vthh}",
+        f"xm in tp vthl vthh lo hi vdd 0 hoypix_model {values}",
+        ".control",
+        f"pre_osdi {OSDI}",
+        f"tran {MODEL_STEP:.6g} {stop:.6g}",
+        f"wrdata {output} {vectors}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run_model(deck, workdir, name="model"):
+    """Run a model deck in batch mode and return its written columns."""
+    if not OSDI.is_file():
+        raise SpiceError(f"the compiled model {OSDI} is missing, run make model")
+    workdir = Path(workdir)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "rror" in result.stdout + result.stderr or "failed" in result.stdout:
+        raise SpiceError(f"the model run {name} failed, see {name}.log")
+    return workdir / f"{name}.txt"
+
+
+def peaks(times, shp, hit_list):
+    """Peak above the level before each hit, and its time from the hit's start."""
+    result = []
+    for start, electrons in hit_list:
+        base = before(times, shp, start, span=0.1e-6)
+        top, when = modelfit.peak(times, shp, start, start + PEAK_WINDOW)
+        result.append((electrons, top - base, when - start))
+    return result
+
+
+def main():
+    settings = corner()
+    workdir = Path(settings["dir"])
+    ileak = settings["ileak"] or "20n"
+
+    # block fits
+    print("model: amplifier alone", flush=True)
+    amplifier_fit = amplifier(settings, workdir)
+    print("model: amplifier " + ", ".join(f"{key} {value:.4g}" for key, value in amplifier_fit.items() if key != "trace"), flush=True)
+    step = amplifier_fit["gain_csa"] * FIT_CHARGE * ELECTRON
+    print("model: shaper alone", flush=True)
+    shaper_fit = shaper(settings, workdir, amplifier_fit.pop("trace"), step)
+    print("model: shaper " + ", ".join(f"{key} {value:.4g}" for key, value in shaper_fit.items()), flush=True)
+    print("model: comparators alone", flush=True)
+    comparator_fit = comparators(settings, workdir, settings["vdd"])
+    print("model: comparators " + ", ".join(f"{key} {value:.4g}" for key, value in comparator_fit.items()), flush=True)
+    parameters = model_parameters(amplifier_fit, shaper_fit, comparator_fit, settings["vdd"])
+
+    # the same hits through the model and through the transistors
+    hit_list = hits(CHARGES)
+    stop = hit_list[-1][0] + PEAK_WINDOW
+    print("model: behavioural channel", flush=True)
+    path = run_model(model_deck(parameters, settings["vdd"], ileak, hit_list, stop), workdir)
+    columns = read_columns(path, 2)
+    model_peaks = peaks(np.asarray(columns[0]), np.asarray(columns[1]), hit_list)
+    print("model: transistor channel", flush=True)
+    times, shp = chain(settings, workdir)
+    chain_peaks = peaks(times, shp, hit_list)
+
+    worst = 0.0
+    for (electrons, model_peak, model_time), (_, chain_peak, chain_time) in zip(model_peaks, chain_peaks):
+        if chain_peak <= 0.01:
+            raise ValueError(f"the transistor channel gave no pulse at {electrons} e")
+        error = 100 * (model_peak / chain_peak - 1)
+        print(f"model: {electrons} e, model {model_peak * 1e3:.3f} mV at {model_time * 1e9:.1f} ns, "
+              f"transistors {chain_peak * 1e3:.3f} mV at {chain_time * 1e9:.1f} ns, {error:+.2f} %", flush=True)
+        worst = max(worst, abs(error))
+    middle = model_peaks[1]
+    print(f"amplifier_fit_residual = {amplifier_fit['residual']:.4g}")
+    print(f"shaper_fit_residual = {shaper_fit['residual']:.4g}")
+    print(f"uv_per_e = {middle[1] / middle[0] * 1e6:.4g}")
+    print(f"peak_ns = {middle[2] * 1e9:.4g}")
+    print(f"chain_peak_ns = {chain_peaks[1][2] * 1e9:.4g}")
+    print(f"peak_error_pct = {worst:.4g}")
+
+
+if __name__ == "__main__":
+    run_bench(main, "model bench")

@@ -1,0 +1,193 @@
+"""Fits of the behavioural model's parameters to block responses."""
+
+import math
+
+import numpy as np
+
+STEP = 0.05e-9
+
+
+def resample(times, values, step=STEP, stop=None):
+    """A trace on a uniform grid from its first time to stop."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 3:
+        raise ValueError("a trace needs matching time and value lists of three points or more")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)):
+        raise ValueError("the trace holds a value that is not a number")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("the trace's times do not rise")
+    stop = times[-1] if stop is None else min(stop, times[-1])
+    grid = np.arange(times[0], stop, step)
+    return grid, np.interp(grid, times, values)
+
+
+def lowpass(values, tau, step=STEP):
+    """One real pole of time constant tau, starting from rest."""
+    if tau <= 0:
+        raise ValueError("a time constant must be positive")
+    decay = math.exp(-step / tau)
+    output = np.empty_like(values)
+    level = 0.0
+    previous = values[0]
+    for index, value in enumerate(values):
+        level = decay * level + (1 - decay) * 0.5 * (previous + value)
+        output[index] = level
+        previous = value
+    return output
+
+
+def amplifier_response(current, gain, tau_rise, tau_fall, step=STEP):
+    """Amplifier output step for an input current above its standing level, in V."""
+    held = lowpass(tau_fall * gain * current, tau_fall, step)
+    return lowpass(held, tau_rise, step)
+
+
+def shaper_response(drive, gain, tau_zero, tau_shaper, tau_third, tau_amp, step=STEP):
+    """Shaper output above its baseline for an amplifier excursion drive, holder left out.
+
+    The pole-zero network passes gain * (d/dt + 1/tau_zero) of the drive; the
+    derivative is taken through the shaper's pole as (drive - lowpass) / tau.
+    """
+    slow = lowpass(drive, tau_shaper, step)
+    stage = gain * ((drive - slow) / tau_shaper + slow / tau_zero)
+    return lowpass(lowpass(stage, tau_third, step), tau_amp, step)
+
+
+def minimize(cost, start, scale, iterations=400, tolerance=1e-10):
+    """Nelder-Mead simplex search for the minimum of cost."""
+    points = [np.asarray(start, dtype=float)]
+    for axis, size in enumerate(scale):
+        point = points[0].copy()
+        point[axis] += size
+        points.append(point)
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[k] for k in order]
+        values = [values[k] for k in order]
+        if abs(values[-1] - values[0]) <= tolerance * (abs(values[0]) + tolerance):
+            break
+        centre = np.mean(points[:-1], axis=0)
+
+        # reflect, expand or contract the worst point
+        reflected = centre + (centre - points[-1])
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            expanded_value = cost(expanded)
+            if expanded_value < value:
+                reflected, value = expanded, expanded_value
+            points[-1], values[-1] = reflected, value
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (points[-1] - centre)
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                for k in range(1, len(points)):
+                    points[k] = points[0] + 0.5 * (points[k] - points[0])
+                    values[k] = cost(points[k])
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
+def linear_gains(columns, target):
+    """Least-squares weights of the columns that best make target."""
+    matrix = np.column_stack(columns)
+    weights, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    return weights
+
+
+def fit_amplifier(times, current, output, start=(5e-9, 70e-9)):
+    """gain (V/C), tau_rise and tau_fall of the amplifier from its response to a current pulse.
+
+    current is the input current above its standing level and output the
+    excursion of the amplifier output, positive for holes.
+    """
+    grid, current = resample(times, current)
+    _, output = resample(times, output, stop=grid[-1] + STEP / 2)
+    if np.max(np.abs(output)) <= 0:
+        raise ValueError("the amplifier output did not move")
+
+    def solve(logs):
+        tau_rise, tau_fall = np.exp(logs)
+        unit = amplifier_response(current, 1.0, tau_rise, tau_fall)
+        gain = float(np.dot(unit, output) / np.dot(unit, unit))
+        return gain, float(np.sum((gain * unit - output) ** 2))
+
+    logs, _ = minimize(lambda logs: solve(logs)[1], np.log(start), [0.5, 0.5])
+    gain, error = solve(logs)
+    tau_rise, tau_fall = np.exp(logs)
+    residual = math.sqrt(error / np.sum(output ** 2))
+    return {"gain_csa": gain, "tau_rise": float(tau_rise), "tau_fall": float(tau_fall), "residual": residual}
+
+
+def fit_shaper(times, drive, output, start=(17e-9, 8e-9, 8e-9, 100e-9)):
+    """gain (s), tau_zero and the three poles of the shaper from its response to a drive.
+
+    drive is the excursion at the pole-zero network's input, positive for
+    holes, and output the shaper output above its baseline.
+    """
+    grid, drive = resample(times, drive)
+    _, output = resample(times, output, stop=grid[-1] + STEP / 2)
+    if np.max(np.abs(output)) <= 0:
+        raise ValueError("the shaper output did not move")
+
+    def solve(logs):
+        unit = shaper_response(drive, 1.0, *np.exp(logs))
+        gain = float(np.dot(unit, output) / np.dot(unit, unit))
+        return gain, float(np.sum((gain * unit - output) ** 2))
+
+    logs, _ = minimize(lambda logs: solve(logs)[1], np.log(start), [0.4, 0.4, 0.4, 0.7], iterations=800)
+    gain, error = solve(logs)
+    if gain <= 0:
+        raise ValueError("the shaper fit gave a gain that is not positive")
+    tau_zero, tau_shaper, tau_third, tau_amp = (float(value) for value in np.exp(logs))
+    residual = math.sqrt(error / np.sum(output ** 2))
+    return {"gain_shaper": gain, "tau_zero": tau_zero, "tau_shaper": tau_shaper, "tau_third": tau_third,
+            "tau_amp": tau_amp, "residual": residual}
+
+
+def decay_time(times, values):
+    """Time constant of an exponential decay toward zero, from a log-linear fit."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or len(times) < 3:
+        raise ValueError("a decay needs matching time and value lists of three points or more")
+    if np.any(values <= 0) or not np.all(np.isfinite(values)):
+        raise ValueError("a decay must stay above zero")
+    slope = np.polyfit(times, np.log(values), 1)[0]
+    if slope >= 0:
+        raise ValueError("the trace does not decay")
+    return float(-1 / slope)
+
+
+def crossing(times, values, level, rising=True, after=None):
+    """First time that values cross level in the given direction, interpolated."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or len(times) < 2:
+        raise ValueError("a trace needs matching time and value lists")
+    sign = 1.0 if rising else -1.0
+    for k in range(1, len(times)):
+        if after is not None and times[k] <= after:
+            continue
+        before, now = sign * (values[k - 1] - level), sign * (values[k] - level)
+        if before < 0 <= now:
+            share = -before / (now - before)
+            return float(times[k - 1] + share * (times[k] - times[k - 1]))
+    raise ValueError(f"the trace never crosses {level:.6g} {'upward' if rising else 'downward'}")
+
+
+def peak(times, values, start, stop):
+    """Largest value between start and stop, and its time."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (times >= start) & (times <= stop)
+    if not np.any(inside):
+        raise ValueError("no points between the peak search limits")
+    index = np.flatnonzero(inside)[np.argmax(values[inside])]
+    return float(values[index]), float(times[index])

@@ -1,0 +1,98 @@
+import math
+
+import numpy as np
+import pytest
+
+from hoypix import modelfit
+
+STEP = 0.1e-9
+TIMES = np.arange(0, 400e-9, STEP)
+
+
+def pulse(charge=1e-15, start=20e-9, width=10e-9):
+    return np.where((TIMES >= start) & (TIMES < start + width), charge / width, 0.0)
+
+
+def shaper_drive(height=0.02, start=20e-9, rise=2e-9):
+    return np.where(TIMES > start, height * (1 - np.exp(-(TIMES - start) / rise)), 0.0)
+
+
+def test_lowpass_reaches_the_step_with_its_time_constant():
+    output = modelfit.lowpass(np.ones(2000), 10e-9, 0.05e-9)
+    assert output[199] == pytest.approx(1 - math.exp(-1), rel=2e-3)
+    assert output[-1] == pytest.approx(1, rel=1e-4)
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(4e-9, 90e-9), (9e-9, 50e-9)])
+def test_amplifier_fit_finds_known_constants(tau_rise, tau_fall):
+    output = modelfit.amplifier_response(pulse(), 25e12, tau_rise, tau_fall, STEP)
+    fit = modelfit.fit_amplifier(TIMES, pulse(), output)
+    assert fit["gain_csa"] == pytest.approx(25e12, rel=0.02)
+    assert fit["tau_rise"] == pytest.approx(tau_rise, rel=0.05)
+    assert fit["tau_fall"] == pytest.approx(tau_fall, rel=0.05)
+
+
+def test_amplifier_fit_keeps_the_sign_of_the_gain():
+    output = -modelfit.amplifier_response(pulse(), 25e12, 5e-9, 70e-9, STEP)
+    assert modelfit.fit_amplifier(TIMES, pulse(), output)["gain_csa"] == pytest.approx(-25e12, rel=0.02)
+
+
+def test_shaper_fit_finds_its_gain_and_zero():
+    grid, drive = modelfit.resample(TIMES, shaper_drive())
+    output = modelfit.shaper_response(drive, 0.2e-6, 60e-9, 20e-9, 8e-9, 4e-9)
+    fit = modelfit.fit_shaper(grid, drive, output)
+    assert fit["gain_shaper"] == pytest.approx(0.2e-6, rel=0.02)
+    assert fit["tau_zero"] == pytest.approx(60e-9, rel=0.05)
+    # the poles are interchangeable in the response, so compare them as a set
+    poles = sorted([fit["tau_shaper"], fit["tau_third"], fit["tau_amp"]])
+    assert poles == pytest.approx([4e-9, 8e-9, 20e-9], rel=0.1)
+
+
+def test_shaper_fit_refuses_an_inverted_response():
+    grid, drive = modelfit.resample(TIMES, shaper_drive())
+    output = -modelfit.shaper_response(drive, 0.2e-6, 60e-9, 17e-9, 9e-9, 4e-9)
+    with pytest.raises(ValueError, match="not positive"):
+        modelfit.fit_shaper(grid, drive, output)
+
+
+def test_decay_time_of_a_known_exponential():
+    times = np.linspace(0, 2e-6, 50)
+    assert modelfit.decay_time(times, 0.02 * np.exp(-times / 0.7e-6)) == pytest.approx(0.7e-6, rel=1e-6)
+    with pytest.raises(ValueError, match="does not decay"):
+        modelfit.decay_time(times, 0.02 * np.exp(times / 0.7e-6))
+    with pytest.raises(ValueError, match="above zero"):
+        modelfit.decay_time(times, 0.02 * np.exp(-times / 0.7e-6) - 0.01)
+
+
+def test_crossing_interpolates_and_tells_the_direction():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 0.0, 1.0]
+    assert modelfit.crossing(times, values, 0.25) == pytest.approx(0.25)
+    assert modelfit.crossing(times, values, 0.25, rising=False) == pytest.approx(1.75)
+    assert modelfit.crossing(times, values, 0.25, after=1.5) == pytest.approx(2.25)
+    with pytest.raises(ValueError, match="never crosses"):
+        modelfit.crossing(times, values, 2.0)
+
+
+def test_peak_picks_the_largest_inside_its_limits():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [5.0, 1.0, 3.0, 2.0, 9.0]
+    assert modelfit.peak(times, values, 0.5, 3.5) == (3.0, 2.0)
+    with pytest.raises(ValueError):
+        modelfit.peak(times, values, 10, 11)
+
+
+@pytest.mark.parametrize("times, values", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 2.0]),
+])
+def test_resample_refuses_garbled_traces(times, values):
+    with pytest.raises(ValueError):
+        modelfit.resample(times, values)
+
+
+def test_amplifier_fit_refuses_a_flat_output():
+    with pytest.raises(ValueError, match="did not move"):
+        modelfit.fit_amplifier(TIMES, pulse(), np.zeros_like(TIMES))
