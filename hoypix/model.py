@@ -285,7 +285,10 @@ def run_model(deck, workdir, name="model"):
     (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "rror" in result.stdout + result.stderr or "failed" in result.stdout:
         raise SpiceError(f"the model run {name} failed, see {name}.log")
-    return workdir / f"{name}.txt"
+    output = workdir / f"{name}.txt"
+    if not output.is_file():
+        raise SpiceError(f"the model run {name} wrote no {output.name}")
+    return output
 
 
 def peaks(times, shp, hit_list):
@@ -298,12 +301,8 @@ def peaks(times, shp, hit_list):
     return result
 
 
-def main():
-    settings = corner()
-    workdir = Path(settings["dir"])
-    ileak = settings["ileak"] or "20n"
-
-    # block fits
+def fitted_parameters(settings, workdir):
+    """Model parameters from the amplifier, shaper and comparators alone at this corner."""
     print("model: amplifier alone", flush=True)
     amplifier_fit = amplifier(settings, workdir)
     print("model: amplifier " + ", ".join(f"{key} {value:.4g}" for key, value in amplifier_fit.items() if key != "trace"), flush=True)
@@ -315,12 +314,21 @@ def main():
     comparator_fit = comparators(settings, workdir, settings["vdd"])
     print("model: comparators " + ", ".join(f"{key} {value:.4g}" for key, value in comparator_fit.items()), flush=True)
     parameters = model_parameters(amplifier_fit, shaper_fit, comparator_fit, settings["vdd"])
+    residuals = {"amplifier": amplifier_fit["residual"], "shaper": shaper_fit["residual"]}
+    return parameters, residuals
+
+
+def main():
+    settings = corner()
+    workdir = Path(settings["dir"])
+    ileak = settings["ileak"] or "20n"
+    parameters, residuals = fitted_parameters(settings, workdir)
 
     # the same hits through the model and through the transistors
     hit_list = hits(CHARGES)
     stop = hit_list[-1][0] + PEAK_WINDOW
     print("model: behavioural channel", flush=True)
-    path = run_model(model_deck(parameters, settings["vdd"], ileak, hit_list, stop), workdir)
+    path = run_model(model_deck(parameters, settings["vdd"], ileak, hit_list, stop), workdir, "model")
     columns = read_columns(path, 2)
     model_peaks = peaks(np.asarray(columns[0]), np.asarray(columns[1]), hit_list)
     print("model: transistor channel", flush=True)
@@ -336,8 +344,8 @@ def main():
               f"transistors {chain_peak * 1e3:.3f} mV at {chain_time * 1e9:.1f} ns, {error:+.2f} %", flush=True)
         worst = max(worst, abs(error))
     middle = model_peaks[1]
-    print(f"amplifier_fit_residual = {amplifier_fit['residual']:.4g}")
-    print(f"shaper_fit_residual = {shaper_fit['residual']:.4g}")
+    print(f"amplifier_fit_residual = {residuals['amplifier']:.4g}")
+    print(f"shaper_fit_residual = {residuals['shaper']:.4g}")
     print(f"uv_per_e = {middle[1] / middle[0] * 1e6:.4g}")
     print(f"peak_ns = {middle[2] * 1e9:.4g}")
     print(f"chain_peak_ns = {chain_peaks[1][2] * 1e9:.4g}")

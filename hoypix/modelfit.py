@@ -191,3 +191,73 @@ def peak(times, values, start, stop):
         raise ValueError("no points between the peak search limits")
     index = np.flatnonzero(inside)[np.argmax(values[inside])]
     return float(values[index]), float(times[index])
+
+
+def window_counts(times, lower, upper, level):
+    """Pulses of the lower comparator during which the upper one stayed low, as the logic counts them."""
+    times = np.asarray(times, dtype=float)
+    lower = np.asarray(lower, dtype=float) > level
+    upper = np.asarray(upper, dtype=float) > level
+    if not (times.shape == lower.shape == upper.shape) or len(times) < 2:
+        raise ValueError("the comparator traces need matching lengths")
+    counted = 0
+    inside = False
+    vetoed = False
+    for low, high in zip(lower, upper):
+        if low and not inside:
+            inside, vetoed = True, False
+        if inside and high:
+            vetoed = True
+        if inside and not low:
+            counted += not vetoed
+            inside = False
+    return counted
+
+
+def paralyzable_dead_time(rates, counted):
+    """Dead time tau that best fits counted = rate * exp(-rate * tau), by golden-section search."""
+    rates = np.asarray(rates, dtype=float)
+    counted = np.asarray(counted, dtype=float)
+    if rates.shape != counted.shape or len(rates) < 2:
+        raise ValueError("the fit needs two rates or more, each with its counted rate")
+    if np.any(rates <= 0) or np.any(counted < 0) or np.any(counted > rates * 1.001):
+        raise ValueError("a counted rate must lie between zero and its photon rate")
+
+    def cost(tau):
+        return float(np.sum((counted - rates * np.exp(-rates * tau)) ** 2))
+
+    low, high = 0.0, 5.0 / float(np.min(rates))
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(200):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if cost(left) < cost(right):
+            high = right
+        else:
+            low = left
+    return 0.5 * (low + high)
+
+
+def fit_scurve(levels, fractions):
+    """Midpoint and width (sigma) of a falling error-function S-curve: counted share against threshold."""
+    levels = np.asarray(levels, dtype=float)
+    fractions = np.asarray(fractions, dtype=float)
+    if levels.shape != fractions.shape or len(levels) < 4:
+        raise ValueError("an S-curve needs four points or more, each with its share")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(fractions)):
+        raise ValueError("the S-curve holds a value that is not a number")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("the S-curve's thresholds do not rise")
+    if fractions[0] < 0.5 or fractions[-1] > 0.5:
+        raise ValueError("the S-curve does not fall through one half")
+    erf = np.vectorize(math.erf)
+
+    def cost(point):
+        middle, log_width = point
+        model = 0.5 * (1 - erf((levels - middle) / (math.sqrt(2) * math.exp(log_width))))
+        return float(np.sum((model - fractions) ** 2))
+
+    middle = float(np.interp(0.5, fractions[::-1], levels[::-1]))
+    span = float(levels[-1] - levels[0])
+    point, _ = minimize(cost, [middle, math.log(span / 8)], [span / 10, 0.5])
+    return float(point[0]), float(math.exp(point[1]))

@@ -1,0 +1,93 @@
+"""Spectrum bench: a threshold scan of a monochromatic line on the model."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import model, modelfit, noise_hits
+from .edges import read_columns, rising_edges
+from .spice import corner, run_bench
+
+PAIR_ENERGY_EV = 3.62
+LINE_KEV = 20.0
+PHOTONS = 200
+SPACING = 0.5e-6
+SEED = 20262
+LEVELS = 17
+REACH = 4.0
+
+
+def scan_deck(parameters, supply, ileak, charges, levels, per_electron):
+    """Model amplifier with one lower comparator at each threshold level."""
+    hit_list = [(model.SETTLE + k * SPACING, charge) for k, charge in enumerate(charges)]
+    amplifier = " ".join(f"{name}={parameters[name]:.8g}" for name in (
+        "gain_csa", "tau_rise", "tau_fall", "gain_shaper", "tau_zero", "tau_shaper", "tau_third", "tau_amp",
+        "vbl", "swing", "hold_rate", "hold_width"))
+    comparator = " ".join(f"{name}={parameters[name]:.8g}" for name in ("hysteresis", "width", "delay"))
+    lines = [
+        "* hoypix model threshold scan",
+        f".include {model.SENSOR}",
+        f"vdd vdd 0 {supply}",
+        "vsen hv 0 5",
+        f"xsen det in hv 0 sensor ileak={ileak}",
+        model.current_pwl(hit_list),
+        f".model amp hoypix_amp {amplifier}",
+        "namp in shp 0 amp",
+        f".model lower hoypix_comparator offset={parameters['offset_lo']:.8g} {comparator}",
+    ]
+    for index, electrons in enumerate(levels):
+        level = parameters["vbl"] + electrons * per_electron - parameters["offset_lo"]
+        lines += [f"vth{index} th{index} 0 {level:.6f}", f"n{index} shp th{index} out{index} vdd 0 lower"]
+    stop = hit_list[-1][0] + SPACING
+    outputs = " ".join(f"v(out{index})" for index in range(len(levels)))
+    lines += [".control", f"pre_osdi {model.OSDI}", f"tran {model.MODEL_STEP:.6g} {stop:.6g}",
+              f"wrdata scan.txt {outputs}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    settings = corner()
+    workdir = Path(settings["dir"])
+    ileak = settings["ileak"] or "20n"
+    parameters, _ = model.fitted_parameters(settings, workdir)
+    line = LINE_KEV * 1000 / PAIR_ENERGY_EV
+
+    # peak per electron of the model at the line
+    hit_list = model.hits([round(line)])
+    path = model.run_model(model.model_deck(parameters, settings["vdd"], ileak, hit_list, hit_list[0][0] + model.PEAK_WINDOW,
+                                              output="spectrum_gain.txt"), workdir, "spectrum_gain")
+    columns = read_columns(path, 2)
+    (_, height, _), = model.peaks(np.asarray(columns[0]), np.asarray(columns[1]), hit_list)
+    per_electron = height / round(line)
+
+    # channel noise from .noise on the transistors, an estimate
+    print("model_spectrum: noise of the transistor channel", flush=True)
+    enc = noise_hits.shaper_noise(settings, workdir) / per_electron
+    print(f"model_spectrum: {per_electron * 1e6:.3f} uV/e, ENC {enc:.1f} e rms (estimate from .noise)", flush=True)
+
+    # each photon carries the line's charge and a draw of the channel noise
+    generator = np.random.default_rng(SEED)
+    charges = line + enc * generator.standard_normal(PHOTONS)
+    levels = np.linspace(line - REACH * enc, line + REACH * enc, LEVELS)
+    workdir_scan = workdir / "scan"
+    workdir_scan.mkdir(exist_ok=True)
+    model.run_model(scan_deck(parameters, settings["vdd"], ileak, charges, levels, per_electron), workdir_scan, "scan")
+    columns = read_columns(workdir_scan / "scan.txt", 2 * LEVELS)
+    times = columns[0]
+    shares = []
+    for index, electrons in enumerate(levels):
+        count = len(rising_edges(times, columns[2 * index + 1], settings["vdd"] / 2))
+        shares.append(count / PHOTONS)
+        print(f"model_spectrum: threshold {electrons:.0f} e, {count} of {PHOTONS} counted", flush=True)
+    (workdir / "model_spectrum.csv").write_text("threshold_e,counted_share\n"
+                                               + "".join(f"{a:.6g},{b:.6g}\n" for a, b in zip(levels, shares)))
+    middle, width = modelfit.fit_scurve(levels, shares)
+    fwhm = 2 * math.sqrt(2 * math.log(2)) * width * PAIR_ENERGY_EV / 1000
+    print(f"enc_e = {enc:.4g}")
+    print(f"line_e = {middle:.5g}")
+    print(f"fwhm_kev = {fwhm:.4g}")
+
+
+if __name__ == "__main__":
+    run_bench(main, "model spectrum bench")
