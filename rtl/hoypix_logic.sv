@@ -25,7 +25,6 @@ module hoypix_logic (
   logic [1:0] sync_first;
   logic [1:0] sync_second;
   logic [1:0] sync_last;
-  logic [1:0][11:0] count;
 
   // Hold the veto as its complement so that reset and comp_hi share one
   // asynchronous clear. A flop with both set and reset would need two
@@ -72,20 +71,36 @@ module hoypix_logic (
     end
   end
 
-  // Count each toggle edge, saturating at full scale
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      count <= '0;
-    end else begin
-      for (int k = 0; k < 2; k++) begin
-        if ((sync_second[k] ^ sync_last[k]) && (count[k] != 12'hfff)) begin
-          count[k] <= count[k] + 12'd1;
-        end
+  // Clock each counter through its own gate
+  for (genvar k = 0; k < 2; k++) begin : counter
+    logic        due;
+    logic        enable;
+    logic        gated_clk;
+    logic [11:0] value;
+
+    // Ask for one count per toggle edge, never at full scale
+    assign due = (sync_second[k] ^ sync_last[k]) && (value != 12'hfff);
+
+    // Latch the request while clk is low, so that it stays steady while clk is
+    // high and the gated clock cannot glitch.
+    always_latch begin
+      if (!clk) begin
+        enable = due;
+      end
+    end
+
+    assign gated_clk = clk & enable;
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+      if (!rst_n) begin
+        value <= '0;
+      end else begin
+        value <= value + 12'd1;
       end
     end
   end
 
   // Pack the counts
-  assign out_bits = {count[1], count[0]};
+  assign out_bits = {counter[1].value, counter[0].value};
 
 endmodule
