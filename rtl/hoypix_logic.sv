@@ -24,7 +24,6 @@ module hoypix_logic (
   logic [1:0] toggle;
   logic [1:0] sync_first;
   logic [1:0] sync_second;
-  logic [1:0] sync_last;
 
   // Hold the veto as its complement so that reset and comp_hi share one
   // asynchronous clear. A flop with both set and reset would need two
@@ -63,11 +62,9 @@ module hoypix_logic (
     if (!rst_n) begin
       sync_first  <= '0;
       sync_second <= '0;
-      sync_last   <= '0;
     end else begin
       sync_first  <= toggle;
       sync_second <= sync_first;
-      sync_last   <= sync_second;
     end
   end
 
@@ -78,8 +75,10 @@ module hoypix_logic (
     logic        gated_clk;
     logic [11:0] value;
 
-    // Ask for one count per toggle edge, never at full scale
-    assign due = (sync_second[k] ^ sync_last[k]) && (value != 12'hfff);
+    // Count while the toggle differs from the count's lowest bit, which flips with
+    // every count. This spares a third flop on the free-running clock. At full
+    // scale the two part until the next reset, which clears both.
+    assign due = (sync_second[k] ^ value[0]) && (value != 12'hfff);
 
     // Latch the request while clk is low, so that it stays steady while clk is
     // high and the gated clock cannot glitch.
