@@ -28,6 +28,26 @@ $(LOGIC)/sky130_fd_sc_hd__buf_1.spice: $(CELLS_HD)
 
 logic: $(LOGIC)/hoypix_logic.so $(LOGIC)/sky130_fd_sc_hd__buf_1.spice
 
+# logic placed and routed by the stock flow, and its gate netlist on the kit's cells
+FLOW_RUN := build/flow
+FLOW_RESULTS := $(FLOW_RUN)/results/sky130hd/hoypix_logic/base
+
+.PHONY: flow gates
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: rtl/hoypix_logic.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/report.tcl
+	flow/run.sh $(FLOW_RUN)
+	test -f $(FLOW_RESULTS)/6_final.v
+	test -f $(FLOW_RESULTS)/6_final.spef
+
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(LOGIC)/hoypix_logic_gates.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef flow/gates.py $(CELLS_HD)
+	mkdir -p $(LOGIC)
+	$(PYTHON) flow/gates.py $(FLOW_RESULTS)/6_final.v $(CELLS_HD) $@ \
+	  --spef $(FLOW_RESULTS)/6_final.spef --extra sky130_fd_sc_hd__buf_1
+
+gates: $(LOGIC)/hoypix_logic_gates.spice
+
 # channel at typical
 typical: logic
 	$(SIGNOFF) sim signoff/hoypix.toml window --corner tt
@@ -51,7 +71,7 @@ signoff: logic layout
 	cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
-test: logic layout unit signoff
+test: logic layout gates unit signoff
 
 clean:
 	rm -rf build
