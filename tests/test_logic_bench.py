@@ -1,0 +1,112 @@
+"""Tests of the logic bench's window and gate rule."""
+
+import math
+
+import pytest
+
+from hoypix import logic_bench as bench
+
+OPEN = [(0.0, 1)]
+CLOSED = []
+# a fall halfway between two clock edges
+FALL = bench.CLOCK_FIRST_EDGE + 10.5 * bench.CLOCK_PERIOD
+RISE = FALL - 60e-9
+LANDED = bench.CLOCK_FIRST_EDGE + 13 * bench.CLOCK_PERIOD
+
+
+def rule(lo, hi=(), gates=(OPEN, OPEN), resets=(), reads=(1e-6,)):
+    return bench.expected_counts(list(lo), list(hi), list(gates), list(resets), list(reads))
+
+
+def test_a_clean_pulse_counts_in_both_open_counters():
+    assert rule([(RISE, FALL)]) == [(1, 1)]
+
+
+def test_the_count_lands_at_the_third_clock_edge_after_the_fall():
+    assert bench.landing(FALL) == pytest.approx((LANDED, LANDED))
+    before, after = LANDED - 5e-9, LANDED + 5e-9
+    assert rule([(RISE, FALL)], reads=[before, after]) == [(0, 0), (1, 1)]
+
+
+def test_a_fall_on_a_clock_edge_may_land_at_either_of_two_edges():
+    edge = bench.CLOCK_FIRST_EDGE + 7 * bench.CLOCK_PERIOD
+    for fall in (edge - 0.5e-9, edge + 0.5e-9):
+        assert bench.landing(fall) == pytest.approx((edge + 2 * bench.CLOCK_PERIOD, edge + 3 * bench.CLOCK_PERIOD))
+    lo = [(edge - 50e-9, edge + 0.5e-9)]
+    assert rule(lo, reads=[edge + 100e-9]) == [(1, 1)]
+    with pytest.raises(bench.BenchError):
+        rule(lo, reads=[edge + 50e-9])
+
+
+def test_comp_hi_vetoes_before_with_and_after_the_rise():
+    for start, end in ((RISE - 20e-9, RISE + 10e-9), (RISE, RISE + 10e-9), (RISE + 20e-9, FALL - 10e-9)):
+        assert rule([(RISE, FALL)], hi=[(start, end)]) == [(0, 0)]
+
+
+def test_comp_hi_outside_the_pulse_does_not_veto():
+    assert rule([(RISE, FALL)], hi=[(RISE - 40e-9, RISE - 20e-9)]) == [(1, 1)]
+    assert rule([(RISE, FALL)], hi=[(FALL + 10e-9, FALL + 30e-9)]) == [(1, 1)]
+
+
+def test_gates_are_taken_at_the_rise_in_either_direction():
+    closing = [(0.0, 1), (RISE + 10e-9, 0)]
+    opening = [(RISE + 10e-9, 1)]
+    assert rule([(RISE, FALL)], gates=(closing, opening)) == [(1, 0)]
+    assert rule([(RISE, FALL)], gates=(opening, closing)) == [(0, 1)]
+
+
+def test_reset_clears_earlier_counts_and_drops_a_pending_one():
+    second_rise = FALL + 100e-9
+    second_fall = second_rise + 60e-9
+    resets = [(LANDED + 10e-9, LANDED + 30e-9)]
+    reads = [LANDED + 5e-9, LANDED + 20e-9, LANDED + 40e-9, 2e-6]
+    assert rule([(RISE, FALL), (second_rise, second_fall)], resets=resets, reads=reads) == \
+        [(1, 1), (0, 0), (0, 0), (1, 1)]
+    dropped = [(FALL + 10e-9, FALL + 20e-9)]
+    assert rule([(RISE, FALL)], resets=dropped) == [(0, 0)]
+
+
+def test_counts_saturate_at_full_scale():
+    rises = [RISE + index * 2 * bench.CLOCK_PERIOD for index in range(4100)]
+    lo = [(rise, rise + 60e-9) for rise in rises]
+    assert rule(lo, reads=[1.0]) == [(4095, 4095)]
+
+
+def test_close_or_ambiguous_stimuli_are_refused():
+    with pytest.raises(bench.BenchError):
+        rule([(RISE, FALL), (FALL + 10e-9, FALL + 20e-9)])
+    with pytest.raises(bench.BenchError):
+        rule([(RISE, FALL)], hi=[(RISE - 20e-9, RISE + 0.5e-9)])
+    with pytest.raises(bench.BenchError):
+        rule([(RISE, FALL)], reads=[LANDED + 0.5e-9])
+    with pytest.raises(bench.BenchError):
+        rule([(RISE, math.inf)])
+
+
+def test_pulses_and_edges_of_a_sampled_trace():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.5, 1.5, 0.0, 0.0]
+    initial, changes = bench.edges_of(times, values, level=0.75)
+    assert initial == 0
+    assert changes == [(pytest.approx(0.5), 1), (pytest.approx(2.5), 0)]
+    assert bench.pulses(changes) == [(pytest.approx(0.5), pytest.approx(2.5))]
+    assert bench.low_intervals([(0.0, 0), (2.0, 1), (5.0, 0)]) == [(0.0, 2.0), (5.0, math.inf)]
+
+
+def test_garbled_traces_are_refused():
+    with pytest.raises(bench.BenchError):
+        bench.edges_of([0.0, 1.0], [0.0])
+    with pytest.raises(bench.BenchError):
+        bench.pulses([(2.0, 1), (1.0, 0)])
+    with pytest.raises(bench.BenchError):
+        bench.pulses([(1.0, 2)])
+
+
+def test_the_direct_cases_ask_for_every_outcome():
+    stimulus = bench.direct_stimulus()
+    expected = bench.expected_counts(bench.pulses(stimulus.lo), bench.pulses(stimulus.hi),
+                                     [stimulus.gate0, stimulus.gate1],
+                                     bench.low_intervals(stimulus.reset), stimulus.reads)
+    steps = {(after[0] - before[0], after[1] - before[1]) for before, after in zip(expected, expected[1:])}
+    assert {(0, 0), (1, 1), (1, 0)} <= steps
+    assert (0, 0) in expected[1:]
