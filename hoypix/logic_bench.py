@@ -1,13 +1,12 @@
 """Self-checking bench of the window and gating logic."""
 
 import math
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import channel
 from .edges import read_columns
-from .spice import ROOT, Session, SpiceError, compose, corner, run_bench
+from .spice import ROOT, Session, compose, corner, run_bench
 
 CLOCK_PERIOD = 20e-9
 # clk crosses the input threshold halfway up its first 1 ns rise
@@ -291,23 +290,27 @@ def recorded(spice, path):
 TRAIN_START = 304.5e-9
 TRAIN_PERIOD = 40e-9
 TRAIN_WIDTH = 10e-9
+TRAIN_EDGE = 1e-9
 SATURATION_READS = [4000, 4094, 4095, 4096, 4100]
+
+
+def train_pulse(index):
+    """(rise, fall) of a pulse of the train where the input bridges switch, halfway through its edges."""
+    rise = TRAIN_START + TRAIN_EDGE / 2 + index * TRAIN_PERIOD
+    return rise, rise + TRAIN_WIDTH + TRAIN_EDGE
 
 
 def run_saturation(settings, workdir):
     """Both counters driven past full scale; returns the number of failed counts."""
     supply = settings["vdd"]
-    edge = 1e-9
-    # The source's edges take 1 ns, so the input bridges switch halfway through them.
-    rises = lambda count: [TRAIN_START + edge / 2 + index * TRAIN_PERIOD for index in range(count)]
-    reads = [landing(rise + TRAIN_WIDTH + edge)[1] + CLOCK_PERIOD / 2
-             for rise in (rises(SATURATION_READS[-1])[number - 1] for number in SATURATION_READS)]
+    reads = [landing(train_pulse(number - 1)[1])[1] + CLOCK_PERIOD / 2 for number in SATURATION_READS]
     stop = reads[-1] + CLOCK_PERIOD / 2
     count = math.ceil((stop - TRAIN_START) / TRAIN_PERIOD)
-    lo = [(rise, rise + TRAIN_WIDTH + edge) for rise in rises(count)]
+    lo = [train_pulse(index) for index in range(count)]
     stimulus = Stimulus(gate0=[(0.0, 1)], gate1=[(0.0, 1)], reset=[(0.0, 0), (200e-9, 1)], reads=reads)
     drive = "\n".join([
-        f"vlo comp_lo 0 pulse(0 {supply} {TRAIN_START:.6g} {edge:.3g} {edge:.3g} {TRAIN_WIDTH:.3g} {TRAIN_PERIOD:.3g})",
+        f"vlo comp_lo 0 pulse(0 {supply} {TRAIN_START:.6g} {TRAIN_EDGE:.3g} {TRAIN_EDGE:.3g} {TRAIN_WIDTH:.3g} "
+        f"{TRAIN_PERIOD:.3g})",
         "vhi comp_hi 0 0",
     ])
     print(f"saturation: {count} pulses in {stop * 1e6:.1f} us", flush=True)
