@@ -35,6 +35,7 @@ class Stimulus:
     reset: list = field(default_factory=list)
     reads: list = field(default_factory=list)
     names: list = field(default_factory=list)
+    inside: list = field(default_factory=list)
 
 
 def level_at(changes, time, initial=0):
@@ -325,7 +326,8 @@ def run_saturation(settings, workdir):
 
 # Model cases: charges through the behavioural model, one hit each microsecond.
 # Times are from the hit. The thresholds sit near 3.2 and 10.6 ke at the channel's
-# gain of about 19 uV/e, so each charge lies far from both.
+# gain of about 19 uV/e, so each charge lies far from both. A case with a time
+# "inside" changes a gate or the reset then, and checks that comp_lo is high.
 MODEL = ROOT / "model" / "hoypix_model.spice"
 MODEL_OSDI = ROOT / "build" / "model" / "hoypix_model.osdi"
 VTHL = 0.71
@@ -340,10 +342,12 @@ MODEL_CASES = [
     ("charge inside the window, pulse longer than a clock period", {"hits": [(0.0, INSIDE_E)]}),
     ("charge below the window", {"hits": [(0.0, BELOW_E)]}),
     ("charge above the window, comp_hi after comp_lo", {"hits": [(0.0, ABOVE_E)]}),
-    ("gate 0 closes during the pulse", {"hits": [(0.0, INSIDE_E)], "gate0": [(60e-9, 0), (600e-9, 1)]}),
-    ("gate 1 opens during the pulse", {"hits": [(0.0, INSIDE_E)], "gate1": [(-300e-9, 0), (60e-9, 1)]}),
+    ("gate 0 closes during the pulse", {"hits": [(0.0, INSIDE_E)], "gate0": [(40e-9, 0), (600e-9, 1)],
+                                        "inside": 40e-9}),
+    ("gate 1 opens during the pulse", {"hits": [(0.0, INSIDE_E)], "gate1": [(-300e-9, 0), (40e-9, 1)],
+                                       "inside": 40e-9}),
     ("two hits 250 ns apart", {"hits": [(0.0, INSIDE_E), (250e-9, INSIDE_E)]}),
-    ("reset during the pulse", {"hits": [(0.0, INSIDE_E)], "reset": [(60e-9, 70e-9)]}),
+    ("reset during the pulse", {"hits": [(0.0, INSIDE_E)], "reset": [(35e-9, 45e-9)], "inside": 35e-9}),
     ("count after the reset", {"hits": [(0.0, INSIDE_E)]}),
 ]
 
@@ -365,7 +369,7 @@ def model_stimulus(cases=MODEL_CASES):
     hits = []
     for index, (name, case) in enumerate(cases):
         base = FIRST_HIT + index * HIT_SPACING
-        unknown = set(case) - {"hits", "gate0", "gate1", "reset"}
+        unknown = set(case) - {"hits", "gate0", "gate1", "reset", "inside"}
         if unknown:
             raise BenchError(f"case '{name}' has unknown keys {sorted(unknown)}")
         hits += [(base + time, electrons) for time, electrons in case["hits"]]
@@ -375,6 +379,8 @@ def model_stimulus(cases=MODEL_CASES):
             getattr(stimulus, key).extend((base + time, level) for time, level in case.get(key, []))
         stimulus.reads.append(base + MODEL_READ)
         stimulus.names.append(name)
+        if "inside" in case:
+            stimulus.inside.append((name, base + case["inside"]))
     return stimulus, hits
 
 
@@ -418,7 +424,8 @@ def run_model(settings, workdir):
     failures = 0
     with Session(logic_deck(settings, "logic bench, charges through the model", drive, stimulus),
                  workdir, "model") as spice:
-        spice.run(f"tran 0.1n {stop:.6g}")
+        # A finer output step makes ngspice take far smaller steps on the model.
+        spice.run(f"tran 1n {stop:.6g}")
         lo, hi = recorded(spice, Path(workdir) / "model_buffers.txt")
 
         # the model must fire the comparators that each charge asks for
@@ -428,6 +435,13 @@ def run_model(settings, workdir):
                 failures += 1
                 print(f"hit of {electrons} e at {time * 1e6:.3f} us fired comparators {outcome}, "
                       f"the window asks for {want}, FAILED", flush=True)
+
+        # the gate and reset changes must fall within a pulse, or their cases test nothing
+        for name, time in stimulus.inside:
+            if not any(rise < time < fall for rise, fall in lo):
+                failures += 1
+                print(f"{name}: comp_lo is low at {time * 1e6:.3f} us, when the case changes its input, FAILED",
+                      flush=True)
 
         # the counts must follow the rule on the pulses as the logic saw them
         expected = expected_counts(lo, hi, [stimulus.gate0, stimulus.gate1], low_intervals(stimulus.reset),

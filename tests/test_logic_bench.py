@@ -110,3 +110,26 @@ def test_the_direct_cases_ask_for_every_outcome():
     steps = {(after[0] - before[0], after[1] - before[1]) for before, after in zip(expected, expected[1:])}
     assert {(0, 0), (1, 1), (1, 0)} <= steps
     assert (0, 0) in expected[1:]
+
+
+def test_each_hit_takes_the_comparator_pulses_until_the_next_hit():
+    hits = [(1e-6, 6000), (2e-6, 20000), (3e-6, 1000)]
+    lo = [(1.02e-6, 1.06e-6), (2.02e-6, 2.09e-6)]
+    hi = [(2.03e-6, 2.06e-6)]
+    assert bench.fired(hits, lo, hi) == [(1, 0), (1, 1), (0, 0)]
+    assert bench.fired(hits, hi, lo) == [(0, 1), (1, 1), (0, 0)]
+
+
+def test_the_window_classes_of_the_model_charges():
+    assert [bench.charge_class(charge) for charge in (bench.BELOW_E, bench.INSIDE_E, bench.ABOVE_E)] == \
+        [(0, 0), (1, 0), (1, 1)]
+    with pytest.raises(bench.BenchError):
+        bench.charge_class(3000)
+
+
+def test_the_model_cases_change_gates_and_reset_inside_their_hits():
+    stimulus, hits = bench.model_stimulus()
+    assert len(stimulus.reads) == len(bench.MODEL_CASES)
+    assert len(stimulus.inside) == 3
+    for _, time in stimulus.inside:
+        assert any(0 < time - start < 100e-9 for start, _ in hits)
