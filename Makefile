@@ -56,7 +56,7 @@ build/model/hoypix_model.osdi: model/hoypix_model.va
 model: build/model/hoypix_model.osdi
 
 # channel at typical
-typical: logic
+typical: logic gates
 	$(SIGNOFF) sim signoff/hoypix.toml window --corner tt
 	$(SIGNOFF) sim signoff/hoypix.toml two_hits --corner tt
 	$(SIGNOFF) sim signoff/hoypix.toml power --corner tt
@@ -68,7 +68,7 @@ unit:
 # A failed configuration does not stop the others, but fails the target at the end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic model layout
+signoff: logic model layout gates
 	@failed=""; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
