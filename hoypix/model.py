@@ -16,6 +16,7 @@ MODEL = ROOT / "model" / "hoypix_model.spice"
 SENSOR = ROOT / "benches" / "sensor.spice"
 
 HIT_WIDTH = 10e-9
+EDGE = 0.1e-9
 SETTLE = 0.3e-6
 CHARGES = (2000, 6000, 12000)
 FIT_CHARGE = 6000
@@ -51,12 +52,17 @@ def hits(charges, first=SETTLE, spacing=SPACING):
 
 
 def current_pwl(hit_list):
-    """Sensor current source text for a list of hits."""
-    points = ["0 0"]
+    """Sensor current source text for a list of hits, overlapping ones added together."""
+    shapes = []
     for start, electrons in hit_list:
         current = pulse_current(electrons, HIT_WIDTH)
-        points += [f"{start:.6g} 0", f"{start + 0.1e-9:.6g} {current:.6g}",
-                   f"{start + HIT_WIDTH:.6g} {current:.6g}", f"{start + HIT_WIDTH + 0.1e-9:.6g} 0"]
+        shapes.append(([start, start + EDGE, start + HIT_WIDTH, start + HIT_WIDTH + EDGE], [0.0, current, current, 0.0]))
+    times = sorted({time for corners, _ in shapes for time in corners})
+    points = ["0 0"]
+    for time in times:
+        total = sum(float(np.interp(time, corners, levels, left=0.0, right=0.0)) for corners, levels in shapes
+                    if corners[0] <= time <= corners[-1])
+        points.append(f"{time:.12g} {total:.6g}")
     return "isig 0 det pwl(" + " ".join(points) + ")"
 
 
@@ -249,7 +255,8 @@ def model_parameters(amplifier_fit, shaper_fit, comparator_fit, supply):
     return parameters
 
 
-def model_deck(parameters, supply, ileak, hit_list, stop, vthl=QUIET, vthh=QUIET, vectors="v(xm.shp)", output="model.txt"):
+def model_deck(parameters, supply, ileak, hit_list, stop, vthl=QUIET, vthh=QUIET, vectors="v(xm.shp)", output="model.txt",
+               step=MODEL_STEP):
     """A behavioural channel deck in batch mode, writing vectors to output."""
     values = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
     return "\n".join([
@@ -266,7 +273,7 @@ def model_deck(parameters, supply, ileak, hit_list, stop, vthl=QUIET, vthh=QUIET
         f"xm in tp vthl vthh lo hi vdd 0 hoypix_model {values}",
         ".control",
         f"pre_osdi {OSDI}",
-        f"tran {MODEL_STEP:.6g} {stop:.6g}",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         f"wrdata {output} {vectors}",
         ".endc",
         ".end",

@@ -16,6 +16,8 @@ LOWER_E = 1400
 UPPER_E = 12000
 SEED = 20261
 LEAD = 0.5e-6
+# Pulses are counted, not measured, so the long trains take a coarser step.
+RATE_STEP = 5e-9
 # Baseline samples are taken where no photon came in the last microsecond.
 QUIET = 1e-6
 
@@ -48,7 +50,8 @@ def main():
         times = arrivals(rate, generator)
         stop = times[-1] + 1e-6
         deck = model.model_deck(parameters, settings["vdd"], ileak, [(time, ELECTRONS) for time in times], stop,
-                                vthl=vthl, vthh=vthh, vectors="v(lo) v(hi) v(xm.shp)", output=f"rate_{rate:.0f}.txt")
+                                vthl=vthl, vthh=vthh, vectors="v(lo) v(hi) v(xm.shp)", output=f"rate_{rate:.0f}.txt",
+                                step=RATE_STEP)
         path = model.run_model(deck, workdir, f"rate_{rate:.0f}")
         columns = read_columns(path, 6)
         trace_times = np.asarray(columns[0])

@@ -12,7 +12,9 @@ from .spice import corner, run_bench
 PAIR_ENERGY_EV = 3.62
 LINE_KEV = 20.0
 PHOTONS = 200
-SPACING = 0.5e-6
+SPACING = 1e-6
+# Pulses are counted, not measured, so the scan takes a coarser step.
+SCAN_STEP = 5e-9
 SEED = 20262
 LEVELS = 17
 REACH = 4.0
@@ -41,7 +43,7 @@ def scan_deck(parameters, supply, ileak, charges, levels, per_electron):
         lines += [f"vth{index} th{index} 0 {level:.6f}", f"n{index} shp th{index} out{index} vdd 0 lower"]
     stop = hit_list[-1][0] + SPACING
     outputs = " ".join(f"v(out{index})" for index in range(len(levels)))
-    lines += [".control", f"pre_osdi {model.OSDI}", f"tran {model.MODEL_STEP:.6g} {stop:.6g}",
+    lines += [".control", f"pre_osdi {model.OSDI}", f"tran {SCAN_STEP:.6g} {stop:.6g} 0 {SCAN_STEP:.6g}",
               f"wrdata scan.txt {outputs}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
