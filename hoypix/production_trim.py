@@ -1,14 +1,16 @@
 """Production trim: test-pulse S-curves and a code for each comparator."""
 
+import argparse
 import math
 import os
 from pathlib import Path
 
 import numpy as np
 
-from .scurve import ScanError, check_order, fit, pick_code
-from .spice import corner, run_bench
-from .thresholds import CODE_STEP_V, LOWER_E, SIDES, UPPER_E, Search
+from .scurve import OutOfReach, ScanError, check_order, fit, pick_code
+from .spice import ROOT, Session, SpiceError, corner, run_bench
+from .thresholds import (CODE_STEP_V, LOWER_E, OUTPUTS, PULSE_AT, SIDES, UPPER_E, WINDOW_END, Search,
+                         test_pulse_volts)
 
 NOMINAL = {"lo": LOWER_E, "hi": UPPER_E}
 NAMES = {"lo": "lower", "hi": "upper"}
@@ -18,6 +20,11 @@ NAMES = {"lo": "lower", "hi": "upper"}
 # extracted core at tt. The transistors themselves are silent in transient.
 ENC_E = 190.0
 JITTER_SEED = 20261
+
+# one pulse a transient, in the lower comparator's window of the threshold searches
+START = PULSE_AT["lo"]
+SINGLE_WINDOW = f"tran 2n {WINDOW_END['lo']:.6g} 0 2n"
+SINGLE_SPAN = f"from={START:.6g} to={WINDOW_END['lo']:.6g}"
 
 # scan grid
 PULSES = 64
@@ -29,6 +36,19 @@ SCAN_CODES = (8, 0, 15)
 
 # The header turns mismatch off outside sampled rows, and its fixed seed then draws the sample.
 MISMATCH = ".param MC_MM_SWITCH=1"
+
+# behavioural model runs
+OSDI = ROOT / "build" / "model" / "hoypix_model.osdi"
+MODEL = ROOT / "model" / "hoypix_model.spice"
+SENSOR = ROOT / "benches" / "sensor.spice"
+MODEL_SUPPLY = 1.8
+MODEL_PIXELS = 16
+MODEL_SEED = 4242
+# Untrimmed spreads over 30 samples of the extracted core, as the threshold rows printed them.
+UNTRIMMED_E = {"lo": 630.0, "hi": 480.0}
+# Run the model at 0.2 ns steps. At 2 ns its upper decision moved by up to 100 e with the charge
+# of an earlier pulse in the same transient, and at 0.5 ns only by that pulse's small tail.
+MODEL_WINDOW = "tran 0.2n 220n 0 0.2n"
 
 
 def scan_points(centre, span=SPAN_E, step=STEP_E, floor=FLOOR_E):
@@ -90,11 +110,13 @@ class Bisection:
             raise ScanError("the bisection has not ended")
         return float(self.charges[self.fired]) if self.fired < self.charges.size else np.inf
 
-    @property
-    def parked(self):
-        """A charge near the threshold, sent while the other comparator's search goes on."""
-        index = min(max(self.fired, 0), self.charges.size - 1)
-        return float(self.charges[index])
+
+def predict(midpoints, code, step):
+    """Midpoint at a code, extrapolated from the two nearest scanned codes, or from one and the nominal step."""
+    known = sorted(midpoints, key=lambda measured: abs(measured - code))[:2]
+    if len(known) == 2:
+        step = (midpoints[known[0]] - midpoints[known[1]]) / (known[0] - known[1])
+    return midpoints[known[0]] + (code - known[0]) * step
 
 
 def nearest(injected, charge):
@@ -103,8 +125,19 @@ def nearest(injected, charge):
     return float(flat[np.argmin(np.abs(flat - charge))])
 
 
+def single_pulse(spice, charge):
+    """Set the test-pulse source to one step that injects the charge at the start of the window."""
+    volts = test_pulse_volts(charge)
+    spice.command(f"alter @vtp[pwl] = [ 0 0 {START:.6g} 0 {START + 1e-9:.6g} {volts:.6f} ]")
+
+
 class TransistorPixel:
-    """A pixel on transistors, one test pulse for each comparator in every transient."""
+    """A pixel on transistors, sent one test pulse a transient.
+
+    The threshold searches send a pulse for each comparator in one transient, but
+    whether the lower comparator fired 200 ns earlier moved the upper threshold by
+    about 200 e, and a scan would see that as noise on its own pulses.
+    """
 
     def __init__(self, search, supply):
         self.search = search
@@ -118,9 +151,15 @@ class TransistorPixel:
         for side in SIDES:
             self.search.set_code(side, codes[side], self.supply)
 
-    def fire(self, charges):
-        self.search.pulses(charges)
-        return self.search.fired(self.supply)
+    def fire(self, side, charge):
+        search = self.search
+        if search.stale:
+            search.restart()
+        single_pulse(search.spice, charge)
+        search.spice.run(SINGLE_WINDOW)
+        search.transients += 1
+        top = search.spice.measure(f"meas tran out_{side} max v({OUTPUTS[side]}) {SINGLE_SPAN}")
+        return top > 0.5 * self.supply
 
 
 def scan(pixel, codes, centres, seed, label):
@@ -135,15 +174,13 @@ def scan(pixel, codes, centres, seed, label):
     shifts = {side: 0 for side in SIDES}
     results = {}
 
-    # bisect both sides in shared transients
+    # bisect both sides in turn
     while len(results) < len(SIDES):
-        charges = {side: searches[side].parked if side in results else searches[side].next() for side in SIDES}
-        fired = pixel.fire(charges)
         for side in SIDES:
             if side in results:
                 continue
             search = searches[side]
-            search.feed(fired[side])
+            search.feed(pixel.fire(side, search.next()))
             if not search.done:
                 continue
 
@@ -163,16 +200,16 @@ def scan(pixel, codes, centres, seed, label):
                 continue
             results[side] = fit(grids[side], counts, PULSES)
 
-    # Send pulses one width either side of each threshold, whose outcomes were implied.
-    for offset in (ENC_E, -ENC_E):
-        charges = {side: nearest(injected[side], searches[side].boundary + offset) for side in SIDES}
-        fired = pixel.fire(charges)
-        for side in SIDES:
-            expected = charges[side] >= searches[side].boundary
-            if fired[side] != expected:
-                raise ScanError(f"the {NAMES[side]} comparator is not monotonic in charge: a pulse of "
-                                f"{charges[side]:.0f} e {'stayed quiet' if expected else 'fired'} against a "
-                                f"boundary at {searches[side].boundary:.0f} e")
+    # Send one pulse a width from each threshold, whose outcome was implied, on a side drawn from the seed.
+    above = bool(np.random.default_rng([*np.ravel(seed), len(SIDES)]).integers(2))
+    for side in SIDES:
+        charge = nearest(injected[side], searches[side].boundary + (ENC_E if above else -ENC_E))
+        expected = charge >= searches[side].boundary
+        if pixel.fire(side, charge) != expected:
+            raise ScanError(f"the {NAMES[side]} comparator is not monotonic in charge: a pulse of "
+                            f"{charge:.0f} e {'stayed quiet' if expected else 'fired'} against a "
+                            f"boundary at {searches[side].boundary:.0f} e")
+        above = not above
 
     check_order(results["lo"], results["hi"])
     for side in SIDES:
@@ -215,9 +252,7 @@ def trim(pixel, targets, steps, centres):
     midpoints = {side: {} for side in SIDES}
     for number, code in enumerate(SCAN_CODES, start=1):
         if midpoints["lo"]:
-            # predict each threshold from the nearest scanned code and the nominal step
-            known = {side: min(midpoints[side], key=lambda measured: abs(measured - code)) for side in SIDES}
-            centres = {side: midpoints[side][known[side]] + (code - known[side]) * steps[side] for side in SIDES}
+            centres = {side: predict(midpoints[side], code, steps[side]) for side in SIDES}
         found = scan(pixel, {"lo": code, "hi": code}, centres, [JITTER_SEED, number], f"code {code}")
         for side in SIDES:
             midpoints[side][code] = found[side].midpoint
@@ -248,7 +283,191 @@ def trim(pixel, targets, steps, centres):
     return codes, checked, choices, midpoints
 
 
-def main():
+class ModelPixel:
+    """A pixel of the behavioural model with its own comparator offsets, sent the transistor scans' test pulses."""
+
+    def __init__(self, workdir, name, volts, offsets, supply=MODEL_SUPPLY):
+        if not OSDI.is_file():
+            raise SpiceError(f"the compiled model {OSDI} is missing, run make model")
+        self.workdir = Path(workdir)
+        self.name = name
+        self.volts = volts
+        self.offsets = offsets
+        self.supply = supply
+        self.codes = None
+        self.spice = None
+        self.sessions = 0
+        self.transients = 0
+
+    def deck(self):
+        parameters = " ".join(f"offset_{side}={self.offsets[side]:.6g} code_{side}={self.codes[side]}"
+                              for side in SIDES)
+        return "\n".join([
+            f"* {self.name}: behavioural pixel for the production trim",
+            ".control",
+            f"pre_osdi {OSDI}",
+            ".endc",
+            f".include {MODEL}",
+            f".include {SENSOR}",
+            f"vdd vdd 0 {self.supply}",
+            "vsen hv 0 5",
+            "xsen det in hv 0 sensor ileak=20n",
+            "vtp tp_s 0 pwl(0 0 1 0)",
+            "rtp tp_s tp 1k",
+            f"vthl vthl_s 0 {self.volts['lo']:.6f}",
+            "rthl vthl_s vthl 1k",
+            f"vthh vthh_s 0 {self.volts['hi']:.6f}",
+            "rthh vthh_s vthh 1k",
+            f"xpix in tp vthl vthh comp_lo comp_hi vdd 0 hoypix_model {parameters}",
+            "cload_lo comp_lo 0 2f",
+            "cload_hi comp_hi 0 2f",
+            ".end",
+        ]) + "\n"
+
+    def set_codes(self, codes):
+        if codes == self.codes:
+            return
+        self.close()
+        self.codes = dict(codes)
+        self.sessions += 1
+        self.spice = Session(self.deck(), self.workdir, f"{self.name}_{self.sessions}")
+
+    def fire(self, side, charge):
+        single_pulse(self.spice, charge)
+        self.spice.run(MODEL_WINDOW)
+        self.transients += 1
+        return self.spice.measure(f"meas tran out_{side} max v({OUTPUTS[side]}) {SINGLE_SPAN}") > 0.5 * self.supply
+
+    def gains(self):
+        """Shaper baseline and peak per electron at the nominal window edges."""
+        gain = {}
+        for side in SIDES:
+            single_pulse(self.spice, NOMINAL[side])
+            self.spice.run(MODEL_WINDOW)
+            base = self.spice.measure(f"meas tran base avg v(xpix.shp) from=20n to={START:.6g}")
+            top = self.spice.measure(f"meas tran top max v(xpix.shp) {SINGLE_SPAN}")
+            gain[side] = (top - base) / NOMINAL[side]
+        return base, gain
+
+    def close(self):
+        if self.spice:
+            self.spice.close()
+            self.spice = None
+
+
+def model_trim(workdir, pixels=MODEL_PIXELS):
+    """Whole scans of every code on model pixels with seeded offsets of the untrimmed spread."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    print(f"production trim on the behavioural model, {pixels} pixels, {PULSES} pulses a point "
+          f"with {ENC_E:.0f} e of jitter")
+
+    # set the thresholds from the model's peak per electron, as on transistors
+    probe = ModelPixel(workdir, "gain", {side: 1.5 for side in SIDES}, {side: 0.0 for side in SIDES})
+    probe.set_codes({"lo": 8, "hi": 8})
+    base, gain = probe.gains()
+    probe.close()
+    volts = {side: base + gain[side] * NOMINAL[side] for side in SIDES}
+    print(f"model baseline {base:.4f} V, {gain['lo'] * 1e6:.2f} and {gain['hi'] * 1e6:.2f} uV/e, "
+          f"vthl {volts['lo']:.5f} V, vthh {volts['hi']:.5f} V")
+    steps = {side: CODE_STEP_V / gain[side] for side in SIDES}
+
+    # target each threshold at the offset-free pixel's code 8
+    nominal = ModelPixel(workdir, "reference", volts, {side: 0.0 for side in SIDES})
+    found = scan(nominal, {"lo": 8, "hi": 8}, {side: 1.3 * NOMINAL[side] for side in SIDES},
+                 [JITTER_SEED, 0], "reference")
+    nominal.close()
+    targets = {side: found[side].midpoint for side in SIDES}
+
+    random = np.random.default_rng(MODEL_SEED)
+    rows = []
+    for number in range(1, pixels + 1):
+        offsets_e = {side: UNTRIMMED_E[side] * random.standard_normal() for side in SIDES}
+        pixel = ModelPixel(workdir, f"pixel{number}", volts, {side: offsets_e[side] * gain[side] for side in SIDES})
+        label = f"pixel {number}"
+        print(f"{label}: offsets {offsets_e['lo']:+.0f} and {offsets_e['hi']:+.0f} e")
+
+        # scan every code outward from code 8
+        # A code whose threshold a scan cannot reach (below zero charge, say) is left out, as a tester would.
+        row = {"pixel": number, "offsets": offsets_e, "missed": []}
+        midpoints = {side: {} for side in SIDES}
+        for code in [8, *range(9, 16), *range(7, -1, -1)]:
+            if midpoints["lo"]:
+                centres = {side: predict(midpoints[side], code, steps[side]) for side in SIDES}
+            else:
+                centres = {side: targets[side] + (code - 8) * steps[side] for side in SIDES}
+            try:
+                fits = scan(pixel, {"lo": code, "hi": code}, centres, [JITTER_SEED, number, code],
+                            f"{label} code {code}")
+            except ScanError as problem:
+                print(f"{label} code {code}: not scanned, {problem}")
+                row["missed"].append(code)
+                continue
+            for side in SIDES:
+                midpoints[side][code] = fits[side].midpoint
+        pixel.close()
+        if len(midpoints["lo"]) < 2:
+            row["failure"] = f"{len(midpoints['lo'])} codes scanned"
+            print(f"{label}: not trimmed, {row['failure']}")
+            rows.append(row)
+            continue
+
+        # pick each code from the whole scan
+        for side in SIDES:
+            scanned = sorted(midpoints[side])
+            span = midpoints[side][scanned[-1]] - midpoints[side][scanned[0]]
+            row[f"step_{side}"] = span / (scanned[-1] - scanned[0])
+            try:
+                row[f"code_{side}"] = pick_code(list(midpoints[side]), list(midpoints[side].values()),
+                                                targets[side]).code
+                row[f"reach_{side}"] = True
+            except OutOfReach:
+                ends = (scanned[0], scanned[-1])
+                row[f"code_{side}"] = min(ends, key=lambda code: abs(midpoints[side][code] - targets[side]))
+                row[f"reach_{side}"] = False
+            row[f"residual_{side}"] = midpoints[side][row[f"code_{side}"]] - targets[side]
+        rows.append(row)
+        print(f"{label}: codes {row['code_lo']} and {row['code_hi']}, residuals {row['residual_lo']:+.1f} and "
+              f"{row['residual_hi']:+.1f} e, {pixel.transients} transients")
+    return targets, rows
+
+
+def model_summary(targets, rows):
+    print()
+    print("| pixel | offset lo (e) | code lo | residual lo (e) | offset hi (e) | code hi | residual hi (e) "
+          "| codes not scanned |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        cells = [str(row["pixel"])]
+        for side in SIDES:
+            cells.append(f"{row['offsets'][side]:+.0f}")
+            if "failure" in row:
+                cells += ["", "not trimmed"]
+                continue
+            mark = "" if row[f"reach_{side}"] else " (out of reach)"
+            cells += [str(row[f"code_{side}"]), f"{row[f'residual_{side}']:+.1f}{mark}"]
+        cells.append(" ".join(str(code) for code in sorted(row["missed"])))
+        print("| " + " | ".join(cells) + " |")
+    for row in rows:
+        if "failure" in row:
+            print(f"pixel {row['pixel']} was not trimmed: {row['failure']}")
+    print()
+
+    scanned = [row for row in rows if "failure" not in row]
+    print(f"pixels = {len(rows)}")
+    print(f"not_trimmed = {len(rows) - len(scanned)}")
+    for side in SIDES:
+        reached = [row[f"residual_{side}"] for row in scanned if row[f"reach_{side}"]]
+        print(f"target_{side}_e = {targets[side]:.1f}")
+        if scanned:
+            print(f"step_{side}_e = {np.mean([row[f'step_{side}'] for row in scanned]):.1f}")
+        print(f"out_of_reach_{side} = {len(scanned) - len(reached)}")
+        if reached:
+            print(f"residual_{side}_rms_e = {math.sqrt(np.mean(np.square(reached))):.1f}")
+            print(f"residual_{side}_max_e = {max(abs(value) for value in reached):.1f}")
+
+
+def transistors():
     settings = corner()
     workdir = Path(settings["dir"])
     supply = settings["vdd"]
@@ -281,5 +500,23 @@ def main():
     print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
 
 
+def model(workdir, pixels):
+    targets, rows = model_trim(workdir, pixels)
+    model_summary(targets, rows)
+    used = os.times()
+    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="production trim by test-pulse S-curves")
+    parser.add_argument("--model", metavar="DIR", help="scan every code of behavioural pixels, working in DIR")
+    parser.add_argument("--pixels", type=int, default=MODEL_PIXELS)
+    arguments = parser.parse_args()
+    if arguments.model:
+        run_bench(lambda: model(arguments.model, arguments.pixels), "production trim on the model")
+    else:
+        run_bench(transistors, "production trim")
+
+
 if __name__ == "__main__":
-    run_bench(main, "production trim")
+    main()

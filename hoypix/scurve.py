@@ -113,7 +113,8 @@ def check_scan(charges, counts, pulses):
     # check counts within 0 to pulses
     wrong = np.flatnonzero((counts < 0) | (counts > pulses) | (counts != np.round(counts)))
     if wrong.size:
-        raise ScanError(f"the count {counts[wrong[0]]:g} at {charges[wrong[0]]:.0f} e is not a whole number within 0 to {pulses}")
+        raise ScanError(f"the count {counts[wrong[0]]:g} at {charges[wrong[0]]:.0f} e is not a whole number "
+                        f"within 0 to {pulses}")
 
     # check that charges rise in even steps
     steps = np.diff(charges)
@@ -215,7 +216,8 @@ def fit(charges, counts, pulses, iterations=100):
     midpoint = centre - intercept / slope * scale
     width = scale / slope
     if not charges[0] <= midpoint <= charges[-1]:
-        raise ScanError(f"the midpoint {midpoint:.0f} e lies outside the scan ({charges[0]:.0f} to {charges[-1]:.0f} e)")
+        raise ScanError(f"the midpoint {midpoint:.0f} e lies outside the scan "
+                        f"({charges[0]:.0f} to {charges[-1]:.0f} e)")
 
     # check every point against the curve
     expected = s_curve(charges, midpoint, width, pulses)

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from hoypix import scurve
-from hoypix.production_trim import ENC_E, Bisection, ScanError, counts_from_boundary, scan, scan_points, trim
+from hoypix.production_trim import (ENC_E, Bisection, ScanError, counts_from_boundary, predict, scan, scan_points,
+                                    trim)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -192,10 +193,9 @@ class FakePixel:
     def set_codes(self, codes):
         self.codes = dict(codes)
 
-    def fire(self, charges):
+    def fire(self, side, charge):
         self.transients += 1
-        return {side: charges[side] > self.thresholds[side] + self.step * (self.codes[side] - 8)
-                for side in ("lo", "hi")}
+        return charge > self.thresholds[side] + self.step * (self.codes[side] - 8)
 
 
 def test_scan_fits_each_threshold_of_a_silent_pixel():
@@ -204,7 +204,7 @@ def test_scan_fits_each_threshold_of_a_silent_pixel():
     assert found["lo"].midpoint == pytest.approx(2530.0, abs=40.0)
     assert found["hi"].midpoint == pytest.approx(15870.0, abs=40.0)
     assert found["lo"].width == pytest.approx(ENC_E, rel=0.15)
-    assert pixel.transients <= 13
+    assert pixel.transients <= 26
 
 
 def test_scan_moves_to_a_threshold_beyond_its_first_grid():
@@ -212,7 +212,8 @@ def test_scan_moves_to_a_threshold_beyond_its_first_grid():
     found = scan(pixel, {"lo": 8, "hi": 8}, {"lo": 2400.0, "hi": 16000.0}, [1, 2], "fake")
     assert found["hi"].midpoint == pytest.approx(19500.0, abs=40.0)
     with pytest.raises(ScanError, match="beyond"):
-        scan(FakePixel({"lo": 2400.0, "hi": 40000.0}), {"lo": 8, "hi": 8}, {"lo": 2400.0, "hi": 16000.0}, [1, 2], "fake")
+        scan(FakePixel({"lo": 2400.0, "hi": 40000.0}), {"lo": 8, "hi": 8}, {"lo": 2400.0, "hi": 16000.0},
+             [1, 2], "fake")
 
 
 def test_scan_refuses_swapped_comparators():
@@ -226,9 +227,9 @@ def test_scan_refuses_a_pixel_whose_outcomes_ignore_the_charge():
     class Erratic(FakePixel):
         random = np.random.default_rng(0)
 
-        def fire(self, charges):
+        def fire(self, side, charge):
             self.transients += 1
-            return {side: bool(self.random.integers(2)) for side in ("lo", "hi")}
+            return bool(self.random.integers(2))
 
     with pytest.raises(ScanError, match="not monotonic"):
         scan(Erratic({"lo": 0.0, "hi": 0.0}), {"lo": 8, "hi": 8}, {"lo": 2400.0, "hi": 16000.0}, [1, 2], "fake")
@@ -247,14 +248,21 @@ def test_trim_picks_the_code_nearest_the_target():
 def test_trim_retries_an_upper_code_moved_by_the_lower_one():
     # the lower code moves the upper threshold by 100 e a code, which the scans at equal codes hide
     class Coupled(FakePixel):
-        def fire(self, charges):
+        def fire(self, side, charge):
             self.transients += 1
             lower = 2320.0 + 150.0 * (self.codes["lo"] - 8)
             upper = 16390.0 + 90.0 * (self.codes["hi"] - 8) + 100.0 * (self.codes["lo"] - 8)
-            return {"lo": charges["lo"] > lower, "hi": charges["hi"] > upper}
+            return charge > (lower if side == "lo" else upper)
 
     # check at (9, 7) leaves the upper 190 e high, the retry at (9, 6) 100 e
     codes, checked, _, _ = trim(Coupled({}), {"lo": 2530.0, "hi": 16210.0}, {"lo": 75.0, "hi": 70.0},
                                 {"lo": 2320.0, "hi": 16390.0})
     assert codes == {"lo": 9, "hi": 6}
     assert checked["hi"].midpoint == pytest.approx(16310.0, abs=40.0)
+
+
+def test_predict_extrapolates_from_the_nearest_codes():
+    assert predict({8: 2400.0}, 0, 75.0) == pytest.approx(1800.0)
+    # 150 e a code between codes 0 and 8, so code 15 lies 1050 e above code 8
+    assert predict({8: 2400.0, 0: 1200.0}, 15, 75.0) == pytest.approx(3450.0)
+    assert predict({15: 3450.0, 0: 1200.0, 8: 2400.0}, 9, 75.0) == pytest.approx(2550.0)
