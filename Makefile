@@ -96,3 +96,12 @@ doc/images/%.png: build/gds/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 images: $(DRAWN:%=doc/images/%.png)
+
+# production trim on the behavioural model, every code of 16 seeded pixels, outside CI
+TRIM_MODEL := build/production_trim_model
+
+.PHONY: production_trim_model
+
+production_trim_model: model
+	mkdir -p $(TRIM_MODEL)
+	bash -o pipefail -c '$(PYTHON) -m hoypix.production_trim --model $(TRIM_MODEL) | tee $(TRIM_MODEL)/record.txt'

@@ -357,7 +357,8 @@ class ModelPixel:
 
 def model_trim(workdir, pixels=MODEL_PIXELS):
     """Whole scans of every code on model pixels with seeded offsets of the untrimmed spread."""
-    workdir = Path(workdir)
+    # ngspice runs inside the folder, so its deck paths must not be relative
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     print(f"production trim on the behavioural model, {pixels} pixels, {PULSES} pulses a point "
           f"with {ENC_E:.0f} e of jitter")
