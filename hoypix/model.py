@@ -280,7 +280,7 @@ def model_deck(parameters, supply, ileak, hit_list, stop, vthl=QUIET, vthh=QUIET
     ]) + "\n"
 
 
-def run_model(deck, workdir, name="model"):
+def run_model(deck, workdir, name="model", output=None):
     """Run a model deck in batch mode and return its written columns."""
     if not OSDI.is_file():
         raise SpiceError(f"the compiled model {OSDI} is missing, run make model")
@@ -292,7 +292,7 @@ def run_model(deck, workdir, name="model"):
     (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "rror" in result.stdout + result.stderr or "failed" in result.stdout:
         raise SpiceError(f"the model run {name} failed, see {name}.log")
-    output = workdir / f"{name}.txt"
+    output = workdir / (output or f"{name}.txt")
     if not output.is_file():
         raise SpiceError(f"the model run {name} wrote no {output.name}")
     return output

@@ -5,28 +5,34 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, modelfit, noise_hits
+from . import model, noise_hits, scurve
 from .edges import read_columns, rising_edges
 from .spice import corner, run_bench
 
 PAIR_ENERGY_EV = 3.62
 LINE_KEV = 20.0
-PHOTONS = 200
+PHOTONS = 120
 SPACING = 1e-6
 # Pulses are counted, not measured, so the scan takes a coarser step.
 SCAN_STEP = 5e-9
 SEED = 20262
-LEVELS = 17
+LEVELS = 13
 REACH = 4.0
 
 
 def scan_deck(parameters, supply, ileak, charges, levels, per_electron):
-    """Model amplifier with one lower comparator at each threshold level."""
+    """Model amplifier and one lower comparator, run once for each threshold level.
+
+    Each level has a run of its own: with one comparator for every level in a
+    single run, ngspice took steps of a few picoseconds for microseconds at a time.
+    """
     hit_list = [(model.SETTLE + k * SPACING, charge) for k, charge in enumerate(charges)]
     amplifier = " ".join(f"{name}={parameters[name]:.8g}" for name in (
         "gain_csa", "tau_rise", "tau_fall", "gain_shaper", "tau_zero", "tau_shaper", "tau_third", "tau_amp",
         "vbl", "swing", "hold_rate", "hold_width"))
     comparator = " ".join(f"{name}={parameters[name]:.8g}" for name in ("hysteresis", "width", "delay"))
+    thresholds = [parameters["vbl"] + electrons * per_electron - parameters["offset_lo"] for electrons in levels]
+    stop = hit_list[-1][0] + SPACING
     lines = [
         "* hoypix model threshold scan",
         f".include {model.SENSOR}",
@@ -37,14 +43,15 @@ def scan_deck(parameters, supply, ileak, charges, levels, per_electron):
         f".model amp hoypix_amp {amplifier}",
         "namp in shp 0 amp",
         f".model lower hoypix_comparator offset={parameters['offset_lo']:.8g} {comparator}",
+        f"vth th 0 {thresholds[0]:.6f}",
+        "ncomp shp th out vdd 0 lower",
+        ".control",
+        f"pre_osdi {model.OSDI}",
     ]
-    for index, electrons in enumerate(levels):
-        level = parameters["vbl"] + electrons * per_electron - parameters["offset_lo"]
-        lines += [f"vth{index} th{index} 0 {level:.6f}", f"n{index} shp th{index} out{index} vdd 0 lower"]
-    stop = hit_list[-1][0] + SPACING
-    outputs = " ".join(f"v(out{index})" for index in range(len(levels)))
-    lines += [".control", f"pre_osdi {model.OSDI}", f"tran {SCAN_STEP:.6g} {stop:.6g} 0 {SCAN_STEP:.6g}",
-              f"wrdata scan.txt {outputs}", ".endc", ".end"]
+    for index, level in enumerate(thresholds):
+        lines += [f"alter vth dc = {level:.6f}", f"tran {SCAN_STEP:.6g} {stop:.6g} 0 {SCAN_STEP:.6g}",
+                  f"wrdata scan_{index}.txt v(out)", "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -74,20 +81,22 @@ def main():
     levels = np.linspace(line - REACH * enc, line + REACH * enc, LEVELS)
     workdir_scan = workdir / "scan"
     workdir_scan.mkdir(exist_ok=True)
-    model.run_model(scan_deck(parameters, settings["vdd"], ileak, charges, levels, per_electron), workdir_scan, "scan")
-    columns = read_columns(workdir_scan / "scan.txt", 2 * LEVELS)
-    times = columns[0]
-    shares = []
+    model.run_model(scan_deck(parameters, settings["vdd"], ileak, charges, levels, per_electron), workdir_scan, "scan",
+                    output="scan_0.txt")
+    counts = []
     for index, electrons in enumerate(levels):
-        count = len(rising_edges(times, columns[2 * index + 1], settings["vdd"] / 2))
-        shares.append(count / PHOTONS)
-        print(f"model_spectrum: threshold {electrons:.0f} e, {count} of {PHOTONS} counted", flush=True)
-    (workdir / "model_spectrum.csv").write_text("threshold_e,counted_share\n"
-                                               + "".join(f"{a:.6g},{b:.6g}\n" for a, b in zip(levels, shares)))
-    middle, width = modelfit.fit_scurve(levels, shares)
-    fwhm = 2 * math.sqrt(2 * math.log(2)) * width * PAIR_ENERGY_EV / 1000
+        columns = read_columns(workdir_scan / f"scan_{index}.txt", 2)
+        counts.append(len(rising_edges(columns[0], columns[1], settings["vdd"] / 2)))
+        print(f"model_spectrum: threshold {electrons:.0f} e, {counts[-1]} of {PHOTONS} counted", flush=True)
+    (workdir / "model_spectrum.csv").write_text("threshold_e,counted\n"
+                                               + "".join(f"{a:.6g},{b}\n" for a, b in zip(levels, counts)))
+
+    # The integral spectrum falls with the threshold; against the negated threshold
+    # it is the rising S-curve that the trim procedure fits.
+    line_fit = scurve.fit(-levels[::-1], np.asarray(counts[::-1]), PHOTONS)
+    fwhm = 2 * math.sqrt(2 * math.log(2)) * line_fit.width * PAIR_ENERGY_EV / 1000
     print(f"enc_e = {enc:.4g}")
-    print(f"line_e = {middle:.5g}")
+    print(f"line_e = {-line_fit.midpoint:.5g}")
     print(f"fwhm_kev = {fwhm:.4g}")
 
 

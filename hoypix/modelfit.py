@@ -237,27 +237,3 @@ def paralyzable_dead_time(rates, counted):
             low = left
     return 0.5 * (low + high)
 
-
-def fit_scurve(levels, fractions):
-    """Midpoint and width (sigma) of a falling error-function S-curve: counted share against threshold."""
-    levels = np.asarray(levels, dtype=float)
-    fractions = np.asarray(fractions, dtype=float)
-    if levels.shape != fractions.shape or len(levels) < 4:
-        raise ValueError("an S-curve needs four points or more, each with its share")
-    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(fractions)):
-        raise ValueError("the S-curve holds a value that is not a number")
-    if np.any(np.diff(levels) <= 0):
-        raise ValueError("the S-curve's thresholds do not rise")
-    if fractions[0] < 0.5 or fractions[-1] > 0.5:
-        raise ValueError("the S-curve does not fall through one half")
-    erf = np.vectorize(math.erf)
-
-    def cost(point):
-        middle, log_width = point
-        model = 0.5 * (1 - erf((levels - middle) / (math.sqrt(2) * math.exp(log_width))))
-        return float(np.sum((model - fractions) ** 2))
-
-    middle = float(np.interp(0.5, fractions[::-1], levels[::-1]))
-    span = float(levels[-1] - levels[0])
-    point, _ = minimize(cost, [middle, math.log(span / 8)], [span / 10, 0.5])
-    return float(point[0]), float(math.exp(point[1]))

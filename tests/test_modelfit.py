@@ -117,21 +117,3 @@ def test_paralyzable_dead_time_refuses_more_counts_than_photons():
     with pytest.raises(ValueError, match="between zero"):
         modelfit.paralyzable_dead_time([1e6, 2e6], [1.2e6, 1e6])
 
-
-@pytest.mark.parametrize("middle, width", [(5500.0, 190.0), (1400.0, 60.0)])
-def test_scurve_fit_finds_midpoint_and_width(middle, width):
-    levels = np.linspace(middle - 4 * width, middle + 4 * width, 17)
-    shares = [0.5 * (1 - math.erf((level - middle) / (math.sqrt(2) * width))) for level in levels]
-    found_middle, found_width = modelfit.fit_scurve(levels, shares)
-    assert found_middle == pytest.approx(middle, abs=0.01 * width)
-    assert found_width == pytest.approx(width, rel=0.01)
-
-
-def test_scurve_fit_refuses_a_rising_curve_and_garbled_points():
-    levels = np.linspace(0, 10, 11)
-    with pytest.raises(ValueError, match="fall"):
-        modelfit.fit_scurve(levels, np.linspace(0, 1, 11))
-    with pytest.raises(ValueError, match="not a number"):
-        modelfit.fit_scurve(levels, [1, 1, 1, float("nan"), 0.5, 0, 0, 0, 0, 0, 0])
-    with pytest.raises(ValueError, match="do not rise"):
-        modelfit.fit_scurve(levels[::-1], np.linspace(1, 0, 11))
