@@ -10,6 +10,19 @@ BENCHES = ROOT / "benches"
 HIT_WIDTH = 10e-9
 EDGE = 1e-9
 
+# step control of the long chain transients
+# A 1 ns step limit spent most of a run in the idle 2 us between hits. Steps of up to 20 ns
+# with trtol tightened tenfold kept every comparator edge of the window bench at tt and
+# 10 nA within 2.5 ns of the 1 ns run. Gear replaces the trapezoidal rule, whose step
+# collapsed on the 15 ke and 6 ke pile-up at ss_cold.
+STEP_CONTROL = ".option trtol=0.1 method=gear"
+MAX_STEP = 20e-9
+
+
+def transient(step, stop, start_up=False):
+    """Transient command for a chain deck that carries STEP_CONTROL."""
+    return f"tran {step:.6g} {stop:.6g} 0 {MAX_STEP:.6g}" + (" uic" if start_up else "")
+
 
 def include(path):
     """Text of a bench file with $ROOT filled in, for decks written outside the project."""

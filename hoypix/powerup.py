@@ -36,6 +36,7 @@ def body(supply, vthl, vthh):
         *bits,
         "xafe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 comp_lo comp_hi vdd 0 hoypix_afe",
         channel.buffers(),
+        channel.STEP_CONTROL,
     ])
 
 
@@ -54,7 +55,7 @@ def main():
     print(f"ramping to {settings['vdd']} V, one {HIT_E / 1000:g} ke hit at {HIT_AT * 1e6:g} us")
     deck = compose(settings, body(settings["vdd"], vthl, vthh))
     with Session(deck, workdir, "powerup") as spice:
-        spice.run(f"tran 2n {READ_AT:.6g} uic")
+        spice.run(channel.transient(2e-9, READ_AT, start_up=True))
         baseline = spice.measure(f"meas tran baseline avg v(xafe.shp) from={HIT_AT - 5e-6:.6g} to={HIT_AT:.6g}")
         counts = channel.replay(spice, workdir, "powerup_logic", settings["vdd"], sources(settings["vdd"]),
                                 [READ_AT - 1e-9], READ_AT)[0]

@@ -51,6 +51,7 @@ def classify(settings, workdir, vthl, vthh):
         "isig 0 det " + channel.pwl(channel.hit_points(hits)),
         "vddd vddd 0 {vdd}",
         channel.buffers(),
+        channel.STEP_CONTROL,
     ])
     sources = "\n".join([
         "vgate0 gate0_s 0 " + channel.pwl(channel.level_points(gate0, 0, supply)),
@@ -58,7 +59,7 @@ def classify(settings, workdir, vthl, vthh):
         "vrst rst_s 0 " + channel.pwl(channel.level_points([(RESET_UNTIL, 1)], 0, supply)),
     ])
     with Session(compose(settings, body), workdir, "classify") as spice:
-        spice.run(f"tran 1n {stop:.6g}")
+        spice.run(channel.transient(1e-9, stop))
         levels = channel.replay(spice, workdir, "classify_logic", supply, sources, [FIRST - 300e-9] + reads, stop)
     observed = [(after[0] - before[0], after[1] - before[1]) for before, after in zip(levels, levels[1:])]
     expected = [want for _, _, want in groups]
