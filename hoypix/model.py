@@ -17,7 +17,7 @@ SENSOR = ROOT / "benches" / "sensor.spice"
 
 HIT_WIDTH = 10e-9
 EDGE = 0.1e-9
-SETTLE = 0.3e-6
+SETTLE = 0.12e-6
 CHARGES = (2000, 6000, 12000)
 FIT_CHARGE = 6000
 # The output stage needs about 0.3 V below the supply, a design value.
@@ -34,16 +34,22 @@ QUIET = 1.5
 LOAD = "2f"
 # A finer output step than this makes ngspice take far smaller internal steps on the model.
 MODEL_STEP = 1e-9
+# The comparators' regenerative decision is stiff, and the trapezoidal rule rang on
+# it with steps of picoseconds for microseconds at a time; Gear does not.
+GEAR = ".option method=gear"
 
-# comparator step for the delay, then ramps up and down through both thresholds
+# comparator step for the delay, then ramps through each threshold at 0.35 mV/ns
 RAMP_LOW = 0.60
 RAMP_HIGH = 0.95
 STEP_AT = 20e-9
 STEP_BACK = 220e-9
 RAMP_AT = 450e-9
-RAMP_TIME = 1e-6
-LOWER_VTH = 0.678
-UPPER_VTH = 0.89
+RAMP_SLOPE = 0.35e6
+# the ramps reach this far below and above each threshold, the trim reach and the
+# lower comparator's hysteresis included
+BELOW = 0.05
+ABOVE = 0.03
+GAP = 50e-9
 
 
 def hits(charges, first=SETTLE, spacing=SPACING):
@@ -86,7 +92,7 @@ def transient(settings, workdir, name, body, analysis, vectors):
     return np.asarray(columns[0]), [np.asarray(columns[2 * k + 1]) for k in range(len(vectors))]
 
 
-def before(times, values, stop, span=0.2e-6):
+def before(times, values, stop, span=0.1e-6):
     """Mean level in the span that ends at stop."""
     inside = (times > stop - span) & (times < stop)
     if not np.any(inside):
@@ -168,10 +174,23 @@ def shaper(settings, workdir, amplifier_trace, step):
 
 # both comparators on a step and on slow ramps through their thresholds, at three codes
 def comparators(settings, workdir, supply):
-    ramp_end = RAMP_AT + RAMP_TIME
-    source = (f"pwl(0 {RAMP_LOW} {STEP_AT:.6g} {RAMP_LOW} {STEP_AT + 1e-9:.6g} {RAMP_HIGH} "
-              f"{STEP_BACK:.6g} {RAMP_HIGH} {STEP_BACK + 1e-9:.6g} {RAMP_LOW} {RAMP_AT:.6g} {RAMP_LOW} "
-              f"{ramp_end:.6g} {RAMP_HIGH} {ramp_end + RAMP_TIME:.6g} {RAMP_LOW})")
+    points = [(0.0, RAMP_LOW), (STEP_AT, RAMP_LOW), (STEP_AT + 1e-9, RAMP_HIGH), (STEP_BACK, RAMP_HIGH),
+              (STEP_BACK + 1e-9, RAMP_LOW), (RAMP_AT, RAMP_LOW)]
+    marks = {}
+    for name, vth, both in (("lo", LOWER_VTH, True), ("hi", UPPER_VTH, False)):
+        time = points[-1][0] + 1e-9
+        points.append((time, vth - BELOW))
+        marks[f"up_{name}"] = time
+        time += (BELOW + ABOVE) / RAMP_SLOPE
+        points.append((time, vth + ABOVE))
+        if both:
+            marks[f"down_{name}"] = time
+            time += (BELOW + ABOVE) / RAMP_SLOPE
+            points.append((time, vth - BELOW))
+        time += GAP
+        points.append((time, points[-1][1]))
+    stop = points[-1][0]
+    source = "pwl(" + " ".join(f"{time:.9g} {level:.6f}" for time, level in points) + ")"
     body = "\n".join([
         *bias_lines(),
         f"vin in_s 0 {source}",
@@ -195,7 +214,6 @@ def comparators(settings, workdir, supply):
         for code in (8, 0, 15):
             for bit in range(4):
                 spice.command(f"alter vc{bit} dc = {supply * (code >> bit & 1):.6g}")
-            stop = ramp_end + RAMP_TIME if code == 8 else ramp_end
             spice.run(f"tran 0.1n {stop:.6g} 0 2n")
             spice.command(f"wrdata {path} v(shp) v(lo) v(hi)")
             columns = read_columns(path, 6)
@@ -207,15 +225,17 @@ def comparators(settings, workdir, supply):
 
                 # The output switches one delay after the ramp crosses the trip.
                 lag = result[f"delay_{name}"]
-                up = modelfit.crossing(times, out, half, rising=True, after=RAMP_AT)
+                start = marks[f"up_{name}"]
+                up = modelfit.crossing(times, out, half, rising=True, after=start)
                 result[f"trip_{name}_{code}"] = float(np.interp(up - lag, times, shp)) - vth
                 if code == 8:
-                    low = modelfit.crossing(times, out, 0.1 * supply, rising=True, after=RAMP_AT)
-                    high = modelfit.crossing(times, out, 0.9 * supply, rising=True, after=RAMP_AT)
+                    low = modelfit.crossing(times, out, 0.1 * supply, rising=True, after=start)
+                    high = modelfit.crossing(times, out, 0.9 * supply, rising=True, after=start)
                     span = float(np.interp(high, times, shp) - np.interp(low, times, shp))
                     result[f"width_{name}"] = max(span, 1e-5) / (2 * math.atanh(0.8))
-                    down = modelfit.crossing(times, out, half, rising=False, after=ramp_end)
-                    result[f"fall_{name}"] = float(np.interp(down - lag, times, shp)) - vth
+                if code == 8 and name == "lo":
+                    down = modelfit.crossing(times, out, half, rising=False, after=marks["down_lo"])
+                    result["fall_lo"] = float(np.interp(down - lag, times, shp)) - vth
     fit = {
         "offset_lo": result["trip_lo_8"], "offset_hi": result["trip_hi_8"],
         "step_lo": (result["trip_lo_15"] - result["trip_lo_0"]) / 15,
@@ -271,6 +291,7 @@ def model_deck(parameters, supply, ileak, hit_list, stop, vthl=QUIET, vthh=QUIET
         f"vthl vthl 0 {vthl}",
         f"vthh vthh 0 {vthh}",
         f"xm in tp vthl vthh lo hi vdd 0 hoypix_model {values}",
+        GEAR,
         ".control",
         f"pre_osdi {OSDI}",
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",

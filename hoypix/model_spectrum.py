@@ -11,21 +11,17 @@ from .spice import corner, run_bench
 
 PAIR_ENERGY_EV = 3.62
 LINE_KEV = 20.0
-PHOTONS = 120
+PHOTONS = 200
 SPACING = 1e-6
 # Pulses are counted, not measured, so the scan takes a coarser step.
 SCAN_STEP = 5e-9
 SEED = 20262
-LEVELS = 13
+LEVELS = 17
 REACH = 4.0
 
 
 def scan_deck(parameters, supply, ileak, charges, levels, per_electron):
-    """Model amplifier and one lower comparator, run once for each threshold level.
-
-    Each level has a run of its own: with one comparator for every level in a
-    single run, ngspice took steps of a few picoseconds for microseconds at a time.
-    """
+    """Model amplifier and one lower comparator, run once for each threshold level."""
     hit_list = [(model.SETTLE + k * SPACING, charge) for k, charge in enumerate(charges)]
     amplifier = " ".join(f"{name}={parameters[name]:.8g}" for name in (
         "gain_csa", "tau_rise", "tau_fall", "gain_shaper", "tau_zero", "tau_shaper", "tau_third", "tau_amp",
@@ -45,6 +41,7 @@ def scan_deck(parameters, supply, ileak, charges, levels, per_electron):
         f".model lower hoypix_comparator offset={parameters['offset_lo']:.8g} {comparator}",
         f"vth th 0 {thresholds[0]:.6f}",
         "ncomp shp th out vdd 0 lower",
+        model.GEAR,
         ".control",
         f"pre_osdi {model.OSDI}",
     ]
