@@ -28,9 +28,12 @@ chi20 hi20 0 2f
 * Start both comparators low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(lo10)=0 v(hi10)=0 v(lo20)=0 v(hi20)=0
+* Gear with a tenfold trtol and steps up to 20 ns, as in the window bench: it took
+* the run from 6 to about 1 CPU-minute and moved the gain by 0.2 %.
+.option trtol=0.1 method=gear
 .control
 save v(xafe10.shp) v(xafe20.shp)
-tran 0.2n 2.3u
+tran 0.2n 2.3u 0 20n
 
 * peak above the settled baseline of each channel
 meas tran base10 avg v(xafe10.shp) from=1.8u to=1.99u

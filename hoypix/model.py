@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import modelfit
+from . import channel, modelfit
 from .edges import read_columns
 from .measure import ELECTRON, pulse_current
 from .spice import ROOT, Session, SpiceError, compose, corner, run_bench
@@ -20,11 +20,14 @@ EDGE = 0.1e-9
 SETTLE = 0.12e-6
 CHARGES = (2000, 6000, 12000)
 FIT_CHARGE = 6000
+# The held step that the holder must return is kept small, so its pole-zero tail
+# stays within the holder's linear range at every corner.
+HOLD_CHARGE = 1000
 # The output stage needs about 0.3 V below the supply, a design value.
 HEADROOM = 0.3
 SPACING = 0.4e-6
 PEAK_WINDOW = 300e-9
-AMPLIFIER_WINDOW = 150e-9
+AMPLIFIER_WINDOW = 170e-9
 HOLD_WINDOW = 0.6e-6
 RECOVERY_FROM = 200e-9
 # The holder's transconductor saturates a few tens of mV from balance; this
@@ -32,6 +35,8 @@ RECOVERY_FROM = 200e-9
 HOLD_WIDTH = 40e-3
 QUIET = 1.5
 LOAD = "2f"
+# transistor runs: Gear with the channel benches' step control, steps of at most 2 ns
+FIT_STEP = 2e-9
 # A finer output step than this makes ngspice take far smaller internal steps on the model.
 MODEL_STEP = 1e-9
 # The comparators' regenerative decision is stiff, and the trapezoidal rule rang on
@@ -50,6 +55,8 @@ RAMP_SLOPE = 0.35e6
 BELOW = 0.05
 ABOVE = 0.03
 GAP = 50e-9
+LOWER_VTH = 0.678
+UPPER_VTH = 0.89
 
 
 def hits(charges, first=SETTLE, spacing=SPACING):
@@ -84,6 +91,7 @@ def sensor_lines(hit_list):
 def transient(settings, workdir, name, body, analysis, vectors):
     """Run one transient of a transistor deck and return its saved vectors as columns."""
     path = Path(workdir) / f"{name}.txt"
+    body = "\n".join([body, channel.STEP_CONTROL])
     with Session(compose(settings, body), workdir, name, nodesets=True) as spice:
         spice.command("save " + " ".join(vectors))
         spice.run(analysis)
@@ -113,7 +121,7 @@ def amplifier(settings, workdir):
         "cwbias ib_csa 0 10f",
     ])
     start = hit_list[0][0]
-    times, (cout,) = transient(settings, workdir, "amplifier", body, f"tran 0.05n {start + AMPLIFIER_WINDOW:.6g}", ["v(cout)"])
+    times, (cout,) = transient(settings, workdir, "amplifier", body, f"tran 0.05n {start + AMPLIFIER_WINDOW:.6g} 0 {FIT_STEP:.6g}", ["v(cout)"])
     level = before(times, cout, start, span=0.1e-6)
     window = times >= start - 20e-9
     shifted = times[window] - times[window][0]
@@ -153,7 +161,7 @@ def shaper(settings, workdir, amplifier_trace, step):
         f"chi hi 0 {LOAD}",
     ])
     stop = hold_at + HOLD_WINDOW
-    times, (cin, shp) = transient(settings, workdir, "shaper", body, f"tran 0.1n {stop:.6g}", ["v(cout)", "v(shp)"])
+    times, (cin, shp) = transient(settings, workdir, "shaper", body, f"tran 0.1n {stop:.6g} 0 {FIT_STEP:.6g}", ["v(cout)", "v(shp)"])
     baseline = before(times, shp, start, span=0.1e-6)
     level = before(times, cin, start, span=0.1e-6)
     # Fit up to the fall to a tenth of the peak, before the holder and the slow
@@ -259,12 +267,12 @@ def chain(settings, workdir):
         f"clo lo 0 {LOAD}", f"chi hi 0 {LOAD}",
     ])
     stop = hits(CHARGES)[-1][0] + PEAK_WINDOW
-    times, (shp,) = transient(settings, workdir, "chain", body, f"tran 0.2n {stop:.6g}", ["v(xafe.shp)"])
+    times, (shp,) = transient(settings, workdir, "chain", body, f"tran 0.2n {stop:.6g} 0 {FIT_STEP:.6g}", ["v(xafe.shp)"])
     return times, shp
 
 
 def model_parameters(amplifier_fit, shaper_fit, comparator_fit, supply):
-    names = {"gain_csa": amplifier_fit, "tau_rise": amplifier_fit, "tau_fall": amplifier_fit,
+    names = {"gain_csa": amplifier_fit, "tau_rise": amplifier_fit, "tau_input": amplifier_fit, "tau_fall": amplifier_fit,
              "gain_shaper": shaper_fit, "tau_zero": shaper_fit, "tau_shaper": shaper_fit, "tau_third": shaper_fit,
              "tau_amp": shaper_fit,
              "vbl": shaper_fit, "hold_rate": shaper_fit, "hold_width": shaper_fit,
@@ -334,7 +342,7 @@ def fitted_parameters(settings, workdir):
     print("model: amplifier alone", flush=True)
     amplifier_fit = amplifier(settings, workdir)
     print("model: amplifier " + ", ".join(f"{key} {value:.4g}" for key, value in amplifier_fit.items() if key != "trace"), flush=True)
-    step = amplifier_fit["gain_csa"] * FIT_CHARGE * ELECTRON
+    step = amplifier_fit["gain_csa"] * HOLD_CHARGE * ELECTRON
     print("model: shaper alone", flush=True)
     shaper_fit = shaper(settings, workdir, amplifier_fit.pop("trace"), step)
     print("model: shaper " + ", ".join(f"{key} {value:.4g}" for key, value in shaper_fit.items()), flush=True)

@@ -24,7 +24,7 @@ def scan_deck(parameters, supply, ileak, charges, levels, per_electron):
     """Model amplifier and one lower comparator, run once for each threshold level."""
     hit_list = [(model.SETTLE + k * SPACING, charge) for k, charge in enumerate(charges)]
     amplifier = " ".join(f"{name}={parameters[name]:.8g}" for name in (
-        "gain_csa", "tau_rise", "tau_fall", "gain_shaper", "tau_zero", "tau_shaper", "tau_third", "tau_amp",
+        "gain_csa", "tau_rise", "tau_input", "tau_fall", "gain_shaper", "tau_zero", "tau_shaper", "tau_third", "tau_amp",
         "vbl", "swing", "hold_rate", "hold_width"))
     comparator = " ".join(f"{name}={parameters[name]:.8g}" for name in ("hysteresis", "width", "delay"))
     thresholds = [parameters["vbl"] + electrons * per_electron - parameters["offset_lo"] for electrons in levels]

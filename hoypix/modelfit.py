@@ -37,10 +37,10 @@ def lowpass(values, tau, step=STEP):
     return output
 
 
-def amplifier_response(current, gain, tau_rise, tau_fall, step=STEP):
+def amplifier_response(current, gain, tau_rise, tau_input, tau_fall, step=STEP):
     """Amplifier output step for an input current above its standing level, in V."""
     held = lowpass(tau_fall * gain * current, tau_fall, step)
-    return lowpass(held, tau_rise, step)
+    return lowpass(lowpass(held, tau_rise, step), tau_input, step)
 
 
 def shaper_response(drive, gain, tau_zero, tau_shaper, tau_third, tau_amp, step=STEP):
@@ -101,8 +101,8 @@ def linear_gains(columns, target):
     return weights
 
 
-def fit_amplifier(times, current, output, start=(5e-9, 70e-9)):
-    """gain (V/C), tau_rise and tau_fall of the amplifier from its response to a current pulse.
+def fit_amplifier(times, current, output, start=(10e-9, 5e-9, 70e-9)):
+    """gain (V/C), tau_rise, tau_input and tau_fall of the amplifier from its response to a current pulse.
 
     current is the input current above its standing level and output the
     excursion of the amplifier output, positive for holes.
@@ -113,16 +113,15 @@ def fit_amplifier(times, current, output, start=(5e-9, 70e-9)):
         raise ValueError("the amplifier output did not move")
 
     def solve(logs):
-        tau_rise, tau_fall = np.exp(logs)
-        unit = amplifier_response(current, 1.0, tau_rise, tau_fall)
+        unit = amplifier_response(current, 1.0, *np.exp(logs))
         gain = float(np.dot(unit, output) / np.dot(unit, unit))
         return gain, float(np.sum((gain * unit - output) ** 2))
 
-    logs, _ = minimize(lambda logs: solve(logs)[1], np.log(start), [0.5, 0.5])
+    logs, _ = minimize(lambda logs: solve(logs)[1], np.log(start), [0.5, 0.5, 0.5], iterations=600)
     gain, error = solve(logs)
-    tau_rise, tau_fall = np.exp(logs)
+    tau_rise, tau_input, tau_fall = (float(value) for value in np.exp(logs))
     residual = math.sqrt(error / np.sum(output ** 2))
-    return {"gain_csa": gain, "tau_rise": float(tau_rise), "tau_fall": float(tau_fall), "residual": residual}
+    return {"gain_csa": gain, "tau_rise": tau_rise, "tau_input": tau_input, "tau_fall": tau_fall, "residual": residual}
 
 
 def fit_shaper(times, drive, output, start=(17e-9, 8e-9, 8e-9, 100e-9)):

@@ -7,13 +7,14 @@
 module hoypix_amp(in, shp, vss);
   inout in, shp, vss;
   electrical in, shp, vss;
-  electrical held, csa, out, rise, late, hold;
+  electrical held, loop, csa, out, rise, late, hold;
 
   // amplifier
   parameter real vin = 1.2;          // input operating level, V
   parameter real gin = 1m;           // input conductance of the virtual ground, S
   parameter real gain_csa = 25e12;   // output step per input charge, V/C (1/Cf)
   parameter real tau_rise = 5n;      // amplifier rise, s
+  parameter real tau_input = 2n;     // input node, s
   parameter real tau_fall = 70n;     // Mf discharge, Cf/gf, s
 
   // pole-zero network and shaper
@@ -39,7 +40,8 @@ module hoypix_amp(in, shp, vss);
 
     // amplifier with Mf: charge held on Cf, discharged by Mf
     I(held) <+ ddt(tau_fall * V(held)) + V(held) - tau_fall * gain_csa * current;
-    I(csa) <+ ddt(tau_rise * V(csa)) + V(csa) - V(held);
+    I(loop) <+ ddt(tau_rise * V(loop)) + V(loop) - V(held);
+    I(csa) <+ ddt(tau_input * V(csa)) + V(csa) - V(loop);
 
     // pole-zero network into the shaper, less the holder's current
     step = gain_shaper * (ddt(V(csa)) + V(csa) / tau_zero) - V(hold);

@@ -25,15 +25,16 @@ def test_lowpass_reaches_the_step_with_its_time_constant():
 
 @pytest.mark.parametrize("tau_rise, tau_fall", [(4e-9, 90e-9), (9e-9, 50e-9)])
 def test_amplifier_fit_finds_known_constants(tau_rise, tau_fall):
-    output = modelfit.amplifier_response(pulse(), 25e12, tau_rise, tau_fall, STEP)
+    output = modelfit.amplifier_response(pulse(), 25e12, tau_rise, 2e-9, tau_fall, STEP)
     fit = modelfit.fit_amplifier(TIMES, pulse(), output)
     assert fit["gain_csa"] == pytest.approx(25e12, rel=0.02)
-    assert fit["tau_rise"] == pytest.approx(tau_rise, rel=0.05)
     assert fit["tau_fall"] == pytest.approx(tau_fall, rel=0.05)
+    # the two rise poles are interchangeable, so compare them as a set
+    assert sorted([fit["tau_rise"], fit["tau_input"]]) == pytest.approx(sorted([tau_rise, 2e-9]), rel=0.1)
 
 
 def test_amplifier_fit_keeps_the_sign_of_the_gain():
-    output = -modelfit.amplifier_response(pulse(), 25e12, 5e-9, 70e-9, STEP)
+    output = -modelfit.amplifier_response(pulse(), 25e12, 5e-9, 2e-9, 70e-9, STEP)
     assert modelfit.fit_amplifier(TIMES, pulse(), output)["gain_csa"] == pytest.approx(-25e12, rel=0.02)
 
 
