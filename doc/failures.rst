@@ -320,6 +320,64 @@ output follower runs at 0.5 uA, and the comparators' input pairs load it directl
 lower comparator's switching during a large pulse reaches the upper one's input. This is
 not fixed yet and is part of the threshold_spread row below.
 
+Model: two poles were not enough for the amplifier
+--------------------------------------------------
+
+The first model fitted the amplifier alone to one rise and one fall time constant. Driven
+by the recorded amplifier output, the fitted shaper reproduced the transistor channel's
+peak within 1.4 % at ff_hot, but driven by the fitted amplifier it fell 9.5 % short
+(model.peak_error_pct 9.98 at ff_hot, 4.7 at tt). The amplifier's output also carries the
+pole of its input node. A second rise pole brought the fitted drive within 2 % of the
+recorded one at tt and ff_hot.
+
+Model: the shaper fit with its zero taken from the amplifier
+------------------------------------------------------------
+
+Taking the pole-zero network's zero at the amplifier's fitted fall time left a fit
+residual of 16 % and a model peak 9.5 % low at 12 ke. The fall time of a two-pole fit is
+not the Mf pole, and the shaper block's own response rings slowly after 100 ns (the
+holder and the shaper input). The zero and three shaper poles are now fitted together up
+to the fall to a tenth of the peak.
+
+Model: comparator trips from dc sweeps
+--------------------------------------
+
+A dc sweep of the comparators' input needed gmin stepping at every point past the lower
+comparator's trip, whose hysteresis gives two solutions there, and took minutes. Trips now
+come from ramps at 0.35 mV/ns, each read one step delay earlier.
+
+Model: trapezoidal integration on the comparators
+--------------------------------------------------
+
+A threshold scan of the model with one lower comparator for each level took more than
+7 minutes, at internal steps of a few picoseconds for microseconds at a time, whenever a
+pulse peaked near a threshold. The comparators' regenerative decision is stiff and the
+trapezoidal rule rang on it. The model decks integrate with Gear, and the same scan takes
+about a second a level.
+
+Window classification on a knife edge
+-------------------------------------
+
+The window bench's 30 us classification transient at ss_cold with 10 nA stopped advancing
+at 28.26 us, where the 6 ke hit arrives 250 ns after the 15 ke one just as the lower
+comparator falls back, and ran into signoff's 30-minute limit. The chain transients now use
+Gear with a tenfold trtol and steps of at most 20 ns, which finish in 89 s there, keep
+every comparator edge at tt within 2.4 ns of the 1 ns run, and cut the window bench from
+6.3 to 2.3 CPU-minutes. The 1.8 ke hit 2 us after the 40 ke one at tt and 20 nA peaks
+within 0.1 mV of the lower comparator's trip: it is lost with 1 ns or 0.5 ns steps and
+counted with the new control, a trtol of 0.03, 5 ns steps or a reltol of 1e-4. That count
+is not decided by ngspice's default accuracy, so window_typical stays listed.
+
+Logic power over its budget
+---------------------------
+
+With its gate netlist on transistors at 50 MHz, the logic draws 12.7 uW against the plan's
+8 uW, and the channel 92.9 uW against 80 uW. Only four flops and two clock-gate latches
+see the free-running clock, but each dfrtp_1 draws about 0.85 uW, each dlxtn_1 0.61 uW and
+each clkbuf_1 0.47 uW at that rate, and the clock wires and pins add about 5 uW. A denser
+placement and met1 clock wiring made the wires worse and were undone. The analog blocks
+alone draw 79.7 uW, so the power row cannot be met by the logic alone.
+
 Rows still missed
 -----------------
 

@@ -338,16 +338,19 @@ ABOVE_E = 20000
 HIT_SPACING = 1e-6
 FIRST_HIT = 1.005e-6
 MODEL_READ = 0.8e-6
+# The model's comparator answers about 50 ns after the shaper crosses its threshold,
+# so a 6 ke pulse holds comp_lo high from about 75 to 140 ns after the photon.
+DURING = 100e-9
 MODEL_CASES = [
     ("charge inside the window, pulse longer than a clock period", {"hits": [(0.0, INSIDE_E)]}),
     ("charge below the window", {"hits": [(0.0, BELOW_E)]}),
     ("charge above the window, comp_hi after comp_lo", {"hits": [(0.0, ABOVE_E)]}),
-    ("gate 0 closes during the pulse", {"hits": [(0.0, INSIDE_E)], "gate0": [(40e-9, 0), (600e-9, 1)],
-                                        "inside": 40e-9}),
-    ("gate 1 opens during the pulse", {"hits": [(0.0, INSIDE_E)], "gate1": [(-300e-9, 0), (40e-9, 1)],
-                                       "inside": 40e-9}),
+    ("gate 0 closes during the pulse", {"hits": [(0.0, INSIDE_E)], "gate0": [(DURING, 0), (600e-9, 1)],
+                                        "inside": DURING}),
+    ("gate 1 opens during the pulse", {"hits": [(0.0, INSIDE_E)], "gate1": [(-300e-9, 0), (DURING, 1)],
+                                       "inside": DURING}),
     ("two hits 250 ns apart", {"hits": [(0.0, INSIDE_E), (250e-9, INSIDE_E)]}),
-    ("reset during the pulse", {"hits": [(0.0, INSIDE_E)], "reset": [(35e-9, 45e-9)], "inside": 35e-9}),
+    ("reset during the pulse", {"hits": [(0.0, INSIDE_E)], "reset": [(DURING, DURING + 10e-9)], "inside": DURING}),
     ("count after the reset", {"hits": [(0.0, INSIDE_E)]}),
 ]
 

@@ -1,10 +1,13 @@
 * hoypix behavioural model
+* The defaults are the fit at tt from the model bench (amplifier, shaper and
+* comparators alone on the extracted core, commit fe554b1); the bench passes
+* each corner's own fit.
 .subckt hoypix_model in tp vthl vthh comp_lo comp_hi vdd vss
-+ gain_csa=25e12 tau_rise=5n tau_input=2n tau_fall=70n gain_shaper=0.19u tau_zero=70n
-+ tau_shaper=17n tau_third=10n tau_amp=5n vbl=0.65 swing=0.85 hold_rate=2e4 hold_width=20m
-+ offset_lo=0 offset_hi=0 step_lo=1.5m step_hi=1.5m code_lo=8 code_hi=8
-+ hysteresis=7m width=0.5m delay=5n ctp=9f
-
++ gain_csa=3.901e13 tau_rise=19.2n tau_input=3.347n tau_fall=75.65n
++ gain_shaper=0.3673u tau_zero=3.675e4 tau_shaper=25.59n tau_third=4.83n tau_amp=25.59n
++ vbl=0.6531 swing=0.8469 hold_rate=4.27e4 hold_width=40m
++ offset_lo=9.083m offset_hi=1.686m step_lo=1.982m step_hi=1.649m code_lo=8 code_hi=8
++ hysteresis=27.74m width=0.88m delay=51.33n ctp=9f
 * test pulse
 Ctp tp in {ctp}
 
