@@ -116,3 +116,47 @@ doc/images/%.png: build/gds/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 images: $(DRAWN:%=doc/images/%.png)
+
+# datasheet plots, each from its own run, outside CI
+SHEET := build/sheet
+PLOT := $(PYTHON) -m hoypix.plots
+# A run is redone when a tracked source of the channel changes, but not for the plotting code.
+SHEET_SOURCES := $(filter-out hoypix/plots.py,$(shell git ls-files cells benches hoypix model signoff doc/datasheet.toml)) \
+  build/model/hoypix_model.osdi $(DRAWN:%=build/gds/%.gds)
+
+RUN_pulses := $(SIGNOFF) sim signoff/hoypix.toml model --corner tt,ss_cold,ff_hot -j 1 --out $(SHEET)/pulses
+RUN_rate := $(SIGNOFF) sim signoff/hoypix.toml model_rate --corner tt -j 1 --out $(SHEET)/rate
+RUN_noise := $(SIGNOFF) sim signoff/hoypix.toml noise --corner tt --at ileak=5n,10n,20n,40n -j 1 --out $(SHEET)/noise
+RUN_supply_step := $(SIGNOFF) sim doc/datasheet.toml supply_step --corner tt -j 1 --out $(SHEET)/supply_step
+
+# The model bench stops in its shaper fit at ss_cold, before its transistor run, so
+# the pulse plot shows the other two corners.
+PULSE_CORNERS := tt,ff_hot
+
+.PHONY: datasheet
+
+# Each run's printout is its target. A missed row is still a result to plot, so only
+# a run that did not finish stops the plot.
+$(SHEET)/%.log: $(SHEET_SOURCES)
+	mkdir -p $(SHEET)
+	$(RUN_$*) > $@.part 2>&1; \
+	grep -q '^Not a sign-off' $@.part || { tail -20 $@.part; exit 1; }
+	mv $@.part $@
+
+doc/images/pulse_shapes.png: $(SHEET)/pulses.log hoypix/plots.py
+	$(PLOT) pulses $(SHEET)/pulses $@ --corners $(PULSE_CORNERS) --command "$(RUN_pulses)"
+
+doc/images/count_rate.png: $(SHEET)/rate.log hoypix/plots.py
+	$(PLOT) rate $(SHEET)/rate $@ --command "$(RUN_rate)"
+
+doc/images/baseline_shift.png: $(SHEET)/rate.log hoypix/plots.py
+	$(PLOT) baseline $(SHEET)/rate $@ --command "$(RUN_rate)"
+
+doc/images/enc_leakage.png: $(SHEET)/noise.log hoypix/plots.py
+	$(PLOT) noise $(SHEET)/noise $@ --command "$(RUN_noise)"
+
+doc/images/supply_step.png: $(SHEET)/supply_step.log hoypix/plots.py
+	$(PLOT) supply_step $(SHEET)/supply_step $@ --command "$(RUN_supply_step)"
+
+datasheet: doc/images/pulse_shapes.png doc/images/count_rate.png doc/images/baseline_shift.png \
+  doc/images/enc_leakage.png doc/images/supply_step.png images
