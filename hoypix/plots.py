@@ -154,6 +154,8 @@ def pulses(run, output, command, corners):
     kinds = {netlist(Path(run) / "spec" / "model" / corner) for corner in corners}
     if len(kinds) != 1:
         raise PlotError(f"the corners of {run} mix the {' and the '.join(sorted(kinds))}")
+    kind = kinds.pop()
+    label = "extracted" if kind.startswith("extracted") else "schematic"
     fig, axes = figure()
     for corner in corners:
         folder = Path(run) / "spec" / "model" / corner
@@ -161,7 +163,7 @@ def pulses(run, output, command, corners):
         print(f"plots: pulses of {corner} from {folder / 'chain.txt'}", flush=True)
         for index, (electrons, times, shifted) in enumerate(aligned_pulses(columns[0], columns[1], hit_list, model.PEAK_WINDOW)):
             axes.plot(times * 1e9, shifted * 1e3, color=CORNER_COLOURS.get(corner, "tab:gray"), linewidth=1.2,
-                      label=f"{corner}, transistors" if index == 0 else None)
+                      label=f"{corner}, {label}" if index == 0 else None)
             if corner == "tt":
                 axes.annotate(f"{electrons / 1000:g} ke", (times[np.argmax(shifted)] * 1e9, shifted.max() * 1e3),
                               xytext=(6, 2), textcoords="offset points", fontsize=8)
@@ -177,7 +179,7 @@ def pulses(run, output, command, corners):
     axes.set_xlim(-BEFORE_HIT * 1e9, model.PEAK_WINDOW * 1e9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    finish(fig, output, footnote(command, f"{kinds.pop()} at {', '.join(corners)}, model at tt"))
+    finish(fig, output, footnote(command, f"{kind} at {', '.join(corners)}, model at tt"))
 
 
 def rate_table(run):

@@ -140,3 +140,14 @@ def test_short_or_garbled_rate_table_fails(tmp_path, text):
     write_rates(tmp_path, text)
     with pytest.raises(plots.PlotError):
         plots.rate_table(tmp_path)
+
+
+def test_rate_and_baseline_plots_are_drawn(tmp_path):
+    write_rates(tmp_path, "photon_rate_hz,counted_rate_hz,baseline_shift_e\n"
+                          "5e5,4.9e5,-10\n1e6,9.5e5,-22\n2e6,1.8e6,-41\n8e6,4.5e6,nan\n")
+    write_values(tmp_path, "dead_time,tt,71.5,ns,extracted\n")
+    write_cells(tmp_path / "spec" / "model_rate" / "tt", plots.DRAWN)
+    for plot in ("rate", "baseline"):
+        output = tmp_path / f"{plot}.png"
+        assert plots.main([plot, str(tmp_path), str(output), "--command", "signoff sim"]) == 0
+        assert 0 < output.stat().st_size < 100_000
