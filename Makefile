@@ -137,10 +137,7 @@ RUN_pulses := $(SIGNOFF) sim signoff/hoypix.toml model --corner tt,ss_cold,ff_ho
 RUN_rate := $(SIGNOFF) sim signoff/hoypix.toml model_rate --corner tt -j 1 --out $(SHEET)/rate
 RUN_noise := $(SIGNOFF) sim signoff/hoypix.toml noise --corner tt --at ileak=5n,10n,20n,40n -j 1 --out $(SHEET)/noise
 RUN_supply_step := $(SIGNOFF) sim doc/datasheet.toml supply_step --corner tt -j 1 --out $(SHEET)/supply_step
-
-# The model bench stops in its shaper fit at ss_cold, before its transistor run, so
-# the pulse plot shows the other two corners.
-PULSE_CORNERS := tt,ff_hot
+RUN_trim := $(SIGNOFF) sim signoff/hoypix.toml production_trim --corner tt -j 1 --out $(SHEET)/trim
 
 .PHONY: datasheet
 
@@ -153,7 +150,7 @@ $(SHEET)/%.log: $(SHEET_SOURCES)
 	mv $@.part $@
 
 doc/images/pulse_shapes.png: $(SHEET)/pulses.log hoypix/plots.py
-	$(PLOT) pulses $(SHEET)/pulses $@ --corners $(PULSE_CORNERS) --command "$(RUN_pulses)"
+	$(PLOT) pulses $(SHEET)/pulses $@ --command "$(RUN_pulses)"
 
 doc/images/count_rate.png: $(SHEET)/rate.log hoypix/plots.py
 	$(PLOT) rate $(SHEET)/rate $@ --command "$(RUN_rate)"
@@ -167,5 +164,11 @@ doc/images/enc_leakage.png: $(SHEET)/noise.log hoypix/plots.py
 doc/images/supply_step.png: $(SHEET)/supply_step.log hoypix/plots.py
 	$(PLOT) supply_step $(SHEET)/supply_step $@ --command "$(RUN_supply_step)"
 
+doc/images/trim_scurves.png: $(SHEET)/trim.log hoypix/plots.py
+	$(PLOT) scurves $(SHEET)/trim $@ --command "$(RUN_trim)"
+
+doc/images/trim_codes.png: $(SHEET)/trim.log hoypix/plots.py
+	$(PLOT) trim_codes $(SHEET)/trim $@ --command "$(RUN_trim)"
+
 datasheet: doc/images/pulse_shapes.png doc/images/count_rate.png doc/images/baseline_shift.png \
-  doc/images/enc_leakage.png doc/images/supply_step.png images
+  doc/images/enc_leakage.png doc/images/supply_step.png doc/images/trim_scurves.png doc/images/trim_codes.png images

@@ -280,7 +280,104 @@ def supply_step(run, output, command):
     finish(fig, output, footnote(command, f"{source(run, 'supply_step')}, tt, 20 nA, code 8"))
 
 
-PLOTS = {"pulses": pulses, "rate": rate, "baseline": baseline, "noise": noise, "supply_step": supply_step}
+SCAN = re.compile(r"^(?P<label>[a-z0-9 ]+): (?P<side>lo|hi) code +(?P<code>\d+), midpoint +(?P<midpoint>[-0-9.]+) e, "
+                  r"width +(?P<width>[0-9.]+) e, error +(?P<error>[0-9.]+) e$")
+FIGURE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>[-+0-9.eE]+)$")
+SIDE_NAMES = {"lo": "lower", "hi": "upper"}
+SIDE_COLOURS = {"lo": "tab:blue", "hi": "tab:red"}
+
+
+def trim_record(run):
+    """Scan fits and figures that the production trim printed, as ({label: {side: fit}}, {name: value})."""
+    path = Path(run) / "spec" / "production_trim" / "tt" / "command.log"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    scans, figures = {}, {}
+    for line in path.read_text().splitlines():
+        match = SCAN.match(line.strip())
+        if match:
+            fit = {key: float(match.group(key)) for key in ("code", "midpoint", "width", "error")}
+            scans.setdefault(match.group("label"), {})[match.group("side")] = fit
+            continue
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group("name")] = float(match.group("value"))
+    missing = [name for name in ("target_lo_e", "target_hi_e", "code_lo", "code_hi") if name not in figures]
+    if missing:
+        raise PlotError(f"{path} printed no {', '.join(missing)}")
+    for label in ("code 8", "code 0", "code 15", "check"):
+        if set(scans.get(label, {})) != set(SIDE_NAMES):
+            raise PlotError(f"{path} has no {label} scan of both comparators")
+    return scans, figures
+
+
+def trimmed_scan(scans, figures):
+    """The scan at the codes that the trim kept: its retry when that was kept, otherwise its check."""
+    codes = {side: figures[f"code_{side}"] for side in SIDE_NAMES}
+    for label in ("retry", "check"):
+        if label in scans and all(scans[label][side]["code"] == codes[side] for side in SIDE_NAMES):
+            return label
+    raise PlotError(f"no scan was made at the kept codes {codes['lo']:.0f} and {codes['hi']:.0f}")
+
+
+def share(charges, midpoint, width):
+    """Counted share of a fitted S-curve at each charge."""
+    return 0.5 * (1 + np.vectorize(math.erf)((np.asarray(charges, dtype=float) - midpoint) / (math.sqrt(2) * width)))
+
+
+# fitted S-curves of both comparators before and after trim
+def scurves(run, output, command):
+    scans, figures = trim_record(run)
+    after = trimmed_scan(scans, figures)
+    offsets = np.linspace(-1200, 1200, 400)
+    fig, axes = figure()
+    for side, name in SIDE_NAMES.items():
+        target = figures[f"target_{side}_e"]
+        for label, style in (("code 8", "--"), (after, "-")):
+            fit = scans[label][side]
+            state = "untrimmed" if label == "code 8" else "trimmed"
+            print(f"plots: {name} {state}, code {fit['code']:.0f}, {fit['midpoint'] - target:+.1f} e from target", flush=True)
+            axes.plot(offsets, 100 * share(offsets + target, fit["midpoint"], fit["width"]), linestyle=style,
+                      color=SIDE_COLOURS[side], label=f"{name} ({target / 1000:.1f} ke), code {fit['code']:.0f}, {state}")
+    axes.axvline(0, color="0.6", linewidth=0.8)
+    axes.set_xlabel("test-pulse charge from the target (e)")
+    axes.set_ylabel("pulses counted (%)")
+    axes.set_xlim(offsets[0], offsets[-1])
+    axes.set_ylim(0, 100)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    finish(fig, output, footnote(command, f"{source(run, 'production_trim')}, tt, one mismatch sample, fitted S-curves"))
+
+
+# threshold against trim code
+def trim_codes(run, output, command):
+    scans, figures = trim_record(run)
+    kept = trimmed_scan(scans, figures)
+    fig, axes = figure()
+    for side, name in SIDE_NAMES.items():
+        target = figures[f"target_{side}_e"]
+        points = sorted({scans[label][side]["code"]: scans[label][side] for label in scans if side in scans[label]}.items())
+        codes = np.array([code for code, _ in points])
+        offsets = np.array([fit["midpoint"] - target for _, fit in points])
+        errors = np.array([fit["error"] for _, fit in points])
+        print(f"plots: {name} at codes " + ", ".join(f"{code:.0f}: {offset:+.0f} e" for code, offset in zip(codes, offsets)), flush=True)
+        axes.errorbar(codes, offsets, yerr=errors, marker="o", color=SIDE_COLOURS[side], capsize=3,
+                      label=f"{name}, target {target / 1000:.1f} ke")
+        chosen = scans[kept][side]
+        axes.plot(chosen["code"], chosen["midpoint"] - target, marker="s", markersize=10, markerfacecolor="none",
+                  color=SIDE_COLOURS[side], linestyle="none")
+    axes.axhline(0, color="0.6", linewidth=0.8)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("threshold from its target (e)")
+    axes.set_xticks(range(0, 16))
+    axes.set_xlim(-0.5, 15.5)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    finish(fig, output, footnote(command, f"{source(run, 'production_trim')}, tt, one mismatch sample, kept codes boxed"))
+
+
+PLOTS = {"pulses": pulses, "rate": rate, "baseline": baseline, "noise": noise, "supply_step": supply_step,
+         "scurves": scurves, "trim_codes": trim_codes}
 
 
 def main(arguments=None):

@@ -151,3 +151,57 @@ def test_rate_and_baseline_plots_are_drawn(tmp_path):
         output = tmp_path / f"{plot}.png"
         assert plots.main([plot, str(tmp_path), str(output), "--command", "signoff sim"]) == 0
         assert 0 < output.stat().st_size < 100_000
+
+
+TRIM_LOG = """production trim at tt, 64 pulses a point with 190 e of jitter
+reference: lo code  8, midpoint   2533.6 e, width 196.9 e, error 13.1 e
+reference: hi code  8, midpoint  16150.0 e, width 175.1 e, error 12.3 e
+target_lo_e = 2533.6
+target_hi_e = 16150.0
+code 8: lo code  8, midpoint   2321.3 e, width 184.7 e, error 12.6 e
+code 8: hi code  8, midpoint  16363.2 e, width 186.7 e, error 12.7 e
+code 0: lo code  0, midpoint   1094.4 e, width 215.8 e, error 13.7 e
+code 0: hi code  0, midpoint  14980.9 e, width 196.9 e, error 13.1 e
+code 15: lo code 15, midpoint   3370.2 e, width 175.6 e, error 12.3 e
+code 15: hi code 15, midpoint  17896.9 e, width 181.6 e, error 12.5 e
+check: lo code  9, midpoint   2491.0 e, width 191.8 e, error 12.9 e
+check: hi code  7, midpoint  16166.7 e, width 186.0 e, error 12.7 e
+"""
+
+
+def write_trim(folder, text):
+    (folder / "spec" / "production_trim" / "tt").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "production_trim" / "tt" / "command.log").write_text(text)
+
+
+def test_trim_record_reads_each_scan(tmp_path):
+    write_trim(tmp_path, TRIM_LOG + "code_lo = 9\ncode_hi = 7\n")
+    scans, figures = plots.trim_record(tmp_path)
+    assert scans["code 0"]["hi"] == {"code": 0, "midpoint": 14980.9, "width": 196.9, "error": 13.1}
+    assert scans["check"]["lo"]["midpoint"] == 2491.0
+    assert figures["target_hi_e"] == 16150.0
+    assert plots.trimmed_scan(scans, figures) == "check"
+
+
+def test_kept_retry_is_the_trimmed_scan(tmp_path):
+    retry = ("retry: lo code 10, midpoint   2540.0 e, width 190.0 e, error 12.0 e\n"
+             "retry: hi code  7, midpoint  16170.0 e, width 185.0 e, error 12.0 e\n")
+    write_trim(tmp_path, TRIM_LOG + retry + "code_lo = 10\ncode_hi = 7\n")
+    assert plots.trimmed_scan(*plots.trim_record(tmp_path)) == "retry"
+    write_trim(tmp_path, TRIM_LOG + retry + "code_lo = 9\ncode_hi = 7\n")
+    assert plots.trimmed_scan(*plots.trim_record(tmp_path)) == "check"
+
+
+@pytest.mark.parametrize("text", [TRIM_LOG, TRIM_LOG.replace("code 15: hi", "code 15: xx") + "code_lo = 9\ncode_hi = 7\n",
+                                  TRIM_LOG + "code_lo = 11\ncode_hi = 7\n"])
+def test_trim_record_without_a_scan_or_its_codes_fails(tmp_path, text):
+    write_trim(tmp_path, text)
+    with pytest.raises(plots.PlotError):
+        plots.trimmed_scan(*plots.trim_record(tmp_path))
+
+
+def test_scurve_share_rises_through_its_midpoint():
+    low, middle, high = plots.share([1800, 2000, 2200], 2000, 200)
+    assert middle == pytest.approx(0.5)
+    assert high == pytest.approx(0.8413, abs=1e-4)
+    assert low == pytest.approx(1 - 0.8413, abs=1e-4)
