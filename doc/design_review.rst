@@ -38,16 +38,16 @@ First review
      - blocks the window row
      - comp_lo rising clears the flag, comp_hi sets it while high, comp_lo falling toggles
        one flop per counter, and only the toggles cross into the clock domain.
-     - ``window`` (15 ke then 6 ke), ``two_hits``; the logic's own bench and reset test are
-       open as ``logic_bench`` and ``logic_reset``
+     - ``window`` (15 ke then 6 ke), ``two_hits``, ``logic_bench`` (comp_hi before, with and
+       after comp_lo, reset during a pulse), ``logic_reset``
    * - R4
      - A linear holder lowers the baseline after each hit, so a 1.8 ke photon after 40 ke
        is lost.
      - blocks the window row
      - The holder is a transconductor whose output saturates a few tens of millivolts from
        balance and is never frozen.
-     - ``window`` (1.8 ke 2 us after 40 ke); the shift against rate is a datasheet item
-       (``datasheet``)
+     - ``window`` (1.8 ke 2 us after 40 ke); the baseline shift against rate is printed by
+       the model's rate bench and plotted in the datasheet
    * - R5
      - A trim DAC that steered all units one way left code 8 on a PTAT offset.
      - blocks the drift row
@@ -66,7 +66,9 @@ First review
      - threatens drift and window
      - The Mpz cascodes hold each Mpz drain 0.1 V above the amplifier output, whatever the
        shaper input does during a hit.
-     - ``window`` (hits up to 40 ke); linearity on the model is open as ``model``
+     - ``window`` (hits up to 40 ke); ``model_agreement`` compares the model with the
+       extracted channel at 2, 6 and 12 ke at every corner, so the channel's own
+       nonlinearity up to 12 ke stays within the row's 5 %
    * - R8
      - Rs in xhigh_po drifted against a constant-gm pole.
      - blocks the drift row
@@ -76,8 +78,8 @@ First review
    * - R9
      - The amplifier rise time was left out, so the peak came at 53 ns.
      - misses the peaking time
-     - The peaking time is printed at every corner.
-     - ``peaking_time``
+     - The peaking time is printed at every corner, on the transistors and on the model.
+     - ``peaking_time``, ``model_peaking_time`` (printed only)
    * - R10
      - The ENC budget left out the folding sink and 2qI/N of Mpz and the holder.
      - degrades ENC
@@ -94,7 +96,7 @@ First review
      - The input device references vdd, so logic switching on the same rail injects charge.
      - degrades the window row in use
      - The logic and its buffers take their own rail, vddd.
-     - the supply-step run is a datasheet item (``datasheet``)
+     - the 1 mV supply-step run of the datasheet
 
 Second review
 -------------
@@ -122,7 +124,7 @@ was planned. Each was checked with the shortest simulation that could show it.
      - wrong counts
      - comp_hi sets the veto asynchronously while it is high and overrides the clear from
        comp_lo's rising edge.
-     - edge orders belong to the logic bench, open as ``logic_bench``
+     - ``logic_bench`` (comp_hi before, with and after comp_lo)
    * - C3
      - Mf and its copies load the amplifier output too heavily for the rise time.
      - misses the peaking time

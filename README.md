@@ -35,26 +35,34 @@ trip, so that noise near a slow peak neither loses nor doubles a count.
 
 ## Running it
 
-You need ngspice 45 with Verilator (ngspice's `vlnggen`), Magic and KLayout, the sky130A
-kit under `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`, which is
-installed on the project's machines and judges every figure. Only a run whose last line
-reads `SIGNOFF PASS` is signed off. While rows are still open the last line reads
-`SIGNOFF OPEN`, and `signoff/pending` lists every open row with its reason.
+You need ngspice 45 with Verilator (ngspice's `vlnggen`), OpenVAF, Icarus Verilog, the
+OpenROAD flow scripts under `$FLOW_HOME`, Magic and KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for the datasheet's plots), and the
+sign-off command `signoff`, which is installed on the project's machines and judges every
+figure. Only a run whose last line reads `SIGNOFF PASS` is signed off. While rows are
+still open the last line reads `SIGNOFF OPEN`, and `signoff/pending` lists every open row
+with its reason.
 
 | command | what it does |
 |---|---|
+| `make logic` | verilates the logic for ngspice's d_cosim |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model/` |
 | `make layout` | draws the amplifier, shaper and comparator into `build/gds/` |
-| `make typical` | builds the logic and runs the window, two-hit and power benches at typical |
-| `make test` | builds the logic and the layout, runs the unit tests of the bench code, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make flow`, `make gates` | runs the logic through the stock OpenROAD flow into `build/flow/`, and writes its routed gate netlist as SPICE for the power bench |
+| `make typical` | runs the window, two-hit and power benches at typical |
+| `make test` | builds all of the above, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (outside CI) |
+| `make production_trim_model` | runs the production trim over every code of 16 seeded model pixels (outside CI) |
+| `make datasheet` | remakes the datasheet's plots in `doc/images/` from their own runs (outside CI) |
 
 A single bench at one corner runs with, for example,
 `signoff sim signoff/hoypix.toml window --corner tt`.
 
 The configurations are `signoff/hoypix.toml` (every row of the specification, with the
-drawn leaves extracted and the rest on schematics), `signoff/hoypix_core.toml` (DRC, LVS
-and one row on each drawn leaf alone) and `signoff/hoypix_schematic.toml` (the window
-bench on the schematics of every block).
+drawn leaves extracted and the rest on schematics, the model, the logic and the production
+trim), `signoff/hoypix_core.toml` (DRC, LVS and one row on each drawn leaf alone) and
+`signoff/hoypix_schematic.toml` (the window bench on the schematics of every block). The
+datasheet in `doc/datasheet.rst` describes the channel for its users.
 
 ## Ports
 
