@@ -167,7 +167,12 @@ def shaper(settings, workdir, amplifier_trace, step):
     # Fit up to the fall to a tenth of the peak, before the holder and the slow
     # ringing of the shaper input take over the tail.
     top, when = modelfit.peak(times, shp, start, start + AMPLIFIER_WINDOW)
-    end = modelfit.crossing(times, shp, baseline + 0.1 * (top - baseline), rising=False, after=when)
+    replayed = times < hold_at
+    try:
+        end = modelfit.crossing(times[replayed], shp[replayed], baseline + 0.1 * (top - baseline), rising=False, after=when)
+    except ValueError:
+        # a slow shaper may not fall that far before the held step
+        end = hold_at - 10e-9
     window = (times >= start - 20e-9) & (times <= end)
     shifted = times[window] - times[window][0]
     fit = modelfit.fit_shaper(shifted, level - cin[window], shp[window] - baseline)
