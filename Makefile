@@ -65,14 +65,23 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each to its own verdict
-# A failed configuration does not stop the others, but fails the target at the end.
+# The configurations run side by side, each into its own log, which is printed once all
+# have ended. A failed configuration does not stop the others, but fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: logic model layout gates
-	@failed=""; \
+	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.rc ) & \
+	done; \
+	wait; \
+	failed=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || failed="$$failed $$config"; \
+	  cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.rc)" = 0 ] || failed="$$failed $$config"; \
 	done; \
 	echo "open items, from signoff/pending:"; \
 	cat signoff/pending; \
