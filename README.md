@@ -84,60 +84,89 @@ datasheet in `doc/datasheet.rst` describes the channel for its users.
 ## Results
 
 The extracted figures come from one run of `bash .ci/run` on a fresh clone of commit
-a34ee63 with an empty HOME (`signoff run` on every configuration, 41.7 minutes of wall time on 8 cores and 184.7 CPU-minutes, while the schematic run below shared the machine). The
-schematic figures come from `signoff sim signoff/hoypix.toml BENCH ... --schematic` on
-the same commit, run once outside CI for every bench but the trim bench (whose 30
-samples ran only on the extracted core in that CI run). Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
-resistors and capacitors low). Where a row runs at two leakages or supplies, both
-figures are given, 10 nA (or 1.62 V) first. "none" is a run that gave no figure: the
-window run at ss_cold and 10 nA on the extracted core had not finished after 30 minutes,
-the drift search at ff_hot failed a transient at 85 C, and the gain bench's operating
-point failed at ss_cold on the schematic (it ran on the extracted core). The schematic
-run took 64 CPU-minutes. In the CI run the channel's
-configuration ended in SIGNOFF FAIL, because two rows that miss only on the extracted
-core (window_typical and noise_hits_lost) were not yet in `signoff/pending`. They were
-added after the run, which was not repeated, and with them every failing row of the
-channel is listed, so its verdict is SIGNOFF OPEN.
+24fddbd with an empty HOME (`make test`: the unit tests and `signoff run` on every
+configuration, one after the other; 42.9 minutes of wall time on 8 cores and 183.5
+CPU-minutes). The configurations now run side by side. The schematic figures come from
+`signoff sim signoff/hoypix.toml BENCH ... --schematic` on commit a34ee63, run once outside
+CI before the model, the logic's gate netlist and the chain transients' step control
+(Gear, a tenfold trtol and steps up to 20 ns), so the schematic window and power figures
+are from the earlier benches. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors
+low). Where a row runs at two leakages or supplies, both figures are given, 10 nA (or
+1.62 V) first. "none" is a run that gave no figure: the drift search at ff_hot fails a
+transient at 85 C, and the gain bench's operating point failed at ss_cold on the schematic.
+Model rows come from the behavioural model fitted at each corner to the drawn blocks
+alone, and the logic rows from the RTL, the model and the routed gate netlist.
+
+In that run the channel's configuration ended in SIGNOFF FAIL, because the planted Cs
+fault made the model bench stop at tt and ff_hot instead of printing a low gain, and an
+error is not a missed row. The bench now ends its shaper fit before the held step, and
+with the fault applied it prints 8.3, 7.5 and 9.0 uV/e (`signoff sim` at all three
+corners on a patched copy), so the fault is caught. Every failing row of the channel was on
+`signoff/pending` (SIGNOFF OPEN for its rows), and the core and schematic configurations
+ended in SIGNOFF PASS.
 
 | row | limit | schematic tt | ss_cold | ff_hot | extracted tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| window_typical | 0 | 0, 0 |  |  | 2, 2 |  |  |
-| window | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 2 | none, 4 | 2, 0 |
+| window_typical | 0 | 0, 0 |  |  | 2, 0 |  |  |
+| window | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 0 | 6, 4 | 2, 0 |
 | two_hits | 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
 | enc, e | 200 | 183 | 173 | 193 | 192 | 184 | 198 |
 | threshold_drift, e | 150 | 375 | 308 | 358 | 543 | 464 | none |
 | threshold_spread after trim, upper and lower, e rms | 50 | not run | | | 124.9, 160.8 | | |
 | threshold_spread before trim, upper and lower, e rms | printed | not run | | | 482, 630 | | |
-| power, uW | 80 | 78.8 |  |  | 79.7 |  |  |
+| power (analog and logic), uW | 80 | 78.8 (no logic) |  |  | 92.9 |  |  |
+| power_analog, uW | 65 | 78.8 |  |  | 79.7 |  |  |
+| model_agreement, % | 5 | | | | 2.3 | 4.2 | 3.6 |
+| model_gain (model, 6 ke), uV/e | 15 min | | | | 19.3 | 17.9 | 20.2 |
+| model_peaking_time (model, printed), ns | 50 | | | | 52.1 | 58.1 | 46.1 |
+| dead_time (model, stretch), ns | 150 | | | | 117.8 | 151.4 | 98.4 |
+| energy_resolution (model, stretch), keV FWHM | 1.5 | | | | 1.11 | 1.41 | 1.38 |
+| logic_bench, failures | 0 | 0 | | | | | |
+| logic_reset, unknown outputs | 0 | 0 | | | | | |
+| logic_routed, violations | 0 | 0 | | | | | |
+| logic_slack, ns | 0 min | 0.11 | | | | | |
+| production_trim_lower, upper, e | -50 to 50 | | | | -42.6, 16.7 | | |
 | csa_stability, deg | 60 min | 69.3 | 69.1 | 65.6 | 63.4 | 63.1 | 60.3 |
 | loop_stability, deg | 60 min | 86.0 | 90.2 | 82.6 | 69.6 | 73.8 | 66.8 |
 | startup, us | 20 | 11.5 | 15.3 | 10.4 | 11.5 | 15.3 | 10.4 |
-| power_analog, uW | 65 | 78.8 |  |  | 79.7 |  |  |
-| window_leakage | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 0 | 6, 2 | 2, 0 |
+| window_leakage | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 0 | 6, 2 | 4, 0 |
 | noise_hits_lost | 0 | 0 |  |  | 1 |  |  |
 | noise_hits_doubled | 0 | 0 |  |  | 0 |  |  |
 | powerup_count | 1 | 2 | 0 | 1 | 0 | 0 | 1 |
 | peaking_time, ns | 50 | 39.7 | 45.9 | 34.9 | 50.1 | 56.9 | 44.5 |
 | window_supply | 0 | 0, 0 |  |  | 2, 0 |  |  |
 | leakage_shot_noise | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
-| csa_stability_hit, deg | 60 min | 30.6 | 25.7 | 27.7 | 31.6 | 23.2 | 31.5 |
+| csa_stability_hit, deg | 60 min | 30.6 | 25.7 | 27.7 | 31.6 | 23.3 | 31.5 |
 | csa_open_loop_gain, dB | 66 min | 69.3 | 66.2 | 67.3 | 69.4 | 66.3 | 67.3 |
-| gain_leakage, % | -1 to 1 | -0.64 | none | 0.73 | -1.49 | -2.92 | -0.47 |
-| shaper_gain, uV/e | 15 min | 22.4 | none | 24.2 | 19.5 | 17.5 | 20.9 |
+| gain_leakage, % | -1 to 1 | -0.64 | none | 0.73 | -1.48 | -2.89 | -0.46 |
+| shaper_gain, uV/e | 15 min | 22.4 | none | 24.2 | 19.5 | 17.5 | 21.0 |
 | csa_alone (drawn amplifier alone), deg | 60 min | | | | 69.3 | 68.3 | 69.9 |
 | shaper_alone (drawn shaper alone), deg | 60 min | | | | 72.1 | 84.3 | 62.7 |
 | comparator_alone (drawn comparator alone), wrong decisions | 0 | | | | 0 | 0 | 0 |
 | window_schematic | 0 | 0, 0 | | | | | |
 
-The core configuration `signoff/hoypix_core.toml` passes DRC and LVS on all three drawn
-leaves and its three rows at every corner (SIGNOFF PASS in the same CI run; areas 15,704 um² for the amplifier, 12,142 um² for the shaper and 10,960 um² for the comparator), and its planted layout fault
-is caught by LVS. The schematic configuration runs the window bench at typical
-(SIGNOFF PASS in the same CI run, 0 wrong counts at 10 and 20 nA). Crossings of the corners, outside CI, are in `doc/crossings.rst`.
+The logic rows run once, with no corner: the reset test in Icarus, the self-checking
+bench on the RTL with the model at its tt fit, and the stock OpenROAD flow on
+sky130_fd_sc_hd with its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views and a
+5 % derate (worst slack 0.11 ns, the hold slack at the fast corner). The logic is clocked
+at 50 MHz. Only four flops and the two counters' clock-gate latches see the free-running
+clock, and it draws 12.7 uW there while counting 1 Mcps, so the whole channel draws
+92.9 uW against 80 uW. The analog blocks alone draw 79.7 uW, which is itself over the
+plan's 65 uW.
+
+The model is a Verilog-A description of the amplifier (charge on Cf with its rise, input
+and Mf poles), the pole-zero network and shaper (three poles and the network's zero), the
+baseline holder (a saturating transconductor into a held level) and two comparators with
+a smooth edge, a propagation delay and, on the lower one, hysteresis. `hoypix/model.py`
+fits its parameters at each corner to the amplifier, the shaper and the comparators alone
+on the extracted core, then runs the model and the transistor channel on the same 2, 6 and
+12 ke hits. The production trim on 16 seeded model pixels over every code (`make
+production_trim_model` on commit 330d0d5) trimmed the lower and upper thresholds to 25.9
+and 33.9 e rms, with 2 and 3 pixels out of the trim's reach.
 
 Rows that miss are listed in `signoff/pending` with their best figures, and
-`doc/failures.rst` records the attempts on each. The model, the logic's own bench, reset
-test and flow, the production trim procedure and the datasheet are not built yet.
+`doc/failures.rst` records the attempts on each. The datasheet is `doc/datasheet.rst`.
 
 ## Repository
 
@@ -146,9 +175,11 @@ test and flow, the production trim procedure and the datasheet are not built yet
 | `cells/` | one SPICE cell a file: `csa`, `shaper`, `baseline`, `comparator`, `bias`, the analog top `hoypix_afe` and the estimated wire loads of the drawn leaves |
 | `layout/` | the Magic Tcl script that draws the core |
 | `rtl/` | the window and gating logic |
-| `benches/` | ngspice decks, the sensor model and the logic's co-simulation wrapper |
-| `hoypix/` | command benches (window, trim, drift, power-up, seeded noise) and their measurements |
-| `tests/` | unit tests of the measurements, and planted faults in `tests/faults/` |
+| `flow/` | the logic's run through the stock OpenROAD flow, its constraints and its report script |
+| `model/` | the Verilog-A model of the channel and its SPICE wrapper |
+| `benches/` | ngspice decks, the sensor model, the logic's co-simulation wrapper and its reset testbench |
+| `hoypix/` | command benches (window, trim, drift, power-up, seeded noise, model, rate, spectrum, logic), the production trim procedure, the model fits, the plots and their measurements |
+| `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
-| `doc/` | the design review table, the design failures, the crossing runs and the layout pictures (`doc/images/`, made by `make images`) |
+| `doc/` | the datasheet, the design review table, the design failures, the crossing runs and the plots and layout pictures (`doc/images/`, made by `make datasheet` and `make images`) |
