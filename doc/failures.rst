@@ -390,7 +390,9 @@ window, window_leakage and window_supply
   a capacitor on vfb, a lead network, a 600 kohm load). Revised channel: Cf of 40 fF with
   an unloaded amplifier, and a bandgap for VBL, which took the ff_hot misses from 10 to 2
   wrong counts (a 1.8 ke hit 2 us after a 40 ke one is lost). The upper threshold's
-  misses (12.5 ke counted at ss_cold and at 1.62 V) follow the gain at large hits.
+  misses (12.5 ke counted at ss_cold and at 1.62 V) follow the gain at large hits. Since the
+  chain transients moved to Gear (above), ss_cold with 10 nA gives a figure again, 6 wrong
+  counts, and tt with 20 nA gives 0.
 
 threshold_spread and threshold_spread_lower
   First cut: three attempts at the size of Mf. Revised channel: Mf and each Mpz unit
@@ -424,9 +426,15 @@ peaking_time, on the extracted core
   routing cannot remove. The same two attempts brought ENC on the extracted core from
   203, 196 and 209 e to 192, 184 and 198 e, within its row.
 
-power_analog
+power_analog and power
   Not attempted yet. The amplifier draws about 22 uA and the shaper 8.5 uA against
-  budgets of 17 and 6 uA, raised for noise and loop margin.
+  budgets of 17 and 6 uA, raised for noise and loop margin. With the logic's gate netlist
+  on vddd the channel draws 92.9 uW (above, "Logic power over its budget").
+
+dead_time and model_peaking_time, on the model
+  Printed only. The model's dead time is 151.4 ns at ss_cold (117.8 at tt, 98.4 at
+  ff_hot) against the stretch limit of 150 ns, and its peak comes 3 to 6 ns after the
+  transistors', at 52.1, 58.1 and 46.1 ns.
 
 powerup_count
   The lower comparator fires 4 to 14 us after the reset release at 15 us, while VBL and
