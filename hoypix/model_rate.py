@@ -15,7 +15,7 @@ ELECTRONS = 6000
 LOWER_E = 1400
 UPPER_E = 12000
 SEED = 20261
-LEAD = 0.5e-6
+SETTLING = 0.5e-6
 # Pulses are counted, not measured, so the long trains take a coarser step.
 RATE_STEP = 5e-9
 # Baseline samples are taken where no photon came in the last microsecond.
@@ -23,8 +23,8 @@ QUIET = 1e-6
 
 
 def arrivals(rate, generator):
-    """Photon times of a Poisson train starting after the lead."""
-    return LEAD + np.cumsum(generator.exponential(1 / rate, PHOTONS))
+    """Photon times of a Poisson train that starts after the settling span."""
+    return SETTLING + np.cumsum(generator.exponential(1 / rate, PHOTONS))
 
 
 def main():
@@ -56,7 +56,7 @@ def main():
         columns = read_columns(path, 6)
         trace_times = np.asarray(columns[0])
         counted = modelfit.window_counts(trace_times, columns[1], columns[3], settings["vdd"] / 2)
-        span = stop - LEAD
+        span = stop - SETTLING
         counted_rate = counted / span
         photon_rate = PHOTONS / span
 

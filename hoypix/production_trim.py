@@ -225,15 +225,7 @@ def reference(settings, workdir):
     supply = settings["vdd"]
     with Search(settings, workdir, "reference", overrides=".param MC_MM_SWITCH=0") as search:
         # set the threshold voltages from the shaper's static peak per electron
-        for side in SIDES:
-            search.set_threshold(side, 1.5)
-        search.pulses(NOMINAL)
-        base, tops = search.peaks()
-        gain = {side: (tops[side] - base) / NOMINAL[side] for side in SIDES}
-        volts = {side: base + gain[side] * NOMINAL[side] for side in SIDES}
-        for side in SIDES:
-            search.set_threshold(side, volts[side])
-        print(f"shaper baseline {base:.4f} V, {gain['lo'] * 1e6:.2f} and {gain['hi'] * 1e6:.2f} uV/e")
+        volts, gain, base = search.set_static_thresholds(NOMINAL)
 
         # Centre the scans a third above the static thresholds. The lower comparator fires
         # further above its own, and a scan that misses moves by its width.

@@ -154,6 +154,19 @@ class Search:
         tops = {side: self.spice.measure(f"meas tran top_{side} max v(xafe.shp) {self.window(side)}") for side in SIDES}
         return base, tops
 
+    def set_static_thresholds(self, charges):
+        """Put each threshold at the shaper's static peak for charges[side]; returns volts, gain and baseline."""
+        for side in SIDES:
+            self.set_threshold(side, 1.5)
+        self.pulses(charges)
+        base, tops = self.peaks()
+        gain = {side: (tops[side] - base) / charges[side] for side in SIDES}
+        volts = {side: base + gain[side] * charges[side] for side in SIDES}
+        for side in SIDES:
+            self.set_threshold(side, volts[side])
+        print(f"shaper baseline {base:.4f} V, {gain['lo'] * 1e6:.2f} and {gain['hi'] * 1e6:.2f} uV/e")
+        return volts, gain, base
+
     def baseline(self):
         """Shaper baseline from a short transient that ends before the first hit."""
         if self.stale:
