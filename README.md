@@ -101,10 +101,12 @@ alone, and the logic rows from the RTL, the model and the routed gate netlist.
 In that run the channel's configuration ended in SIGNOFF FAIL, because the planted Cs
 fault made the model bench stop at tt and ff_hot instead of printing a low gain, and an
 error is not a missed row. The bench now ends its shaper fit before the held step, and
-with the fault applied it prints 8.3, 7.5 and 9.0 uV/e (`signoff sim` at all three
-corners on a patched copy), so the fault is caught. Every failing row of the channel was on
-`signoff/pending` (SIGNOFF OPEN for its rows), and the core and schematic configurations
-ended in SIGNOFF PASS.
+with the fault applied it prints 8.3, 7.5 and 9.0 uV/e. A second run of `bash .ci/run` on
+a fresh clone of commit e341bd3, with the configurations side by side, took 31.7 minutes
+on 8 cores and 168.9 CPU-minutes and exited 0: the channel's configuration ended in
+SIGNOFF OPEN (every failing row on `signoff/pending`, all three planted faults caught),
+and the core and schematic configurations in SIGNOFF PASS. Every figure of the channel's
+rows was the same in both runs.
 
 | row | limit | schematic tt | ss_cold | ff_hot | extracted tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
