@@ -101,26 +101,36 @@ def linear_gains(columns, target):
     return weights
 
 
+def fit_poles(response, times, stimulus, output, start, scale, iterations, block):
+    """Gain and time constants that make response(stimulus, 1, *taus) best match output.
+
+    The gain is the least-squares projection for each set of time constants, and the
+    time constants come from a simplex search on their logarithms. Returns the gain,
+    the time constants and the relative rms residual.
+    """
+    grid, stimulus = resample(times, stimulus)
+    _, output = resample(times, output, stop=grid[-1] + STEP / 2)
+    if np.max(np.abs(output)) <= 0:
+        raise ValueError(f"the {block} output did not move")
+
+    def solve(logs):
+        unit = response(stimulus, 1.0, *np.exp(logs))
+        gain = float(np.dot(unit, output) / np.dot(unit, unit))
+        return gain, float(np.sum((gain * unit - output) ** 2))
+
+    logs, _ = minimize(lambda logs: solve(logs)[1], np.log(start), scale, iterations=iterations)
+    gain, error = solve(logs)
+    return gain, [float(value) for value in np.exp(logs)], math.sqrt(error / np.sum(output ** 2))
+
+
 def fit_amplifier(times, current, output, start=(10e-9, 5e-9, 70e-9)):
     """gain (V/C), tau_rise, tau_input and tau_fall of the amplifier from its response to a current pulse.
 
     current is the input current above its standing level and output the
     excursion of the amplifier output, positive for holes.
     """
-    grid, current = resample(times, current)
-    _, output = resample(times, output, stop=grid[-1] + STEP / 2)
-    if np.max(np.abs(output)) <= 0:
-        raise ValueError("the amplifier output did not move")
-
-    def solve(logs):
-        unit = amplifier_response(current, 1.0, *np.exp(logs))
-        gain = float(np.dot(unit, output) / np.dot(unit, unit))
-        return gain, float(np.sum((gain * unit - output) ** 2))
-
-    logs, _ = minimize(lambda logs: solve(logs)[1], np.log(start), [0.5, 0.5, 0.5], iterations=600)
-    gain, error = solve(logs)
-    tau_rise, tau_input, tau_fall = (float(value) for value in np.exp(logs))
-    residual = math.sqrt(error / np.sum(output ** 2))
+    gain, (tau_rise, tau_input, tau_fall), residual = fit_poles(
+        amplifier_response, times, current, output, start, [0.5, 0.5, 0.5], 600, "amplifier")
     return {"gain_csa": gain, "tau_rise": tau_rise, "tau_input": tau_input, "tau_fall": tau_fall, "residual": residual}
 
 
@@ -130,22 +140,10 @@ def fit_shaper(times, drive, output, start=(17e-9, 8e-9, 8e-9, 100e-9)):
     drive is the excursion at the pole-zero network's input, positive for
     holes, and output the shaper output above its baseline.
     """
-    grid, drive = resample(times, drive)
-    _, output = resample(times, output, stop=grid[-1] + STEP / 2)
-    if np.max(np.abs(output)) <= 0:
-        raise ValueError("the shaper output did not move")
-
-    def solve(logs):
-        unit = shaper_response(drive, 1.0, *np.exp(logs))
-        gain = float(np.dot(unit, output) / np.dot(unit, unit))
-        return gain, float(np.sum((gain * unit - output) ** 2))
-
-    logs, _ = minimize(lambda logs: solve(logs)[1], np.log(start), [0.4, 0.4, 0.4, 0.7], iterations=800)
-    gain, error = solve(logs)
+    gain, (tau_zero, tau_shaper, tau_third, tau_amp), residual = fit_poles(
+        shaper_response, times, drive, output, start, [0.4, 0.4, 0.4, 0.7], 800, "shaper")
     if gain <= 0:
         raise ValueError("the shaper fit gave a gain that is not positive")
-    tau_zero, tau_shaper, tau_third, tau_amp = (float(value) for value in np.exp(logs))
-    residual = math.sqrt(error / np.sum(output ** 2))
     return {"gain_shaper": gain, "tau_zero": tau_zero, "tau_shaper": tau_shaper, "tau_third": tau_third,
             "tau_amp": tau_amp, "residual": residual}
 
