@@ -34,6 +34,27 @@ def rising_edges(times, values, level):
     return edges
 
 
+def runts(times, values, low, high):
+    """Times of pulses that rise above low and fall back below it without reaching high."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("runts need matching time and value lists")
+    if not low < high:
+        raise ValueError("the runt levels must rise from low to high")
+    found = []
+    start = None
+    reached = False
+    for time, value in zip(times, values):
+        if start is None and value > low:
+            start, reached = time, False
+        if start is not None:
+            reached = reached or value >= high
+            if value <= low:
+                if not reached:
+                    found.append(start)
+                start = None
+    return found
+
+
 def outcomes(hits, window, lo_edges, hi_edges, counted):
     """Lost and doubled hits against the window rule.
 

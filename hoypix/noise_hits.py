@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from . import channel
-from .edges import outcomes, read_columns, rising_edges
+from .edges import outcomes, read_columns, rising_edges, runts
 from .spice import Session, compose, corner, parse_figures, run_bench
 from .thresholds import LOWER_E, UPPER_E, calibrate
 
@@ -79,7 +79,7 @@ def hit_train(settings, workdir, vthl, vthh, sigma):
     reads = [FIRST - 300e-9] + [start + READ_AFTER for start, _ in hits]
     with Session(compose(settings, body), workdir, "noise_hits") as spice:
         spice.run(f"tran 1n {stop:.6g}")
-        spice.command(f"wrdata {Path(workdir) / 'comparators.txt'} v(comp_lo) v(comp_hi)")
+        spice.command(f"wrdata {Path(workdir) / 'comparators.txt'} v(comp_lo) v(comp_hi) v(lo_d) v(hi_d)")
         quiet = []
         for start, _ in hits:
             span = f"from={start + QUIET_FROM:.6g} to={start + QUIET_TO:.6g}"
@@ -87,11 +87,15 @@ def hit_train(settings, workdir, vthl, vthh, sigma):
             total = spice.measure(f"meas tran total rms v(xafe.shp) {span}")
             quiet.append(total * total - mean * mean)
         levels = [counts[0] for counts in channel.replay(spice, workdir, "noise_hits_logic", supply, sources, reads, stop)]
-    columns = read_columns(Path(workdir) / "comparators.txt", 4)
-    lo_edges = rising_edges(columns[0], columns[1], 0.5 * supply)
-    hi_edges = rising_edges(columns[2], columns[3], 0.5 * supply)
+    # Judge each comparator by its buffer output, which is what the logic takes. A
+    # comparator output that stops short of half the supply can still pass the buffer.
+    columns = read_columns(Path(workdir) / "comparators.txt", 8)
+    lo_edges = rising_edges(columns[4], columns[5], 0.5 * supply)
+    hi_edges = rising_edges(columns[6], columns[7], 0.5 * supply)
+    short = {name: runts(columns[2 * k], columns[2 * k + 1], 0.1 * supply, 0.9 * supply)
+             for k, name in enumerate(("comp_lo", "comp_hi"))}
     counted = [after - before for before, after in zip(levels, levels[1:])]
-    return hits, lo_edges, hi_edges, counted, math.sqrt(max(0.0, sum(quiet) / len(quiet)))
+    return hits, lo_edges, hi_edges, counted, math.sqrt(max(0.0, sum(quiet) / len(quiet))), short
 
 
 def main():
@@ -110,12 +114,15 @@ def main():
     sigma = TRIAL_SIGMA * target / trial
     print(f"seeded source {sigma * 1e9:.4f} nA per {SAMPLE * 1e9:g} ns sample")
 
-    hits, lo_edges, hi_edges, counted, quiet = hit_train(settings, workdir, vthl, vthh, sigma)
+    hits, lo_edges, hi_edges, counted, quiet, short = hit_train(settings, workdir, vthl, vthh, sigma)
     # The quiet stretches between hits check the sizing on other samples of the source.
     print(f"transient_noise_ratio = {quiet / target:.4f}")
     for (start, electrons), count in zip(hits, counted):
         fired = sum(start <= edge < start + READ_AFTER for edge in lo_edges)
         print(f"hit {electrons / 1000:5.1f} ke at {start * 1e6:5.1f} us: comp_lo rose {fired} times, counted {count}")
+    for name, times in short.items():
+        for time in times:
+            print(f"{name} gave a runt pulse at {time * 1e6:.3f} us")
     lost, doubled, chatter = outcomes([start for start, _ in hits], READ_AFTER, lo_edges, hi_edges, counted)
     print(f"chattering_hits = {chatter}")
     print(f"lost = {lost}")

@@ -90,3 +90,18 @@ def test_nodesets_of_a_divider(tmp_path):
     assert float(values["b"]) == pytest.approx(1.5)
     assert float(values["a"]) == pytest.approx(2.0)
     assert deck.rstrip().endswith(".end")
+
+
+def test_runts_find_only_the_pulse_that_stops_short():
+    times = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9]
+    values = [0, 0.9, 0, 0, 1.8, 1.8, 0, 0.1, 0.05, 0]
+    assert edges.runts(times, values, 0.18, 1.62) == [1]
+    assert edges.runts(times, [value * 2 for value in values], 0.36, 3.24) == [1]
+    assert edges.runts(times, values, 0.18, 0.8) == []
+
+
+def test_runts_refuse_swapped_levels_and_short_traces():
+    with pytest.raises(ValueError):
+        edges.runts([0, 1], [0, 1], 1.62, 0.18)
+    with pytest.raises(ValueError):
+        edges.runts([0], [0], 0.18, 1.62)
