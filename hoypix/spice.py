@@ -168,11 +168,21 @@ def operating_point(deck, workdir, name, start=()):
     """
     values = workdir / f"{name}_op.txt"
     probe = workdir / f"{name}_op.sp"
-    probe.write_text(insert_lines(deck, [*start, ".control", "op", f"print all > {values}", ".endc"], name))
-    values.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", str(probe)], cwd=workdir, capture_output=True, text=True)
-    (workdir / f"{name}_op.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not values.is_file() or re.search(r"^\s*Error|Transient op started|aborted|singular", result.stdout, re.M | re.I):
+    log = workdir / f"{name}_op.log"
+
+    # Try again from the deck alone when the start lines lead the solver astray.
+    # ngspice reports a failed operating point on stderr, and its fallback, a
+    # pseudo-transient, leaves the slow nodes unsettled, so it counts as a failure.
+    for guess in ([start, []] if start else [[]]):
+        probe.write_text(insert_lines(deck, [*guess, ".control", "op", f"print all > {values}", ".endc"], name))
+        values.unlink(missing_ok=True)
+        result = subprocess.run(["ngspice", "-b", str(probe)], cwd=workdir, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        log.write_text(output)
+        failed = re.search(r"^\s*Error|Transient op started|aborted|singular", output, re.M | re.I)
+        if result.returncode == 0 and values.is_file() and not failed:
+            break
+    else:
         raise SpiceError(f"{name}: the operating point for the nodesets failed, see {name}_op.log")
     lines = []
     for line in values.read_text().splitlines():

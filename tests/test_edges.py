@@ -105,3 +105,19 @@ def test_runts_refuse_swapped_levels_and_short_traces():
         edges.runts([0, 1], [0, 1], 1.62, 0.18)
     with pytest.raises(ValueError):
         edges.runts([0], [0], 0.18, 1.62)
+
+
+def test_nodesets_retry_without_start_lines_that_fail(tmp_path):
+    from hoypix.spice import insert_lines, operating_point
+    divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
+    lines = operating_point(divider, tmp_path, "divider", ["vfirst b 0 1", "vsecond b 0 2"])
+    values = dict(line[len(".nodeset v("):].split(")=") for line in insert_lines(divider, lines, "divider").splitlines()
+                  if line.startswith(".nodeset"))
+    assert float(values["b"]) == pytest.approx(1.5)
+
+
+def test_nodesets_refuse_a_deck_whose_operating_point_fails(tmp_path):
+    from hoypix.spice import SpiceError, operating_point
+    loop = "* sources in a loop\nv1 a 0 2\nv2 a 0 1\nr1 a 0 1k\n.end\n"
+    with pytest.raises(SpiceError):
+        operating_point(loop, tmp_path, "loop", [".nodeset v(a)=1"])
