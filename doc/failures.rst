@@ -347,7 +347,7 @@ comparator's trip, whose hysteresis gives two solutions there, and took minutes.
 come from ramps at 0.35 mV/ns, each read one step delay earlier.
 
 Model: trapezoidal integration on the comparators
---------------------------------------------------
+-------------------------------------------------
 
 A threshold scan of the model with one lower comparator for each level took more than
 7 minutes, at internal steps of a few picoseconds for microseconds at a time, whenever a
@@ -368,6 +368,32 @@ within 0.1 mV of the lower comparator's trip: it is lost with 1 ns or 0.5 ns ste
 counted with the new control, a trtol of 0.03, 5 ns steps or a reltol of 1e-4. That count
 is not decided by ngspice's default accuracy, so window_typical stays listed.
 
+Runt pulses judged at half the supply
+-------------------------------------
+
+The seeded-noise bench at tt listed one lost hit on the extracted core (clean-clone run
+on 781965c). The 12 ke hit at 29 us peaked at the upper threshold, and the upper
+comparator gave a runt that stopped at 0.862 V. The bench read the comparator outputs at
+half the supply, so it saw no upper edge and expected a count, but the logic's input
+buffer passed the runt as a full pulse (1.84 V) and the veto held, which is the right
+outcome for that hit. The bench now reads both comparators at the buffer outputs, as the
+logic does, and prints every runt. At tt the same seed gives 0 lost, 0 doubled and runts
+of 1.41, 0.21 and 0.86 V on the upper comparator (signoff sim noise_hits on 0d81475).
+Hysteresis on the upper comparator was tried first, to turn such runts into whole
+pulses, but with it the noise bench's operating point failed every stepping method, so
+it was not kept.
+
+Operating point probe passed a failed operating point
+-----------------------------------------------------
+
+The drift bench at ff_hot stopped at 85 C with a failed transient. The nodeset probe before
+it had failed too, but ngspice reports that on stderr and the probe read only stdout, so
+the unsettled values of ngspice's pseudo-transient fallback became the next session's
+nodesets. The probe now reads both streams and, when its start values fail, tries again
+from the deck alone. The drift bench then gives a figure at ff_hot, 940 e (signoff sim
+drift on 0bbc451), and in the clean-clone run on 781965c one trim session had passed in
+the same way.
+
 Logic power over its budget
 ---------------------------
 
@@ -385,29 +411,45 @@ The rows below miss their limits, and each stays in ``signoff/pending`` with its
 figure. Figures are from the runs named in the README. The first cut's attempts are kept
 where they still apply.
 
-window, window_leakage and window_supply
-  First cut: six attempts (sensor bias, calibration with sensor charge, replica strength,
-  a capacitor on vfb, a lead network, a 600 kohm load). Revised channel: Cf of 40 fF with
-  an unloaded amplifier, and a bandgap for VBL, which took the ff_hot misses from 10 to 2
-  wrong counts (a 1.8 ke hit 2 us after a 40 ke one is lost). The upper threshold's
-  misses (12.5 ke counted at ss_cold and at 1.62 V) follow the gain at large hits. Since the
-  chain transients moved to Gear (above), ss_cold with 10 nA gives a figure again, 6 wrong
-  counts, and tt with 20 nA gives 0.
+window, window_typical, window_leakage and window_supply
+  These four rows are the same bench, with the leakage swapped after calibration or the
+  supply moved, and miss on the same hits, so the attempts below apply to each. First
+  cut: six attempts (sensor bias, calibration with sensor charge, replica strength, a
+  capacitor on vfb, a lead network, a 600 kohm load). Revised channel: Cf of 40 fF with
+  an unloaded amplifier, and a bandgap for VBL, which took the ff_hot misses from 10 to
+  2 wrong counts (a 1.8 ke hit 2 us after a 40 ke one is lost). The upper threshold's
+  misses (12.5 ke counted at ss_cold and at 1.62 V) follow the gain at large hits. Since
+  the chain transients moved to Gear (above), ss_cold with 10 nA gives a figure again, 6
+  wrong counts, and tt with 20 nA gives 0.
 
 threshold_spread and threshold_spread_lower
-  First cut: three attempts at the size of Mf. Revised channel: Mf and each Mpz unit
-  22 um² with cascodes (current ratio within 0.8 %); a larger comparator input pair
-  (offset 2.5 mV rms); a bandgap for VBL (spread 2.9 mV rms against 16 mV for the flat
-  reference). Over 30 samples on the extracted core the spread after trim is 124.9 e rms
-  at the upper threshold and 160.8 e rms at the lower one (482 and 630 e before trim).
-  The upper one is disturbed by the lower comparator's code (above).
+  Both rows come from the same trim bench, so the attempts below apply to each. First
+  cut: three attempts at the size of Mf. Revised channel: Mf and each Mpz unit 22 um²
+  with cascodes (current ratio within 0.8 %); a larger comparator input pair (offset 2.5
+  mV rms); a bandgap for VBL (spread 2.9 mV rms against 16 mV for the flat reference).
+  Over 30 samples on the extracted core the spread after trim is 124.9 e rms at the
+  upper threshold and 160.8 e rms at the lower one (482 and 630 e before trim). The
+  upper one is disturbed by the lower comparator's code (above).
 
 threshold_drift
-  First cut: three attempts. Revised channel: an unloaded amplifier with 66 dB, PTAT share
-  in the trim current, a faster second comparator stage (its overdrive moves 0.6 mV instead
-  of 6.9 mV over temperature), a bandgap for VBL. The remaining term is the shaper's peak
-  per electron at 12 ke, which falls with temperature while it holds at 1.5 ke, the same
-  large-hit behaviour as csa_stability_hit.
+  First cut: three attempts. Revised channel: an unloaded amplifier with 66 dB, PTAT
+  share in the trim current, a faster second comparator stage (its overdrive in the
+  block bench moves 0.6 mV instead of 6.9 mV over temperature), a bandgap for VBL. The
+  drift bench splits each change into baseline, gain and comparator terms. At tt the
+  upper threshold at code 8 moves +543 e, of which +335 e is the comparator and trim
+  term and +184 e the shaper's peak per electron at 12 ke, which falls with temperature
+  while it holds at 1.5 ke. At ff_hot the figure is 940 e, with +786 e from the
+  comparator and trim term (signoff sim drift on 0bbc451, the first figure there).
+
+gain_leakage
+  The two Cc attempts below, and one at the pole-zero ratio. The change is -2.52 % at
+  6 ke at ss_cold, close to the -2.89 % at 12 ke, so it is not a large-signal effect. If
+  the Mpz current ratio and the Cpz ratio differed, the residual tail would grow with the
+  leakage, but Mpz units 2.7 % narrower moved the figure only to -2.82 % (5 % narrower
+  lost the shaper baseline). These ran on copies of the extracted netlist of the leak_gain
+  bench at ss_cold on d33a939. What remains is the amplifier loop's damping, which the
+  Mf transconductance, and so the leakage, sets below the Mf zero, as for
+  csa_stability_hit.
 
 csa_stability_hit and gain_leakage
   Three attempts: Cc of 100 fF with a 4.3 uA follower (28 and 24 degrees); Cc near 35 fF
@@ -424,7 +466,13 @@ peaking_time, on the extracted core
   peak at tt from 50.8 to 43 ns, and most of that is device-level capacitance (the isolated
   p-wells of Mf and Mpz against their deep n-wells, drain metal over the bodies) that
   routing cannot remove. The same two attempts brought ENC on the extracted core from
-  203, 196 and 209 e to 192, 184 and 198 e, within its row.
+  203, 196 and 209 e to 192, 184 and 198 e, within its row. Two attempts at Rs followed,
+  each with the layout redrawn (signoff sim noise on copies of d33a939). Rs of 1.4 Mohm
+  gave 47.5, 53.7 and 42.5 ns at tt, ss_cold and ff_hot with ENC of 188, 178 and 199 e,
+  and 1.2 Mohm gave 44.9, 50.5 and 40.5 ns with ENC of 188, 174 and 202 e. ss_cold has
+  resistors and capacitors high, so its peak stays about 13 % behind tt, and ENC at
+  ff_hot passes 200 e before the peak at ss_cold reaches 50 ns. Neither was kept, since
+  the row stays missed with both and every threshold figure would move with the gain.
 
 power_analog and power
   Not attempted yet. The amplifier draws about 22 uA and the shaper 8.5 uA against
