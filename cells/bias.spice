@@ -119,7 +119,7 @@ xa4a xa4s1 ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.
 xa4b xa4s2 ax xa4s1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xa4c xa4s3 ax xa4s2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xa4d vg ax xa4s3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
-xcc vg vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF with the mirror gates sets the dominant pole, above 60 degrees at every corner
+xcc vg vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF with the mirror gates sets the dominant pole
 
 * bandgap start-up
 * While bga is below the threshold of xsb, su is high, xse pulls vg down with a limited

@@ -485,9 +485,53 @@ dead_time and model_peaking_time, on the model
   transistors', at 52.1, 58.1 and 46.1 ns.
 
 powerup_count
-  The lower comparator fires 4 to 14 us after the reset release at 15 us, while VBL and
-  the baseline settle (VBL overshoots about 70 mV from 12 to 21 us at tt), so a second
-  count appears. Not attempted yet.
+  On the extracted core the channel counts 0 at tt and ss_cold and 1 at ff_hot, because
+  the shaper baseline has not reached VBL when the hit arrives at 40 us. Four start-up
+  terms add up. The holding node vc starts at vdd through its gate capacitor, and the
+  holder slews it from 1.8 to 0.79 V between 20 and 40 us at tt, while at ss_cold it is
+  still at 1.23 V at 40 us. The shaper's vshin charges at 0.1 uA into 1.7 pF and settles
+  near 25 us at tt, and at ss_cold it follows vr, which still rises at 45 us. VBL rings
+  after the bandgap start-up releases (0.640 V at 16 us and 0.677 V at 22 us at tt against
+  0.651 V), and at ss_cold it dips to 0.557 V at 25 us and is 0.659 V at 40 us, above the
+  lower comparator's falling trip. The amplifier's own start also sends a pulse through
+  the shaper (0.86 V at 17.3 us at tt). It is vetoed now because it crosses vthh, but a
+  baseline that settles sooner can leave it between the thresholds.
+
+  Three attempts were run with the power-up bench (signoff sim powerup on copies of
+  d33a939). Counts and the baseline before the hit:
+
+  ======= ==== ======= ====== ====================================
+  attempt tt   ss_cold ff_hot baseline at tt, ss_cold and ff_hot
+  ======= ==== ======= ====== ====================================
+  none    0    0       1      0.737, 0.769 and 0.649 V
+  1       3    0       1      0.652, 0.667 and 0.649 V
+  2       1    0       1      0.656, 0.361 and 0.652 V
+  3       3    1       1      0.654, 0.628 and 0.649 V
+  ======= ==== ======= ====== ====================================
+
+  1. A start-up clamp in the holder. A copy of Mh at twice its width, loaded by 20 nA,
+     detects vc above the level at which Mh would carry about 10 nA, and a 0.2 uA sink then
+     pulls vc back. A hit only moves vc down, and in the window bench the clamp stayed off.
+     While the shaper starts, the holder winds vc up to the clamp, so the baseline then
+     overshoots VBL by about 40 mV at 24 us. Together with VBL's ringing, the lower
+     comparator fires from 22 to 31 us at tt. At ss_cold the baseline stays 11 mV above VBL.
+  2. The clamp, and the bandgap compensation capacitor xcc raised from 2.5 to 5 pF. At tt
+     VBL no longer rings and comes up to its level from below. At ss_cold the bandgap
+     stalls with bga and bgb balanced near 0.61 V (0.755 V settled), and VBL is 0.33 V at
+     40 us. At tt two_hits (2 counts), enc (191.2 e), peaking time (50.15 ns),
+     loop_stability (69.7 degrees) and startup (11.5 us) held. The window bench rose from
+     2, 0, 2 and 0 to 4, 2, 2 and 2 wrong counts (10 nA, 20 nA, 1.62 V and 1.98 V), and the
+     run does not show whether xcc or the clamp's gate on vc caused it.
+  3. The clamp, 5 pF, and xsb as a standard-threshold device, so that the start-up releases
+     at a higher bga. ss_cold counts 1, with VBL still rising at 40 us. At tt the later
+     release lifts VBL 85 mV above its level at 16 us, and the comparator fires from 23 to
+     33 us.
+
+  Further bandgap variants were run on the bench's deck only: xcc of 3.5 pF, a doubled
+  amplifier tail, xsb as a long lvt device, and bga shorted to bgb in place of the lift.
+  None suited tt and ss_cold at once, and the doubled tail oscillated at ss_cold. A fixed
+  gate threshold cannot release the start-up at the right point at both corners, because
+  bga settles 0.135 V higher at ss_cold than at tt. None of the attempts was kept.
 
 Splitting Mf and the Mpz units
   With Mf and each Mpz unit split into two series segments of 11 x 1 um, the peak per
