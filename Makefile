@@ -95,12 +95,13 @@ clean:
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high,tt_rc_low,tt_rc_high
 CROSSING_BENCHES := csa_loop loops noise startup two_hits
+CROSSING_CORES := 2
 
 crossings: logic
 	mkdir -p build/crossings
 	# A missed row is a result to record here, so only a run that did not finish stops the loop.
 	for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim crossings/hoypix_crossings.toml $$bench --corner $(CROSSING_CORNERS) \
+	  $(SIGNOFF) sim crossings/hoypix_crossings.toml $$bench --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) \
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
 	  grep -q '^Not a sign-off' build/crossings/$$bench.log || { tail -5 build/crossings/$$bench.log; exit 1; }; \
 	  grep -E '^row ' build/crossings/$$bench.log; \

@@ -133,6 +133,10 @@ xcn sn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF holds sn low through the 
 xsn sn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts sn once the mirrors conduct, no current after that
 xsi si vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ one core finger, 0.2 uA into bgb
 xsj bgb su si vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+* The amplifier's load gates (ax) are lifted to vdd by the ramp, and after start-up its tail
+* alone took about 8 us to pull them down, while vg lagged and the legs overshot. xsk holds
+* ax within a threshold of vg during start-up.
+xsk ax ax vg vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in operation, where ax sits 10 to 90 mV above vg
 
 * vbl and vr
 * vr takes the 0.1 uA of xsh on a resistor of its own, because that small copy

@@ -2,20 +2,21 @@ Crossing runs
 =============
 
 The sign-off corners move process, supply, temperature and the passives together. The
-runs below move them apart, to the crossings that the specification's ranges allow, and
-were made once outside CI on the schematics (no extracted layout) with
+runs below move them apart, to the crossings that the specification's ranges allow. They
+are made outside CI on the extracted core, as the rows are, because
+``crossings/hoypix_crossings.toml`` includes ``signoff/hoypix.toml``: the amplifier, the
+shaper and the comparators are extracted from ``build/gds`` and the core wiring is
+``cells/core_wires_drawn.spice``. You run them with
 
 .. code-block:: sh
 
-   make crossings CROSSING_BENCHES="csa_loop loops noise two_hits"
-   make crossings CROSSING_BENCHES="startup"
+   make crossings CROSSING_BENCHES="csa_loop noise startup"
+   make crossings CROSSING_BENCHES="loops two_hits" CROSSING_CORES=1
 
 which runs ``signoff sim crossings/hoypix_crossings.toml BENCH --corner ...`` for each
-bench. The corners are defined in ``crossings/hoypix_crossings.toml``. The first command
-ran on commit ea941f3, before the bandgap reference for VBL and before the channel ran
-on the extracted core, so its figures are from the schematics with the earlier flat
-VBL reference. The start-up runs are from commit a34ee63, with the bandgap, on the
-extracted core.
+bench in turn, on ``CROSSING_CORES`` cores (2 unless set), with its log in
+``build/crossings/``. The figures below are from commit d33a939, whose circuit is that of
+the clean-clone run on 781965c. The two commands took 11.5 and 20 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +58,8 @@ extracted core.
      - high
 
 The amplifier ran in its loop-gain bench, the shaper and the baseline holder in theirs
-and in the noise bench, and the comparators and the logic inside the two-hit bench.
+and in the noise bench (20 nA), the comparators and the logic inside the two-hit bench,
+and the bias cell in the start-up bench.
 
 Results
 -------
@@ -73,83 +75,129 @@ Results
      - peaking_time (ns)
      - two_hits at 10 and 20 nA
    * - ss_cold
-     - 68.99
-     - 66.52
-     - 82.14
-     - 175.2
-     - 46.98
+     - 63.06
+     - 66.29
+     - 73.78
+     - 184.1
+     - 56.95
      - 2, 2
    * - ff_hot_low
-     - 65.36
-     - 65.12
-     - 80.77
-     - 195.7
-     - 36.35
+     - 60.66
+     - 65.38
+     - 66.73
+     - 200.2
+     - 45.35
      - 2, 2
    * - ss_cold_rc_low
-     - 70.22
-     - 63.56
-     - 77.15
-     - 152.1
-     - 33.18
+     - 64.38
+     - 62.89
+     - 63.94
+     - 159.5
+     - 41.35
      - 2, 2
    * - ff_hot_rc_high
-     - 63.45
-     - 66.64
-     - 82.13
-     - 209.3
-     - 48.15
+     - 59.36
+     - 67.68
+     - 76.61
+     - 220.2
+     - 60.15
      - 2, 2
    * - tt_rc_low
-     - 69.59
-     - 68.96
-     - 78.89
-     - 175.7
-     - 34.15
+     - 63.92
+     - 69.25
+     - 64.94
+     - 181.3
+     - 42.55
      - 2, 2
    * - tt_rc_high
-     - 68.64
-     - 69.24
-     - 82.10
-     - 195.9
-     - 47.95
+     - 62.94
+     - 69.47
+     - 74.98
+     - 204.2
+     - 58.15
      - 2, 2
 
-.. list-table:: Start-up after a 10 us supply ramp (commit a34ee63)
+The start-up bench ran before and after the clamp on the bandgap amplifier's load gates
+(``xsk`` in ``cells/bias.spice``), with
+
+.. code-block:: sh
+
+   signoff sim crossings/hoypix_crossings.toml startup \
+     --corner tt_rc_high,tt,ss_cold,ff_hot,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high,tt_rc_low
+
+.. list-table:: Start-up after a 10 us supply ramp
    :header-rows: 1
 
    * - corner
-     - bias cell settled (us)
-     - whole channel settled (us)
+     - bias cell settled, before (us)
+     - bias cell settled, with the clamp (us)
+     - whole channel settled, with the clamp (us)
+   * - tt
+     - 11.5
+     - 11.51
+     - 38.7
    * - ss_cold
      - 15.26
-     - 56.9
+     - 15.34
+     - 56.8
+   * - ff_hot
+     - 10.4
+     - 10.41
+     - 30.2
    * - ff_hot_low
      - 12.21
-     - 31.6
+     - 10.65
+     - 31.7
    * - ss_cold_rc_low
      - 13.71
-     - 48.0
+     - 13.83
+     - 48.3
    * - ff_hot_rc_high
      - 10.98
+     - 10.87
      - 34.3
    * - tt_rc_low
      - 11.57
-     - 35.1
+     - 11.47
+     - 35.3
    * - tt_rc_high
      - 21.25
-     - 41.0
+     - 18.57
+     - 41.1
 
-Every block kept working at every crossing. Four figures miss their rows there:
+Figures before the clamp at tt and ff_hot are from the clean-clone run, and the others
+from the crossing runs above. The settling time is taken against the bias cell's last
+sample, so a trace that touches the 5 % band moves it by a few microseconds. At
+ff_hot_low the current peaks near 5 % at 12 us, which is why that corner reads 12.2 us
+in one run and 10.6 us in another.
 
-* The amplifier's open-loop gain falls to 63.6 dB at ss_cold_rc_low and 65.1 dB at
-  ff_hot_low, below its 66 dB row. Both are at 1.62 V, where the folding node and the
-  load cascode have the least headroom, but no run has yet shown which device leaves
-  saturation. It is listed in ``signoff/pending`` as ``crossing_csa_gain``.
-* ENC reaches 209 e at ff_hot_rc_high, above the 200 e row. High-value capacitors
-  lower the gain per electron (Cf, Cs) while the hot devices are at their noisiest, but
-  the terms have not been split by a run. It is listed as ``crossing_enc``.
-* The bias cell settles 21.2 us after the ramp at tt with resistors and capacitors high,
-  above the start-up row's 20 us. The bandgap loop's dominant pole is a 2.5 pF
-  capacitor, and high resistors are expected to slow that loop, but no run has yet split
-  the cause. It is listed as ``crossing_startup``.
+Missed at the crossings
+-----------------------
+
+Every block kept working at every crossing, and two_hits counted both hits everywhere.
+These figures miss their rows:
+
+* The amplifier's open-loop gain is 62.9 dB at ss_cold_rc_low and 65.4 dB at
+  ff_hot_low, against 66 dB. An operating point of the loop-gain deck shows that at
+  ss_cold_rc_low the load cascode is at the edge of saturation (94 mV across it against a
+  saturation voltage of 71 mV), and its output conductance is five times that at
+  tt_rc_high. The follower's gate-source voltage at -40 C puts the amplifier output at
+  1.29 V, 0.33 V below the supply, and the replica holds the follower output at 0.63 V
+  rather than 0.53 V. At ff_hot_low the load cascode and the folding sink both lose part
+  of their margin. It is listed in ``signoff/pending`` as ``crossing_csa_gain``.
+* The amplifier's phase margin is 59.4 degrees at ff_hot_rc_high, against 60.
+* ENC is 220.2 e at ff_hot_rc_high, 204.2 e at tt_rc_high and 200.2 e at ff_hot_low,
+  against 200 e. High resistors and capacitors lengthen the shaping (peaking at 58 to
+  60 ns), which raises the leakage's parallel noise, but no run has split the terms. It
+  is listed as ``crossing_enc``.
+* The peaking time reaches 58.1 ns at tt_rc_high and 60.1 ns at ff_hot_rc_high, where
+  the row at the sign-off corners is already missed at ss_cold.
+
+The bias cell used to settle 21.2 us after the ramp at tt_rc_high. Its cause was the
+bandgap amplifier's load gates (``ax``), which the ramp lifts to the supply while the
+amplifier's tail is still off. After the start-up released, the tail alone pulled them
+down to their level in about 8 us. Until then vg stayed low, the bandgap legs carried
+too much current, and the cell drew up to 7 % above its final current. The clamp holds ax within a threshold of vg and is off in
+operation, where ax sits 6 to 90 mV above vg. With the bias cell alone on the start-up
+bench's ramp, VBL and the cell's current moved by less than 0.2 mV and 0.01 uA at every
+corner.
