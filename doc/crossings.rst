@@ -118,7 +118,7 @@ Results
      - 2, 2
 
 The start-up bench ran before and after the clamp on the bandgap amplifier's load gates
-(``xsk`` in ``cells/bias.spice``), with
+(``xsk`` in ``cells/bias.spice``, from the commit that adds it), with
 
 .. code-block:: sh
 
@@ -183,13 +183,17 @@ These figures miss their rows:
   saturation voltage of 71 mV), and its output conductance is five times that at
   tt_rc_high. The follower's gate-source voltage at -40 C puts the amplifier output at
   1.29 V, 0.33 V below the supply, and the replica holds the follower output at 0.63 V
-  rather than 0.53 V. At ff_hot_low the load cascode and the folding sink both lose part
-  of their margin. It is listed in ``signoff/pending`` as ``crossing_csa_gain``.
+  rather than 0.53 V. At ff_hot_low the cause is not yet clear. A longer fold-node diode
+  (XMb5), which gives the folding sink more headroom, lowered the gain there to 64.5 dB.
+  It is listed in ``signoff/pending`` as ``crossing_csa_gain``.
 * The amplifier's phase margin is 59.4 degrees at ff_hot_rc_high, against 60.
 * ENC is 220.2 e at ff_hot_rc_high, 204.2 e at tt_rc_high and 200.2 e at ff_hot_low,
-  against 200 e. High resistors and capacitors lengthen the shaping (peaking at 58 to
-  60 ns), which raises the leakage's parallel noise, but no run has split the terms. It
-  is listed as ``crossing_enc``.
+  against 200 e. Noise runs at 5 and 10 nA (``--at ileak=5n,10n``) at ff_hot_rc_high and
+  ff_hot split the terms. The square of ENC grows by
+  1090 e² per nA of leakage at ff_hot_rc_high against 662 e² at ff_hot, while the part
+  that does not scale with the leakage is 163 and 162 e. The growth is in the leakage's
+  parallel noise, which rises with the longer shaping under high resistors and capacitors
+  (peaking at 59 to 60 ns against 44 ns). It is listed as ``crossing_enc``.
 * The peaking time reaches 58.1 ns at tt_rc_high and 60.1 ns at ff_hot_rc_high, where
   the row at the sign-off corners is already missed at ss_cold.
 
