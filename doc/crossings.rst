@@ -189,11 +189,11 @@ These figures miss their rows:
 * The amplifier's phase margin is 59.4 degrees at ff_hot_rc_high, against 60.
 * ENC is 220.2 e at ff_hot_rc_high, 204.2 e at tt_rc_high and 200.2 e at ff_hot_low,
   against 200 e. Noise runs at 5 and 10 nA (``--at ileak=5n,10n``) at ff_hot_rc_high and
-  ff_hot split the terms. The square of ENC grows by
-  1090 e² per nA of leakage at ff_hot_rc_high against 662 e² at ff_hot, while the part
-  that does not scale with the leakage is 163 and 162 e. The growth is in the leakage's
-  parallel noise, which rises with the longer shaping under high resistors and capacitors
-  (peaking at 59 to 60 ns against 44 ns). It is listed as ``crossing_enc``.
+  ff_hot split the terms. The square of ENC grows by 1090 e² per nA of leakage at
+  ff_hot_rc_high against 662 e² at ff_hot, while the part that does not scale with the
+  leakage is 163 and 162 e. The growth is in the leakage's parallel noise, which rises
+  with the longer shaping under high resistors and capacitors (peaking at 59 to 60 ns
+  against 44 ns). It is listed as ``crossing_enc``.
 * The peaking time reaches 58.1 ns at tt_rc_high and 60.1 ns at ff_hot_rc_high, where
   the row at the sign-off corners is already missed at ss_cold.
 
