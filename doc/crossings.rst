@@ -4,9 +4,9 @@ Crossing runs
 The sign-off corners move process, supply, temperature and the passives together. The
 runs below move them apart, to the crossings that the specification's ranges allow. They
 are made outside CI on the extracted core, as the rows are, because
-``crossings/hoypix_crossings.toml`` includes ``signoff/hoypix.toml``: the amplifier, the
-shaper and the comparators are extracted from ``build/gds`` and the core wiring is
-``cells/core_wires_drawn.spice``. You run them with
+``crossings/hoypix_crossings.toml`` includes ``signoff/hoypix.toml``. The amplifier, the
+shaper and the comparators are therefore extracted from ``build/gds``, and the core wiring
+is ``cells/core_wires_drawn.spice``. You run them with
 
 .. code-block:: sh
 
