@@ -146,11 +146,17 @@ def phase_margin(frequency, magnitude_db, phase_deg):
     return worst
 
 
-def settle_time(times, values, tolerance=0.05):
-    """Time after which the values stay within tolerance of their last value."""
+def settle_time(times, values, tolerance=0.05, tail=0.1):
+    """Time after which the values stay within tolerance of their final value.
+
+    The final value is the mean over the last tail of the run, because the last
+    sample alone carries the solver's ripple.
+    """
     if len(times) != len(values) or len(times) < 2:
         raise ValueError("settling needs matching time and value lists")
-    final = values[-1]
+    start = times[-1] - tail * (times[-1] - times[0])
+    last = [value for time, value in zip(times, values) if time >= start]
+    final = sum(last) / len(last)
     if final == 0:
         raise ValueError("final value is zero")
     band = abs(final) * tolerance

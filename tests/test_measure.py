@@ -82,6 +82,15 @@ def test_settle_time_of_a_known_step():
     assert measure.settle_time(times, values) == pytest.approx(12e-6, abs=1.01e-6)
 
 
+def test_settle_time_ignores_ripple_on_the_last_samples():
+    times = [k * 0.1e-6 for k in range(600)]
+    values = [1 - math.exp(-t / 4e-6) + (0.004 if k % 2 else -0.004) * (t > 50e-6) for k, t in enumerate(times)]
+    odd = measure.settle_time(times, values)
+    even = measure.settle_time(times[:-1], values[:-1])
+    assert odd == pytest.approx(12e-6, abs=0.2e-6)
+    assert even == pytest.approx(odd, abs=0.05e-6)
+
+
 def test_settle_time_refuses_bad_traces():
     with pytest.raises(ValueError):
         measure.settle_time([0, 1], [1, 0])
