@@ -166,10 +166,13 @@ The start-up bench ran before and after the clamp on the bandgap amplifier's loa
      - 41.1
 
 Figures before the clamp at tt and ff_hot are from the clean-clone run, and the others
-from the crossing runs above. The settling time is taken against the bias cell's last
-sample, so a trace that touches the 5 % band moves it by a few microseconds. At
-ff_hot_low the current peaks near 5 % at 12 us, which is why that corner reads 12.2 us
-in one run and 10.6 us in another.
+from the crossing runs above. Those runs took the settling time against the bias cell's
+last sample, and a trace that touches the 5 % band moved it by a few microseconds (at
+ff_hot_low the current peaks near 5 % at 12 us, and that corner read 12.2 us in one run
+and 10.6 us in another). The final value is now the mean over the run's last tenth. With
+it the start-up bench gives 17.76, 10.65, 13.83, 10.87 and 11.47 us at tt_rc_high,
+ff_hot_low, ss_cold_rc_low, ff_hot_rc_high and tt_rc_low, and 11.51, 15.36 and 10.41 us at
+tt, ss_cold and ff_hot (signoff sim startup on the commit that makes that change).
 
 Missed at the crossings
 -----------------------

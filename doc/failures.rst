@@ -532,10 +532,51 @@ powerup_count
   None suited tt and ss_cold at once, and the doubled tail oscillated at ss_cold. A fixed
   gate threshold cannot release the start-up at the right point at both corners, because
   bga settles 0.135 V higher at ss_cold than at tt. None of the attempts was kept.
+  Since then the clamp on the bandgap amplifier's load gates (crossing_startup, below)
+  lets VBL settle sooner, and tt counts its hit (1, 0 and 1 at tt, ss_cold and ff_hot,
+  signoff sim powerup at tt and ss_cold with the clamp merged).
 
 Splitting Mf and the Mpz units
   With Mf and each Mpz unit split into two series segments of 11 x 1 um, the peak per
   electron at 12 ke and 20 nA moved from 22.506 to 22.909 uV/e (+1.8 %) at tt and by
-  +1.0 % at ss_cold, against the 1 % that shows the quasi-static model is enough. The run
-  used a temporary copy of the cells and the hit deck of the amplifier's design notes. It
-  stays listed as ``mf_split``.
+  +1.0 % at ss_cold on the channel of the first extracted layout, against the 1 % that
+  shows the quasi-static model is enough. Rerun on the present extracted channel (a
+  temporary copy of the cells, the same hit deck, d33a939), the split moves it by +0.58 %
+  at 20 nA and +1.30 % at 10 nA at tt with the default integration, and by -0.57 % and
+  +0.06 % at ss_cold. With the window bench's Gear control the figures are +0.24 % and
+  +0.49 % at tt. One attempt, Mf and the Mpz units at l=1.5 with the same area edited
+  into the netlist only, gave +0.32 % and +0.82 % at tt, but it is not drawn, and the
+  replica was not resized with it. It stays listed as ``mf_split``.
+
+crossing_csa_gain
+  At ss_cold_rc_low the loop-gain deck's operating point puts the amplifier's load cascode
+  23 mV from triode, with five times its output conductance at tt, because the follower's
+  gate-source voltage at -40 C sets the amplifier output at 1.29 V while the replica holds
+  the follower output at 0.63 V. Three attempts, none kept (make crossings on copies of
+  d33a939). The replica's source diode xmx at w=3 gave 65.6 dB there but 64.7 dB at
+  ff_hot_low, and ff_hot fell to 66.0 dB and 60.0 degrees. A 3.29 Mohm resistor in place
+  of xmx gave 67.8, 68.1 and 68.6 dB at ss_cold_rc_low, ss_cold and ff_hot and 60.5
+  degrees at ff_hot_rc_high, but 64.3 dB at ff_hot_low, and noise, drift and the window
+  rows were not rerun with it. The fold-node diode XMb5 at l=8 (layout redrawn, LVS
+  matched) gave 64.5 dB at ff_hot_low and 64.7 dB at ff_hot, so the folding sink is not the
+  cause there.
+
+crossing_enc
+  Noise runs at 5 and 10 nA split the terms. Against ff_hot, ENC squared grows by 1090
+  instead of 662 e² per nA of leakage at ff_hot_rc_high, while the part that does not scale
+  with leakage stays at 163 e (162 e at ff_hot), so the growth is the leakage's parallel
+  noise under the longer shaping there. One attempt, Rs cut from 1.6 to 1.2 Mohm in the
+  drawn shaper, gave 214.4 e at ff_hot_rc_high and 197.0 e at tt_rc_high, but ff_hot rose
+  to 202.1 e and ff_hot_low to 204.5 e, so it was not kept.
+
+crossing_startup
+  The bias cell settled 21.2 us after the ramp at tt_rc_high. The ramp lifts the bandgap
+  amplifier's load gates (ax) to the supply while its tail is off, and after the start-up
+  released, the tail alone took about 8 us to pull them down, so vg stayed low and the
+  cell drew up to 7 % above its final current. Presetting ax while su is high overshot vg
+  (30.6 us at tt_rc_high with a 0.15 uA sink, and a switch from ax to vg gave 11.8 us there
+  but 20.7 us at tt and 32.7 us at ss_cold). A faster bandgap loop (tail xa0 at 0.225 uA)
+  gave 18.29, 11.56, 15.38 and 10.57 us at tt_rc_high, tt, ss_cold and ff_hot, but it adds
+  current, moves VBL by 2.3 to 2.9 mV, and no bench measures that loop's margin. The
+  third attempt was kept: xsk, a diode from ax to vg, clamps ax during start-up and is off
+  in operation.
