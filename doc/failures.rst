@@ -421,6 +421,16 @@ window, window_typical, window_leakage and window_supply
   misses (12.5 ke counted at ss_cold and at 1.62 V) follow the gain at large hits. Since
   the chain transients moved to Gear (above), ss_cold with 10 nA gives a figure again, 6
   wrong counts, and tt with 20 nA gives 0.
+  A ninth attempt put 1.7 pF on VBL, which the holder's input pair kicks by up to 48 mV
+  during large hits, and the window bench at tt gave the same 2, 0, 2 and 0 wrong counts
+  (signoff sim window on a copy of b5bf3a5). A probe of that run shows the lost hit.
+  During the 40 ke pulse the holder runs at its saturated 20 nA and winds its holding
+  node down by 6 mV, so 2 us later the baseline is still 3.6 mV (about 200 e) below its
+  level before the hits, against the plan's 50 e. The 1.8 ke pulse has the same height
+  as the earlier ones (30.8 mV) but peaks 3.6 mV lower, and the lower comparator does
+  not fire. The holder's slew that makes this also sets the power-up time
+  (powerup_count), so a smaller saturated current or a larger holding capacitor trades
+  one row against the other.
 
 threshold_spread and threshold_spread_lower
   Both rows come from the same trim bench, so the attempts below apply to each. First
