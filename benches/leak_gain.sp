@@ -28,8 +28,9 @@ chi20 hi20 0 2f
 * Start both comparators low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(lo10)=0 v(hi10)=0 v(lo20)=0 v(hi20)=0
-* Gear with a tenfold trtol and steps up to 20 ns, as in the window bench: it took
-* the run from 6 to about 1 CPU-minute and moved the gain by 0.2 %.
+* Gear with trtol=0.1 and steps up to 20 ns, as in the window bench. Against steps
+* of at most 0.5 ns it reads the gain 0.6 % high at ss_cold (17.53 against 17.43 uV/e)
+* in less than half the time. The trapezoidal rule with 20 ns steps reads it 7 % high.
 .option trtol=0.1 method=gear
 .control
 save v(xafe10.shp) v(xafe20.shp)
