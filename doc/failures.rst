@@ -550,13 +550,12 @@ Splitting Mf and the Mpz units
   With Mf and each Mpz unit split into two series segments of 11 x 1 um, the peak per
   electron at 12 ke and 20 nA moved from 22.506 to 22.909 uV/e (+1.8 %) at tt and by
   +1.0 % at ss_cold on the channel of the first extracted layout, against the 1 % that
-  shows the quasi-static model is enough. Rerun on the present extracted channel (a
-  temporary copy of the cells, the same hit deck, d33a939), the split moves it by +0.58 %
-  at 20 nA and +1.30 % at 10 nA at tt with the default integration, and by -0.57 % and
-  +0.06 % at ss_cold. With the window bench's Gear control the figures are +0.24 % and
-  +0.49 % at tt. One attempt, Mf and the Mpz units at l=1.5 with the same area edited
-  into the netlist only, gave +0.32 % and +0.82 % at tt, but it is not drawn, and the
-  replica was not resized with it. It stays listed as ``mf_split``.
+  shows the quasi-static model is enough. On the present extracted channel (a temporary
+  copy of the cells with the split, in the leak_gain bench's deck on d33a939, steps of
+  at most 0.5 ns) the split moves it by +0.23 % at 20 nA and +0.49 % at 10 nA at tt, and
+  by -0.30 % and +0.30 % at ss_cold, so the check is met. The same decks with the
+  trapezoidal rule and 20 ns steps had printed +1.30 % at 10 nA at tt, which is the
+  integration's error (see the leak_gain bench).
 
 crossing_csa_gain
   At ss_cold_rc_low the loop-gain deck's operating point puts the amplifier's load cascode
