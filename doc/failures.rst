@@ -546,17 +546,6 @@ powerup_count
   lets VBL settle sooner, and tt counts its hit (1, 0 and 1 at tt, ss_cold and ff_hot,
   signoff sim powerup at tt and ss_cold with the clamp merged).
 
-Splitting Mf and the Mpz units
-  With Mf and each Mpz unit split into two series segments of 11 x 1 um, the peak per
-  electron at 12 ke and 20 nA moved from 22.506 to 22.909 uV/e (+1.8 %) at tt and by
-  +1.0 % at ss_cold on the channel of the first extracted layout, against the 1 % that
-  shows the quasi-static model is enough. On the present extracted channel (a temporary
-  copy of the cells with the split, in the leak_gain bench's deck on d33a939, steps of
-  at most 0.5 ns) the split moves it by +0.23 % at 20 nA and +0.49 % at 10 nA at tt, and
-  by -0.30 % and +0.30 % at ss_cold, so the check is met. The same decks with the
-  trapezoidal rule and 20 ns steps had printed +1.30 % at 10 nA at tt, which is the
-  integration's error (see the leak_gain bench).
-
 crossing_csa_gain
   At ss_cold_rc_low the loop-gain deck's operating point puts the amplifier's load cascode
   23 mV from triode, with five times its output conductance at tt, because the follower's
@@ -576,7 +565,25 @@ crossing_enc
   with leakage stays at 163 e (162 e at ff_hot), so the growth is the leakage's parallel
   noise under the longer shaping there. One attempt, Rs cut from 1.6 to 1.2 Mohm in the
   drawn shaper, gave 214.4 e at ff_hot_rc_high and 197.0 e at tt_rc_high, but ff_hot rose
-  to 202.1 e and ff_hot_low to 204.5 e, so it was not kept.
+  to 202.1 e and ff_hot_low to 204.5 e, so it was not kept. A second attempt, Rs of
+  1.4 Mohm (the peaking_time attempt), gave 215.5, 199.0 and 200.9 e at ff_hot_rc_high,
+  tt_rc_high and ff_hot_low (signoff sim noise on the crossings configuration). The
+  passives move the shaping time by about 20 %, so the leakage's parallel noise at one end
+  and the series noise at the other both pass 200 e with the present input device.
+
+Checks met after attempts
+-------------------------
+
+Splitting Mf and the Mpz units
+  With Mf and each Mpz unit split into two series segments of 11 x 1 um, the peak per
+  electron at 12 ke and 20 nA moved from 22.506 to 22.909 uV/e (+1.8 %) at tt and by
+  +1.0 % at ss_cold on the channel of the first extracted layout, against the 1 % that
+  shows the quasi-static model is enough. On the present extracted channel (a temporary
+  copy of the cells with the split, in the leak_gain bench's deck on d33a939, steps of
+  at most 0.5 ns) the split moves it by +0.23 % at 20 nA and +0.49 % at 10 nA at tt, and
+  by -0.30 % and +0.30 % at ss_cold, so the check is met. The same decks with the
+  trapezoidal rule and 20 ns steps had printed +1.30 % at 10 nA at tt, which is the
+  integration's error (see the leak_gain bench).
 
 crossing_startup
   The bias cell settled 21.2 us after the ramp at tt_rc_high. The ramp lifts the bandgap
