@@ -559,6 +559,18 @@ crossing_csa_gain
   matched) gave 64.5 dB at ff_hot_low and 64.7 dB at ff_hot, so the folding sink is not the
   cause there.
 
+crossing_csa_stability
+  The amplifier's phase margin is 59.4 degrees at ff_hot_rc_high, where the high
+  capacitors load the follower's output node and 85 C lowers the follower's gm. Three
+  attempts reached 60 degrees there, and each costs another row, so none was kept
+  (signoff sim csa_loop on the crossings configuration, copies of 0bbc451 with the layout
+  redrawn). The follower at 7 uA instead of 6 uA gave 60.5 degrees (61.3 at ff_hot), for
+  1.8 uW more against the missed power rows. Cc of 130 fF instead of 118 fF gave 61.4
+  degrees (62.4 at ff_hot), but csa_stability_hit fell from 23.3 to 20.8 degrees at ss_cold,
+  the peaking time rose to 51.3, 58.1 and 45.5 ns at tt, ss_cold and ff_hot, and ENC to
+  199.2 e at ff_hot. The resistor in place of xmx (crossing_csa_gain) gave 60.5 degrees,
+  with 64.3 dB at ff_hot_low.
+
 crossing_enc
   Noise runs at 5 and 10 nA split the terms. Against ff_hot, ENC squared grows by 1090
   instead of 662 e² per nA of leakage at ff_hot_rc_high, while the part that does not scale
