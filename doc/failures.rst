@@ -563,7 +563,7 @@ crossing_csa_stability
   The amplifier's phase margin is 59.4 degrees at ff_hot_rc_high, where the high
   capacitors load the follower's output node and 85 C lowers the follower's gm. Three
   attempts reached 60 degrees there, and each costs another row, so none was kept
-  (signoff sim csa_loop on the crossings configuration, copies of 0bbc451 with the layout
+  (signoff sim csa_loop on the crossings configuration, copies of 2d5ce2d with the layout
   redrawn). The follower at 7 uA instead of 6 uA gave 60.5 degrees (61.3 at ff_hot), for
   1.8 uW more against the missed power rows. Cc of 130 fF instead of 118 fF gave 61.4
   degrees (62.4 at ff_hot), but csa_stability_hit fell from 23.3 to 20.8 degrees at ss_cold,
