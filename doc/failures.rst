@@ -581,7 +581,12 @@ crossing_enc
   1.4 Mohm (the peaking_time attempt), gave 215.5, 199.0 and 200.9 e at ff_hot_rc_high,
   tt_rc_high and ff_hot_low (signoff sim noise on the crossings configuration). The
   passives move the shaping time by about 20 %, so the leakage's parallel noise at one end
-  and the series noise at the other both pass 200 e with the present input device.
+  and the series noise at the other both pass 200 e with the present input device. A third
+  attempt raised every amplifier current by a fifth through the bias cell's output mirror
+  (xo1 at m=6): 215.1 e at ff_hot_rc_high, 201.4 e at tt_rc_high and 192.2 e at ff_hot
+  (signoff sim noise on a copy of 6c386d7), for about 8 uW more. At ff_hot_rc_high the
+  parallel term alone is about 148 e (1090 e² per nA at 20 nA), so 200 e needs the series
+  term to fall from 163 to about 135 e, near half as much input current again.
 
 Checks met after attempts
 -------------------------
