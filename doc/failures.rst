@@ -584,7 +584,7 @@ crossing_enc
   and the series noise at the other both pass 200 e with the present input device. A third
   attempt raised every amplifier current by a fifth through the bias cell's output mirror
   (xo1 at m=6): 215.1 e at ff_hot_rc_high, 201.4 e at tt_rc_high and 192.2 e at ff_hot
-  (signoff sim noise on a copy of 6c386d7), for about 8 uW more. At ff_hot_rc_high the
+  (signoff sim noise on a copy of 811f204), for about 8 uW more. At ff_hot_rc_high the
   parallel term alone is about 148 e (1090 e² per nA at 20 nA), so 200 e needs the series
   term to fall from 163 to about 135 e, near half as much input current again.
 
