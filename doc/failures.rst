@@ -571,6 +571,13 @@ crossing_csa_stability
   199.2 e at ff_hot. The resistor in place of xmx (crossing_csa_gain) gave 60.5 degrees,
   with 64.3 dB at ff_hot_low.
 
+crossing_peaking_time
+  The peak comes 58.1 ns after the hit at tt_rc_high and 60.1 ns at ff_hot_rc_high, where
+  the high resistors and capacitors lengthen every time constant of the amplifier and the
+  shaper by about a fifth. The attempts of peaking_time apply. Of the runs at these two
+  crossings, Rs of 1.4 Mohm gave 54.9 and 57.1 ns and a fifth more amplifier current gave
+  55.9 and 58.1 ns (crossing_enc, below).
+
 crossing_enc
   Noise runs at 5 and 10 nA split the terms. Against ff_hot, ENC squared grows by 1090
   instead of 662 e² per nA of leakage at ff_hot_rc_high, while the part that does not scale
