@@ -2,7 +2,7 @@
 .include ../cells/comparator.spice
 
 vdd vdd 0 {vdd}
-iib vdd ib 1u
+iib vdd ib 0.4u
 iitr vdd itr 200n
 vthr inn 0 0.71
 vt0 t0 0 0

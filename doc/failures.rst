@@ -394,6 +394,27 @@ from the deck alone. The drift bench then gives a figure at ff_hot, 940 e (signo
 drift on 0bbc451), and in the clean-clone run on 781965c one trim session had passed in
 the same way.
 
+Operating point with the bandgap off
+------------------------------------
+
+With the smaller bias references of the second power attempt, the channel's operating
+point at ss_cold failed gmin and source stepping, and ngspice fell back to a transient
+operating point that stopped before the bandgap loop had settled. The noise bench then
+started from VBL at 0.29 V and held the shaper output near 0.24 V (ENC 2807 e). A 60 us
+transient from the same point reaches a VBL of 0.652 V by 30 us, so it is not a second
+stable state. The unchanged channel's decks converge by gmin stepping at every corner in
+the clean-clone run, but the margin is small, and a nodeset of vg and VBL in the channel
+decks would remove the chance.
+
+Production trim sample moved by the device count
+------------------------------------------------
+
+The production trim row checks one fixed-seed mismatch sample, and ngspice draws the
+sample device by device in netlist order. Longer bias resistors in more segments and one
+comparator reference finger fewer gave residuals of -76.5 and -110.3 e instead of -42.6
+and 16.7 e, and with the segment counts and the comparator unchanged they were -27.2 and
+-24.6 e. The row reads a different pixel whenever a drawn leaf gains or loses a device.
+
 Logic power over its budget
 ---------------------------
 
@@ -485,9 +506,29 @@ peaking_time, on the extracted core
   the row stays missed with both and every threshold figure would move with the gain.
 
 power_analog and power
-  Not attempted yet. The amplifier draws about 22 uA and the shaper 8.5 uA against
-  budgets of 17 and 6 uA, raised for noise and loop margin. With the logic's gate netlist
-  on vddd the channel draws 92.9 uW (above, "Logic power over its budget").
+  Three attempts on the extracted core, each judged first on the power bench at tt
+  (signoff sim on copies of d33a939, with the layout redrawn where a drawn leaf
+  changed). At idle the channel drew 44.3 uA on vdd. The amplifier took 22.4 uA (input
+  device 11.8, follower 6.2, cascode branch 2.5, its own bias branches 1.5), the shaper
+  9.4 uA (tail 8.9), each comparator 2.2 to 2.3 uA, the holder 0.13 uA and the bias cell
+  7.8 uA, of which 3 uA were the references copied into the blocks and 2.2 uA the
+  constant-gm core. First, the core ran at 0.4 uA a side with every output copy
+  unchanged (77.2 and 90.4 uW for power_analog and power), but the bias cell then
+  settled 26.7 us after the ramp at ss_cold, because the bandgap start-up pulled vg
+  below its final value and the bandgap loop took 15 us to recover. Second, the
+  references into the amplifier and the shaper went from 1 to 0.4 uA and those into the
+  comparators from 0.4 to 0.2 uA, with the blocks' reference devices scaled (w=1, l=20)
+  so that every block current stays within 1.4 % at every corner: 76.7 and 90.0 uW, but
+  the noise bench at ss_cold then started from an operating point with the bandgap off
+  (below). Third, on top of it, the amplifier's own bias branches were halved: 75.4 and
+  88.6 uW. Without the comparator part it gave 75.5 and 88.7 uW with every met row met
+  at every corner (ENC 191.5, 183.9 and 198.9 e), but the peaking time came 0.45 to 0.65
+  ns later, threshold_drift rose from 543 and 464 e to 573 and 481 e at tt and ss_cold,
+  csa_stability_hit fell by 1.0 to 1.6 degrees and window_typical went from 2 to 4 wrong
+  counts at 10 nA. It was not kept, because both power rows stay missed and the binding
+  window and drift rows lose ground. The rest of the supply sets ENC and the loop
+  margins in the amplifier and the shaper. power_analog needs another 5.8 uA and power
+  another 4.8 uA on vdd beyond the third attempt.
 
 dead_time and model_peaking_time, on the model
   Printed only. The model's dead time is 151.4 ns at ss_cold (117.8 at tt, 98.4 at
