@@ -57,7 +57,7 @@ Operation
 ---------
 
 Apply vdd and vddd together and hold rst_n low for at least 20 us. The bias cell settles
-within 15.3 us of the supply ramp at every corner, but the shaper baseline takes longer,
+within 15.4 us of the supply ramp at every corner, but the shaper baseline takes longer,
 because the holder's capacitor starts at vdd and the holder's 20 nA tail slews it down.
 At typical the baseline reaches VBL about 40 us after a 10 us ramp, and at the slow, cold
 corner it is still 0.12 V above VBL at 40 us. Wait at least 50 us at typical, and longer
