@@ -51,6 +51,14 @@ UNTRIMMED_E = {"lo": 630.0, "hi": 480.0}
 MODEL_WINDOW = "tran 0.2n 220n 0 0.2n"
 
 
+class BeyondScan(ScanError):
+    """A threshold that a scan did not reach within its allowed moves."""
+
+    def __init__(self, side, message):
+        super().__init__(message)
+        self.side = side
+
+
 def scan_points(centre, span=SPAN_E, step=STEP_E, floor=FLOOR_E):
     """Nominal charges of a scan around a centre, kept above a floor."""
     low = max(floor, centre - span)
@@ -190,8 +198,8 @@ def scan(pixel, codes, centres, seed, label):
             if direction:
                 shifts[side] += 1
                 if shifts[side] > SHIFTS:
-                    raise ScanError(f"the {NAMES[side]} threshold at code {codes[side]} lies beyond "
-                                    f"{SHIFTS} scan widths of {centres[side]:.0f} e")
+                    raise BeyondScan(side, f"the {NAMES[side]} threshold at code {codes[side]} lies beyond "
+                                     f"{SHIFTS} scan widths of {centres[side]:.0f} e")
                 centre = grids[side][len(grids[side]) // 2] + direction * (grids[side][-1] - grids[side][0])
                 grids[side] = scan_points(centre)
                 injected[side] = jitter(grids[side], PULSES, [seed, SIDES.index(side), shifts[side]])
@@ -245,9 +253,23 @@ def trim(pixel, targets, steps, centres):
     for number, code in enumerate(SCAN_CODES, start=1):
         if midpoints["lo"]:
             centres = {side: predict(midpoints[side], code, steps[side]) for side in SIDES}
-        found = scan(pixel, {"lo": code, "hi": code}, centres, [JITTER_SEED, number], f"code {code}")
+        # Leave out an end code that takes one threshold out of reach, and hold that side at
+        # the first code. At code 0 a lower threshold near the baseline keeps the comparator
+        # high through its hysteresis, and the other codes still give that side's step.
+        codes = {side: code for side in SIDES}
+        while True:
+            try:
+                found = scan(pixel, codes, centres, [JITTER_SEED, number], f"code {code}")
+                break
+            except BeyondScan as error:
+                if number == 1 or codes[error.side] != code:
+                    raise
+                print(f"code {code}: {error.side} left out, {error}")
+                codes[error.side] = SCAN_CODES[0]
+                centres[error.side] = midpoints[error.side][SCAN_CODES[0]]
         for side in SIDES:
-            midpoints[side][code] = found[side].midpoint
+            if codes[side] == code:
+                midpoints[side][code] = found[side].midpoint
 
     # pick and check both codes
     choices = {side: pick_code(list(midpoints[side]), list(midpoints[side].values()), targets[side]) for side in SIDES}

@@ -266,3 +266,27 @@ def test_predict_extrapolates_from_the_nearest_codes():
     # 150 e a code between codes 0 and 8, so code 15 lies 1050 e above code 8
     assert predict({8: 2400.0, 0: 1200.0}, 15, 75.0) == pytest.approx(3450.0)
     assert predict({15: 3450.0, 0: 1200.0, 8: 2400.0}, 9, 75.0) == pytest.approx(2550.0)
+
+
+def test_trim_leaves_out_an_end_code_whose_threshold_is_out_of_reach():
+    # At code 0 the lower comparator stays high through its hysteresis and fires on every pulse.
+    class Stuck(FakePixel):
+        def fire(self, side, charge):
+            if side == "lo" and self.codes["lo"] == 0:
+                self.transients += 1
+                return True
+            return super().fire(side, charge)
+
+    pixel = Stuck({"lo": 2130.0, "hi": 16260.0}, step=150.0)
+    codes, checked, _, midpoints = trim(pixel, {"lo": 2530.0, "hi": 16150.0}, {"lo": 150.0, "hi": 150.0},
+                                        {"lo": 2130.0, "hi": 16260.0})
+    assert sorted(midpoints["lo"]) == [8, 15]
+    assert sorted(midpoints["hi"]) == [0, 8, 15]
+    assert codes == {"lo": 11, "hi": 7}
+    assert checked["lo"].midpoint == pytest.approx(2580.0, abs=40.0)
+
+
+def test_trim_still_refuses_a_first_code_out_of_reach():
+    with pytest.raises(ScanError, match="beyond"):
+        trim(FakePixel({"lo": 2400.0, "hi": 40000.0}), {"lo": 2530.0, "hi": 16150.0}, {"lo": 90.0, "hi": 90.0},
+             {"lo": 2400.0, "hi": 16000.0})
