@@ -415,6 +415,20 @@ comparator reference finger fewer gave residuals of -76.5 and -110.3 e instead o
 and 16.7 e, and with the segment counts and the comparator unchanged they were -27.2 and
 -24.6 e. The row reads a different pixel whenever a drawn leaf gains or loses a device.
 
+Production trim stopped at code 0
+---------------------------------
+
+The clean-clone run on f7d1043 ended in SIGNOFF FAIL because the production trim bench
+stopped. With the bandgap start-up clamp the netlist has one device more, so the fixed-seed
+sample is another pixel, whose lower threshold at code 8 lies 400 e below its target. At
+code 0 its trip sits about 930 e (19 mV) above the baseline by the code step, less than
+the lower comparator's hysteresis in the model fit (28 mV at tt), so the comparator stays
+high and fires on every pulse. The scan ran into its 200 e floor and the procedure
+stopped. It now leaves out an end code that takes one threshold out of reach, holds that
+side at code 8 for the scan, and picks the code from the codes it has. The same sample
+then trims to +48.9 and -38.5 e (signoff sim production_trim on f6ca254). A tester will see
+such a pixel count every pulse at code 0.
+
 Logic power over its budget
 ---------------------------
 
