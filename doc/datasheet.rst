@@ -102,7 +102,7 @@ Figures
 -------
 
 The figures below come from one run of ``bash .ci/run`` on a fresh clone of commit
-24fddbd (``signoff run`` on every configuration), extracted layout unless the table says
+4ae482e (``signoff run`` on every configuration), extracted layout unless the table says
 model, logic or schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff,
 1.98 V, 85 C), with 20 nA of leakage unless a row says otherwise. Rows that miss their
 limit are marked, and the README lists the attempts on each.
@@ -113,20 +113,20 @@ figure                                 limit        tt         ss_cold    ff_hot
 ENC (estimate from .noise), e rms      200          192        184        198        yes
 peaking time, 2 ke, ns                 50           50.1       56.9       44.5       no
 gain at the shaper, 12 ke, uV/e        15 min       19.5       17.5       21.0       yes
-gain change, 10 against 20 nA, %       -1 to 1      -1.48      -2.89      -0.46      no
+gain change, 10 against 20 nA, %       -1 to 1      -1.14      -2.89      -0.46      no
 two 6 ke hits 250 ns apart, counts     2            2, 2       2, 2       2, 2       yes
 wrong counts, window bench, 10, 20 nA  0            2, 0       6, 4       2, 0       no
-threshold spread after trim, e rms     50           125 upper, 161 lower             no
-threshold spread before trim, e rms    printed      482 upper, 630 lower
-threshold drift, -40 to 85 C, e        150          543        464        none       no
+threshold spread after trim, e rms     50           103 upper, 108 lower             no
+threshold spread before trim, e rms    printed      464 upper, 582 lower
+threshold drift, -40 to 85 C, e        150          543        464        940        no
 supply power, analog and logic, uW     80           92.9                             no
 analog power, uW                       65           79.7                             no
 amplifier loop phase margin, deg       60 min       63.4       63.1       60.3       yes
 shaper and holder loops, worst, deg    60 min       69.6       73.8       66.8       yes
-bias start-up, us                      20           11.5       15.3       10.4       yes
+bias start-up, us                      20           11.5       15.4       10.4       yes
 model against transistors, peak, %     5            2.3        4.2        3.6        yes
-dead time (model), ns                  150 stretch  117.8      151.4      98.4       no
-energy resolution, 20 keV (model), keV 1.5 stretch  1.11       1.41       1.38       yes
+dead time (model), ns                  150 stretch  116.5      151.3      98.1       no
+energy resolution, 20 keV (model), keV 1.5 stretch  1.11       1.40       1.41       yes
 logic bench failures (logic)           0            0                                yes
 unknown outputs after reset (logic)    0            0                                yes
 route violations (logic)               0            0                                yes
@@ -136,9 +136,9 @@ worst slack, slow and fast (logic), ns 0 min        0.11                        
 The window bench calibrates the thresholds at 1.8 V and 27 C and then classifies 1.0 to
 40 ke with each gate open and closed, a 1.8 ke hit 2 us after a 40 ke one and a 6 ke hit
 250 ns after a 15 ke one. At tt with 10 nA the 1.8 ke hit after 40 ke is lost in both
-counters, which gives the 2 wrong counts, because its peak lies within 0.1 mV of the lower comparator's trip while the
-baseline recovers. The drift search fails a transient at ff_hot and 85 C, so that corner
-has no drift figure.
+counters, which gives the 2 wrong counts. During the 40 ke pulse the baseline holder
+slews at its saturated current, and 2 us later the baseline is still 3.6 mV (about 200 e)
+low, so the 1.8 ke pulse does not reach the lower comparator's trip.
 
 Plots
 -----

@@ -472,9 +472,12 @@ threshold_spread and threshold_spread_lower
   cut: three attempts at the size of Mf. Revised channel: Mf and each Mpz unit 22 um²
   with cascodes (current ratio within 0.8 %); a larger comparator input pair (offset 2.5
   mV rms); a bandgap for VBL (spread 2.9 mV rms against 16 mV for the flat reference).
-  Over 30 samples on the extracted core the spread after trim is 124.9 e rms at the
-  upper threshold and 160.8 e rms at the lower one (482 and 630 e before trim). The
-  upper one is disturbed by the lower comparator's code (above).
+  Over 30 samples on the extracted core the spread after trim is 103.3 e rms at the
+  upper threshold and 108.2 e rms at the lower one (464 and 582 e before trim) in the
+  clean-clone run on f7d1043, against 124.9 and 160.8 e (482 and 630 e) before the
+  bandgap clamp added a device and so moved every mismatch draw. The measured trim step
+  is 150 to 170 e, so half a step alone passes 50 e, and the upper threshold is disturbed
+  by the lower comparator's code (above).
 
 threshold_drift
   First cut: three attempts. Revised channel: an unloaded amplifier with 66 dB, PTAT

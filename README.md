@@ -84,29 +84,26 @@ datasheet in `doc/datasheet.rst` describes the channel for its users.
 ## Results
 
 The extracted figures come from one run of `bash .ci/run` on a fresh clone of commit
-24fddbd with an empty HOME (`make test`: the unit tests and `signoff run` on every
-configuration, one after the other; 42.9 minutes of wall time on 8 cores and 183.5
-CPU-minutes). The configurations now run side by side. The schematic figures come from
-`signoff sim signoff/hoypix.toml BENCH ... --schematic` on commit a34ee63, run once outside
-CI before the model, the logic's gate netlist and the chain transients' step control
-(Gear, a tenfold trtol and steps up to 20 ns), so the schematic window and power figures
-are from the earlier benches. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
-resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors
-low). Where a row runs at two leakages or supplies, both figures are given, 10 nA (or
-1.62 V) first. "none" is a run that gave no figure: the drift search at ff_hot fails a
-transient at 85 C, and the gain bench's operating point failed at ss_cold on the schematic.
-Model rows come from the behavioural model fitted at each corner to the drawn blocks
-alone, and the logic rows from the RTL, the model and the routed gate netlist.
+4ae482e with an empty HOME (`make test`: the unit tests, then `signoff run` on the three
+configurations side by side; 34.0 minutes of wall time on 8 cores and 190.8 CPU-minutes).
+An earlier fresh-clone run on f7d1043 gave the same figures for every row but ended in
+SIGNOFF FAIL, because the production trim bench stopped at code 0 (doc/failures.rst). That
+run took 59.5 minutes and 263 CPU-minutes, because the same transients took 1.7 to 1.9
+times the CPU time that they took in the run on 781965c (30.9 minutes, 174.5
+CPU-minutes). The run on 4ae482e is over the 30-minute aim by 4 minutes. The schematic figures come from `signoff sim signoff/hoypix.toml BENCH ...
+--schematic` on commit a34ee63, run once outside CI before the model, the logic's gate
+netlist and the chain transients' step control (Gear with trtol=0.1 and steps up to
+20 ns), so the schematic window and power figures are from the earlier benches. Corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.98 V, 85 C, resistors and capacitors low). Where a row runs at two leakages or
+supplies, both figures are given, 10 nA (or 1.62 V) first. "none" is a run that gave no
+figure: the gain bench's operating point failed at ss_cold on the schematic. Model rows
+come from the behavioural model fitted at each corner to the drawn blocks alone, and the
+logic rows from the RTL, the model and the routed gate netlist.
 
-In that run the channel's configuration ended in SIGNOFF FAIL, because the planted Cs
-fault made the model bench stop at tt and ff_hot instead of printing a low gain, and an
-error is not a missed row. The bench now ends its shaper fit before the held step, and
-with the fault applied it prints 8.3, 7.5 and 9.0 uV/e. A second run of `bash .ci/run` on
-a fresh clone of commit e341bd3, with the configurations side by side, took 31.7 minutes
-on 8 cores and 168.9 CPU-minutes and exited 0: the channel's configuration ended in
-SIGNOFF OPEN (every failing row on `signoff/pending`, all three planted faults caught),
-and the core and schematic configurations in SIGNOFF PASS. Every figure of the channel's
-rows was the same in both runs.
+In the run on 4ae482e the channel's configuration ended in SIGNOFF OPEN (every failing row on
+`signoff/pending`, all three planted faults caught), and the core and schematic
+configurations in SIGNOFF PASS.
 
 | row | limit | schematic tt | ss_cold | ff_hot | extracted tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -114,35 +111,35 @@ rows was the same in both runs.
 | window | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 0 | 6, 4 | 2, 0 |
 | two_hits | 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
 | enc, e | 200 | 183 | 173 | 193 | 192 | 184 | 198 |
-| threshold_drift, e | 150 | 375 | 308 | 358 | 543 | 464 | none |
-| threshold_spread after trim, upper and lower, e rms | 50 | not run | | | 124.9, 160.8 | | |
-| threshold_spread before trim, upper and lower, e rms | printed | not run | | | 482, 630 | | |
+| threshold_drift, e | 150 | 375 | 308 | 358 | 543 | 464 | 940 |
+| threshold_spread after trim, upper and lower, e rms | 50 | not run | | | 103.3, 108.2 | | |
+| threshold_spread before trim, upper and lower, e rms | printed | not run | | | 464, 582 | | |
 | power (analog and logic), uW | 80 | 78.8 (no logic) |  |  | 92.9 |  |  |
 | power_analog, uW | 65 | 78.8 |  |  | 79.7 |  |  |
 | model_agreement, % | 5 | | | | 2.3 | 4.2 | 3.6 |
 | model_gain (model, 6 ke), uV/e | 15 min | | | | 19.3 | 17.9 | 20.2 |
 | model_peaking_time (model, printed), ns | 50 | | | | 52.1 | 58.1 | 46.1 |
-| dead_time (model, stretch), ns | 150 | | | | 117.8 | 151.4 | 98.4 |
-| energy_resolution (model, stretch), keV FWHM | 1.5 | | | | 1.11 | 1.41 | 1.38 |
+| dead_time (model, stretch), ns | 150 | | | | 116.5 | 151.3 | 98.1 |
+| energy_resolution (model, stretch), keV FWHM | 1.5 | | | | 1.11 | 1.40 | 1.41 |
 | logic_bench, failures | 0 | 0 | | | | | |
 | logic_reset, unknown outputs | 0 | 0 | | | | | |
 | logic_routed, violations | 0 | 0 | | | | | |
 | logic_slack, ns | 0 min | 0.11 | | | | | |
-| production_trim_lower, upper, e | -50 to 50 | | | | -42.6, 16.7 | | |
+| production_trim_lower, upper, e | -50 to 50 | | | | 48.9, -38.5 | | |
 | csa_stability, deg | 60 min | 69.3 | 69.1 | 65.6 | 63.4 | 63.1 | 60.3 |
 | loop_stability, deg | 60 min | 86.0 | 90.2 | 82.6 | 69.6 | 73.8 | 66.8 |
-| startup, us | 20 | 11.5 | 15.3 | 10.4 | 11.5 | 15.3 | 10.4 |
+| startup, us | 20 | 11.5 | 15.3 | 10.4 | 11.5 | 15.4 | 10.4 |
 | window_leakage | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 0 | 6, 2 | 4, 0 |
-| noise_hits_lost | 0 | 0 |  |  | 1 |  |  |
+| noise_hits_lost | 0 | 0 |  |  | 0 |  |  |
 | noise_hits_doubled | 0 | 0 |  |  | 0 |  |  |
-| powerup_count | 1 | 2 | 0 | 1 | 0 | 0 | 1 |
+| powerup_count | 1 | 2 | 0 | 1 | 1 | 0 | 1 |
 | peaking_time, ns | 50 | 39.7 | 45.9 | 34.9 | 50.1 | 56.9 | 44.5 |
 | window_supply | 0 | 0, 0 |  |  | 2, 0 |  |  |
 | leakage_shot_noise | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
 | csa_stability_hit, deg | 60 min | 30.6 | 25.7 | 27.7 | 31.6 | 23.3 | 31.5 |
 | csa_open_loop_gain, dB | 66 min | 69.3 | 66.2 | 67.3 | 69.4 | 66.3 | 67.3 |
-| gain_leakage, % | -1 to 1 | -0.64 | none | 0.73 | -1.48 | -2.89 | -0.46 |
-| shaper_gain, uV/e | 15 min | 22.4 | none | 24.2 | 19.5 | 17.5 | 21.0 |
+| gain_leakage, % | -1 to 1 | -0.64 | none | 0.73 | -1.14 | -2.89 | -0.46 |
+| shaper_gain, uV/e | 15 min | 22.4 | none | 24.2 | 19.4 | 17.5 | 21.0 |
 | csa_alone (drawn amplifier alone), deg | 60 min | | | | 69.3 | 68.3 | 69.9 |
 | shaper_alone (drawn shaper alone), deg | 60 min | | | | 72.1 | 84.3 | 62.7 |
 | comparator_alone (drawn comparator alone), wrong decisions | 0 | | | | 0 | 0 | 0 |
