@@ -256,19 +256,19 @@ def trim(pixel, targets, steps, centres):
         # Leave out an end code that takes one threshold out of reach, and hold that side at
         # the first code. At code 0 a lower threshold near the baseline keeps the comparator
         # high through its hysteresis, and the other codes still give that side's step.
-        codes = {side: code for side in SIDES}
+        scanned = {side: code for side in SIDES}
         while True:
             try:
-                found = scan(pixel, codes, centres, [JITTER_SEED, number], f"code {code}")
+                found = scan(pixel, scanned, centres, [JITTER_SEED, number], f"code {code}")
                 break
             except BeyondScan as error:
-                if number == 1 or codes[error.side] != code:
+                if number == 1 or scanned[error.side] != code:
                     raise
                 print(f"code {code}: {error.side} left out, {error}")
-                codes[error.side] = SCAN_CODES[0]
+                scanned[error.side] = SCAN_CODES[0]
                 centres[error.side] = midpoints[error.side][SCAN_CODES[0]]
         for side in SIDES:
-            if codes[side] == code:
+            if scanned[side] == code:
                 midpoints[side][code] = found[side].midpoint
 
     # pick and check both codes

@@ -82,11 +82,16 @@ def test_nodesets_refuse_a_deck_without_end(tmp_path):
         operating_point("* title\nr1 a 0 1k\n", tmp_path, "open")
 
 
+def nodeset_values(deck):
+    """Node names and values of a deck's .nodeset lines."""
+    return dict(line[len(".nodeset v("):].split(")=") for line in deck.splitlines() if line.startswith(".nodeset"))
+
+
 def test_nodesets_of_a_divider(tmp_path):
     from hoypix.spice import insert_lines, operating_point
     divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
     deck = insert_lines(divider, operating_point(divider, tmp_path, "divider"), "divider")
-    values = dict(line[len(".nodeset v("):].split(")=") for line in deck.splitlines() if line.startswith(".nodeset"))
+    values = nodeset_values(deck)
     assert float(values["b"]) == pytest.approx(1.5)
     assert float(values["a"]) == pytest.approx(2.0)
     assert deck.rstrip().endswith(".end")
@@ -111,8 +116,7 @@ def test_nodesets_retry_without_start_lines_that_fail(tmp_path):
     from hoypix.spice import insert_lines, operating_point
     divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
     lines = operating_point(divider, tmp_path, "divider", ["vfirst b 0 1", "vsecond b 0 2"])
-    values = dict(line[len(".nodeset v("):].split(")=") for line in insert_lines(divider, lines, "divider").splitlines()
-                  if line.startswith(".nodeset"))
+    values = nodeset_values(insert_lines(divider, lines, "divider"))
     assert float(values["b"]) == pytest.approx(1.5)
 
 
