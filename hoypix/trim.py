@@ -10,6 +10,9 @@ from .thresholds import CODE_STEP_V, LOWER_E, SIDES, UPPER_E, Search
 NOMINAL = {"lo": LOWER_E, "hi": UPPER_E}
 NAMES = {"lo": "_lo", "hi": ""}
 
+# The cross-talk limit is 20 e, so its two searches end within 2 e.
+RESPONSE_TOLERANCE = 2.0
+
 
 def thresholds_at(search, codes, guesses, supply, step=150.0, tolerance=20.0):
     for side in SIDES:
@@ -33,6 +36,30 @@ def reference(settings, workdir):
     return volts, gain, found, base
 
 
+def trim_response(settings, workdir, volts, target, gain):
+    """Trim step at both thresholds and the upper threshold's move with the lower code, mismatch-free.
+
+    The upper threshold is searched with the lower code at 0 and then at 15, in the
+    same transients as the lower threshold at those codes, so one pair of searches
+    gives the lower step and the cross-talk. A second pair moves the upper code.
+    """
+    supply = settings["vdd"]
+    nominal = {side: CODE_STEP_V / gain[side] for side in SIDES}
+    found = {}
+    with Search(settings, workdir, "trim_response", volts["lo"], volts["hi"], overrides=".param MC_MM_SWITCH=0") as search:
+        for codes in ({"lo": 0, "hi": 8}, {"lo": 15, "hi": 8}, {"lo": 8, "hi": 0}, {"lo": 8, "hi": 15}):
+            guesses = {side: target[side] + (codes[side] - 8) * nominal[side] for side in SIDES}
+            found[codes["lo"], codes["hi"]] = thresholds_at(search, codes, guesses, supply, step=40.0,
+                                                            tolerance=RESPONSE_TOLERANCE)
+            print(f"lower code {codes['lo']:2d}, upper code {codes['hi']:2d}: "
+                  f"{found[codes['lo'], codes['hi']]['lo']:.1f} and {found[codes['lo'], codes['hi']]['hi']:.1f} e")
+        print(f"trim response: {search.transients} transients")
+    step = {"lo": (found[15, 8]["lo"] - found[0, 8]["lo"]) / 15,
+            "hi": (found[8, 15]["hi"] - found[8, 0]["hi"]) / 15}
+    crosstalk = found[15, 8]["hi"] - found[0, 8]["hi"]
+    return step, crosstalk
+
+
 def main():
     settings = corner()
     workdir = Path(settings["dir"])
@@ -45,6 +72,13 @@ def main():
     for side in SIDES:
         print(f"{side} target at code 8: {target[side]:.1f} e")
     step = {side: CODE_STEP_V / gain[side] for side in SIDES}
+
+    # measure the trim's own response once, on the mismatch-free run
+    if not settings["seed"]:
+        measured, crosstalk = trim_response(settings, workdir, volts, target, gain)
+        print(f"trim_step_lo_e = {measured['lo']:.1f}")
+        print(f"trim_step_e = {measured['hi']:.1f}")
+        print(f"crosstalk_e = {crosstalk:.1f}")
 
     with Search(settings, workdir, "sample", volts["lo"], volts["hi"]) as search:
         # Start from the target moved by the sample's own baseline, which carries
