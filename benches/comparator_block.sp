@@ -39,7 +39,7 @@ set cold_hi = 0
 
 * Thresholds sit 1.4 ke and 12 ke above a 0.65 V baseline at 20 uV/e, the
 * lower one with its hysteresis on as in the channel. The pulse threshold is
-* searched from 20 mV below the static trip to 60 mV above it and found to
+* searched from 20 mV below the static trip to 150 mV above it and found to
 * 0.08 mV, and a comparator that fires early counts as much as one that fires
 * late. The two pulses that are judged peak 1 mV (50 e) below and above it.
 * The first pass runs at the corner's temperature over codes 0, 8 and 15; the
@@ -107,13 +107,13 @@ foreach pass 1 2 3
         alter @vramp[pwl] = [ 0 0 1u 0 ]
         alter @eshape[gain] = $amplitude
         set low = -20m
-        set high = 60m
+        set high = 150m
         let level = $trip - $amplitude + $high
         alter vbase dc = $&level
         tran 0.5n 0.7u
         meas tran peak max v(out) from=0.2u to=0.7u
         if peak < $supply/2
-          echo "pass $pass threshold $threshold code $code: no decision within 60 mV above the static trip"
+          echo "pass $pass threshold $threshold code $code: no decision within 150 mV above the static trip"
           let level = $errors + 1
           set errors = "$&level"
           set found = 0
@@ -130,7 +130,7 @@ foreach pass 1 2 3
         end
       end
       if $found = 1
-        foreach step 1 2 3 4 5 6 7 8 9 10
+        foreach step 1 2 3 4 5 6 7 8 9 10 11
           let level = ($low + $high) / 2
           set middle = "$&level"
           let level = $trip - $amplitude + $middle
@@ -174,6 +174,18 @@ foreach pass 1 2 3
             let level = max($drift, abs($overdrive - $cold_hi))
           end
           set drift = "$&level"
+        end
+      end
+      * a search that gave no pulse threshold fails its rows
+      if $found = 0
+        if $pass = 1
+          if $threshold < 0.8
+            set worst_lo = 999
+          else
+            set worst_hi = 999
+          end
+        else
+          set drift = 999
         end
       end
       if $found = 1

@@ -4,35 +4,38 @@
 * bias mirror
 XMBIAS ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two 0.2 uA fingers, the unit of every copy below
-
-* balanced source and its follower
-* The inn devices carry a fixed 0.4 uA, and XMFVF moves the common source until
-* they do, so the inn side never changes and needs no mirror. The inp devices
-* then carry 0.4 uA times exp((inp - inn) / n UT), all of it into pre.
-XMFVF tail nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks both halves of the pair
-XMSN nd pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=4
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies of XMPD, 0.4 uA; one width, since narrower pmos run weaker
-XMSP pre pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five copies, the 0.4 uA balance plus the 0.1 uA bleed
+XMTAIL tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four fingers, 0.8 uA tail
 
 * input pair, common centroid
+* The inp devices drive the output node pre through their cascode, so a rising pulse
+* reaches it without passing a mirror.
 XMINA1 dr inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 um^2 a side, narrow so that little gate overlap sits on the drains
-XMINB1 nd inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4
+XMINB1 dl inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMINA1
-XMINB2 nd inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4
+XMINB2 dl inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMINA1
 XMINA2 dr inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMINA1
 
-* bleed and cascode
-* The bleed keeps the cascode conducting while the inp side is off, so dr does not
-* drift away and need recharging near the threshold.
-XMBR dr ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA
+* bleeds and cascodes
+* The bleeds keep both cascodes conducting while the pair is switched, so neither
+* drain node drifts away and has to be recharged near the threshold.
+XMBL dl ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2
++ ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 0.15 uA
+XMBR dr ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2
++ ad=0.44 as=0.44 pd=3.58 ps=3.58 $ matches XMBL
+XMKL left casc dl vss sky130_fd_pr__nfet_01v8 w=1 l=0.6
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drain on the fast nodes
 XMKR pre casc dr vss sky130_fd_pr__nfet_01v8 w=1 l=0.6
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drain on pre
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMKL
+
+* pre-amplifier load
+XMDL left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 um^2, its mismatch reaches the input one to one
+XMGL pre left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMDL
 
 * cascode bias
 XMLEG pb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
@@ -95,8 +98,8 @@ XMTP3 t3_n t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * trim reference
 * itr is mostly a voltage over res_high_po, and the pair's gm follows the same
 * resistor, so one unit stays near 0.9 mV at the input over temperature.
-XMREF itr itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=52
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 52 unit fingers, about 4.8 nA per unit; one draw scales every unit alike
+XMREF itr itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=34
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 34 unit fingers, about 7.4 nA per unit; one draw scales every unit alike
 
 * trim units
 * Every unit is a separate instance so that each one gets its own mismatch draw.
@@ -134,21 +137,19 @@ XMUFIX dacfix itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed unit, balances code 8
 
 * trim steering
-* A unit on the inn side lowers the balance current that XMFVF holds, a unit on the
-* inp side adds to what pre must sink, so code 8 (eight units each way) nets zero.
-XMSR0 nd t0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSR0 dl t0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps off leakage small
 XMSL0 dr t0_n dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMSR0
-XMSR1 nd t1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSR1 dl t1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps off leakage small
 XMSL1 dr t1_n dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMSR1
-XMSR2 nd t2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSR2 dl t2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps off leakage small
 XMSL2 dr t2_n dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMSR2
-XMSR3 nd t3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSR3 dl t3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps off leakage small
 XMSL3 dr t3_n dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMSR3
@@ -156,10 +157,10 @@ XMSFIX dr vdd dacfix vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, same cascode as XMSL
 
 * hysteresis
-* Twenty units pull the inp branch while out is high and hys is set, so the falling
+* Ten units pull the inp branch while out is high and hys is set, so the falling
 * trip sits about 8 mV (near 450 e) below the rising one.
-XMHYS dachys itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=20
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twenty units, matching not needed
+XMHYS dachys itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=10
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units, matching not needed
 XMHE hysen hys dachys vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, static
 XMHO dr out hysen vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6

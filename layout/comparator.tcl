@@ -86,14 +86,19 @@ lappend bands [list \
         [list XMTP3 $w_inv $l_inv t3_n t3 vdd]]]]
 
 # The tail and bias fingers sit symmetric about the middle of the mirror row.
-# The output stage stands at the left end of bands 5 and 6 and the pair's
-# drain nodes at the right, so that their tracks stay short.
+# The cascodes stand at the left end of band 5 under the loads, the output
+# stage and its clamp at the left end of band 6, so that pre and left, the
+# slow nodes, take only a few microns of track.
 set half_bias [fingers [expr {$bias_fingers / 2}] [list XMBIAS $w_mirror $l_mirror ib ib vss]]
 set half_tail [fingers [expr {$tail_fingers / 2}] [list XMTAIL $w_mirror $l_mirror tail ib vss]]
 lappend bands [list \
     [list n up [list \
+        [list XMKR $w_casc $l_casc pre casc dr] \
+        [list XMKL $w_casc $l_casc left casc dl] \
         [list XMXN $w_inv $l_out gain drive vss] \
-        [list XMOUTN $w_inv $l_out out gain vss]]] \
+        [list XMOUTN $w_inv $l_out out gain vss] \
+        [list XMC1 $w_cbias $l_cbias casc casc cascmid] \
+        [list XMC2 $w_cbias $l_cbias cascmid cascmid vss]]] \
     [list n up [concat \
         [list [list DUM $w_mirror $l_mirror vss vss vss]] \
         [list [list XMCN $w_mirror $l_mirror drive ib vss]] \
@@ -104,10 +109,6 @@ lappend bands [list \
         [list [list XMBR $w_bleed $l_mirror dr ib vss]] \
         [list [list DUM $w_mirror $l_mirror vss vss vss]]]] \
     [list n up [list \
-        [list XMC2 $w_cbias $l_cbias cascmid cascmid vss] \
-        [list XMC1 $w_cbias $l_cbias casc casc cascmid] \
-        [list XMKL $w_casc $l_casc left casc dl] \
-        [list XMKR $w_casc $l_casc pre casc dr] \
         [list XMSL0 $w_steer $l_steer dr t0_n dac0 down] \
         [list XMSR0 $w_steer $l_steer dl t0 dac0 down] \
         [list XMSL1 $w_steer $l_steer dr t1_n dac1 down] \
@@ -124,18 +125,18 @@ lappend bands [list \
 # its clamp replica share one lvt well, the inverters and the cascode
 # reference the other.
 lappend bands [list \
+    [list plvt down [list \
+        [list XMCL $w_stage $l_stage vss clampref pre down] \
+        [list XMCS $w_stage $l_stage drive pre vdd down] \
+        [list XMGL $w_load $l_load pre left vdd down] \
+        [list XMDL $w_load $l_load left left vdd] \
+        [list XMR2 $w_stage $l_stage clampref clampref rep] \
+        [list XMR1 $w_stage $l_stage rep rep vdd]]] \
     [list p down [list \
         [list XMXP $w_inv $l_out gain drive vdd down] \
         [list XMOUTP $w_outp $l_out out gain vdd down] \
         [list XMPD $w_pref $l_pref pb pb vdd] \
         [list XMRC $w_pcasc $l_pref casc pb vdd down]]] \
-    [list plvt down [list \
-        [list XMCS $w_stage $l_stage drive pre vdd down] \
-        [list XMCL $w_stage $l_stage vss clampref pre down] \
-        [list XMR2 $w_stage $l_stage clampref clampref rep] \
-        [list XMR1 $w_stage $l_stage rep rep vdd] \
-        [list XMGL $w_load $l_load pre left vdd down] \
-        [list XMDL $w_load $l_load left left vdd]]] \
     [list nlvt down [list \
         [list DUM $w_pair $l_pair vss vss vss down] \
         [list XMINA1 $w_pair $l_pair dr inp tail] \
