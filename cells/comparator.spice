@@ -2,79 +2,55 @@
 .subckt comparator inp inn t0 t1 t2 t3 hys ib itr out vdd vss
 
 * bias mirror
+* The second stage runs at the pre-amplifier's current. At half of it the output
+* lagged a 35 ns pulse enough that the upper threshold moved 7 mV from -40 to 85 C.
 XMBIAS ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two 0.2 uA fingers, the unit of every copy below
-XMTAIL tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four fingers, 0.8 uA tail
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two 0.2 uA fingers, a 0.4 uA reference saves supply
+XMTAIL tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five fingers, 1 uA tail
+XMTAIL2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five fingers, 1 uA tail
 
 * input pair, common centroid
-* The inp devices drive the output node pre through their cascode, so a rising pulse
-* reaches it without passing a mirror.
-XMINA1 dr inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 um^2 a side, narrow so that little gate overlap sits on the drains
-XMINB1 dl inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMINA1
-XMINB2 dl inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMINA1
-XMINA2 dr inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMINA1
+XMINA1 left inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, 20 um^2 per side holds the pair near 2 mV rms
+XMINB1 right inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMINA1
+XMINB2 right inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMINA1
+XMINA2 left inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMINA1
 
-* bleeds and cascodes
-* The bleeds keep both cascodes conducting while the pair is switched, so neither
-* drain node drifts away and has to be recharged near the threshold.
-XMBL dl ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2
-+ ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 0.15 uA
-XMBR dr ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2
-+ ad=0.44 as=0.44 pd=3.58 ps=3.58 $ matches XMBL
-XMKL left casc dl vss sky130_fd_pr__nfet_01v8 w=1 l=0.6
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drain on the fast nodes
-XMKR pre casc dr vss sky130_fd_pr__nfet_01v8 w=1 l=0.6
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMKL
+* pre-amplifier loads
+* Resistors are used instead of PMOS diodes because their drop of about 0.3 V
+* leaves room for a 1.2 V threshold at 1.62 V and -40 C.
+XRL vdd left vss sky130_fd_pr__res_high_po w=0.35 l=442.6 $ 440 kohm, gain about 5
+XRR vdd right vss sky130_fd_pr__res_high_po w=0.35 l=442.6 $ matches XRL
 
-* pre-amplifier load
-XMDL left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 um^2, its mismatch reaches the input one to one
-XMGL pre left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMDL
+* second stage pair
+XMP2L left2 left tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um^2, its offset divides by the pre-amplifier gain of 5
+XMP2R right2 right tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMP2L
+XMD2L left2 left2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um^2, larger slows the output node
+XMD2R right2 right2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMD2L
 
-* cascode bias
-XMLEG pb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA into the pmos reference
-XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos reference
-XMRC casc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 50 nA
-XMC1 casc casc cascmid vss sky130_fd_pr__nfet_01v8 w=1 l=4
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two long diodes put casc near 1.3 V
-XMC2 cascmid cascmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMC1
+* second stage output mirrors
+XMO2P gain left2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of XMD2L
+XMO2F fold right2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of XMD2R
+XMO2D fold fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um^2, larger slows the output node
+XMO2N gain fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMO2D
 
-* output stage and its clamp
-* pre rests high while the pulse is below the threshold. XMCL holds it a little
-* above the trip of XMCS, so the node travels only that far on a decision. The
-* replica XMR1, XMR2 sets the clamp's level from XMCS's own trip, and the clamp then
-* passes XMRN's current times a quarter at the trip, about 12 nA.
-XMCN drive ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA load
-XMCS drive pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate on pre; at 0.5 um its drain lowered the trip at ff
-XMR1 rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of XMCS at a quarter of its current
-XMR2 clampref clampref rep vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of XMCL
-XMRN clampref ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 50 nA
-XMCL vss clampref pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMR2
-
-* output inverters
-XMXN gain drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, keeps drive light; 0.6 um clears the drawn row's contacts
-XMXP gain drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMXN
-XMOUTN out gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one buffer input
-XMOUTP out gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6
+* output inverter
+XMOUTN out gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel limits crossover current
+XMOUTP out gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice XMOUTN for a mid-rail trip
 
 * trim bit inverters
@@ -97,9 +73,9 @@ XMTP3 t3_n t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * trim reference
 * itr is mostly a voltage over res_high_po, and the pair's gm follows the same
-* resistor, so one unit stays near 0.9 mV at the input over temperature.
-XMREF itr itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=34
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 34 unit fingers, about 7.4 nA per unit; one draw scales every unit alike
+* resistor, so one unit stays near 0.73 mV at the input over temperature.
+XMREF itr itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=26
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 26 unit fingers, about 9.5 nA per unit; one draw scales every unit alike
 
 * trim units
 * Every unit is a separate instance so that each one gets its own mismatch draw.
@@ -137,33 +113,33 @@ XMUFIX dacfix itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed unit, balances code 8
 
 * trim steering
-XMSR0 dl t0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSR0 right t0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps off leakage small
-XMSL0 dr t0_n dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSL0 left t0_n dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMSR0
-XMSR1 dl t1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSR1 right t1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps off leakage small
-XMSL1 dr t1_n dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSL1 left t1_n dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMSR1
-XMSR2 dl t2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSR2 right t2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps off leakage small
-XMSL2 dr t2_n dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSL2 left t2_n dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMSR2
-XMSR3 dl t3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSR3 right t3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps off leakage small
-XMSL3 dr t3_n dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSL3 left t3_n dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMSR3
-XMSFIX dr vdd dacfix vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMSFIX left vdd dacfix vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, same cascode as XMSL
 
 * hysteresis
 * Ten units pull the inp branch while out is high and hys is set, so the falling
-* trip sits about 8 mV (near 450 e) below the rising one.
+* trip sits about 7.4 mV (near 500 e) below the rising one.
 XMHYS dachys itr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=10
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units, matching not needed
 XMHE hysen hys dachys vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable, static
-XMHO dr out hysen vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
+XMHO left out hysen vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes with the output
 
 .ends comparator

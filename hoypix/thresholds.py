@@ -24,8 +24,8 @@ VOLTAGE_TOLERANCE = 0.2e-3
 PROXY_TOLERANCE = 0.01
 SATURATION = 0.4
 
-# A trim unit is about 0.86 mV at the comparator input, and one code moves two units.
-CODE_STEP_V = 1.72e-3
+# A trim unit is 0.742 mV at the comparator input, and one code moves two units.
+CODE_STEP_V = 1.485e-3
 
 
 def test_pulse_volts(electrons):
@@ -55,7 +55,7 @@ class Search:
     pulse counts electrons through the nominal Ctp, so its charge is off by
     the capacitor corner, while the sensor charge is exact.
 
-    A comparator's threshold is where the lowest level of its output inverter's
+    A comparator's threshold is where the lowest level of its output-stage
     input (node gain) falls through half the supply. That level is smooth in
     the charge, so a regula falsi needs a few transients where a bisection on
     the output would need ten.
