@@ -653,6 +653,70 @@ crossing_enc
   parallel term alone is about 148 e (1090 e² per nA at 20 nA), so 200 e needs the series
   term to fall from 163 to about 135 e, near half as much input current again.
 
+Comparator decision on a pulse
+------------------------------
+
+The comparator rows ask the drawn comparator to fire within 3 mV (lower) and 5 mV (upper)
+of its static trip on the block bench's 35 ns pulse, at codes 0, 8 and 15, and its
+dynamic part to move at most 0.5 mV from -40 to 85 C. The drawn first cut stays in the
+channel, because none of the three redesigns below decided at its static trip on its own
+layout, and the best of them held its output high after a near-threshold pulse, which
+fails comparator_alone. Every figure comes from ``signoff sim signoff/hoypix_core.toml
+comparator_block`` at the corner given, on the extracted layout unless the table says
+schematic (``--schematic``).
+
+========================  =======  =========  =========  =========  ===============
+run                       commit   lower, mV  upper, mV  drift, mV  wrong decisions
+========================  =======  =========  =========  =========  ===============
+first cut, tt             e185c37  12.7       85.2       4.1        0
+first cut, ss_cold        e185c37  14.6       106.4      5.1        0
+first cut, ff_hot         e185c37  11.8       71.2       3.3        0
+attempt 1, schematic, tt  f69cfab  3.6        4.7        1.9        0
+attempt 1, tt             f69cfab  14.8       over 60    none       9
+attempt 2, schematic, tt  f5911ee  4.9        none       12.3       8
+attempt 3, tt             be2ad7e  11.7       51.4       2.4        3
+========================  =======  =========  =========  =========  ===============
+
+Attempt 1 replaced the 440 kohm poly loads with a cascoded lvt pair (40 um² a side) into a
+5-transistor output node, pre, whose pmos mirror is 9 um² for matching, with bleeds on
+both drains and a replica-set clamp that holds pre about 0.1 V above the trip of a small
+pmos output stage. On the schematic it met the upper row at tt and missed the lower one
+by 0.6 mV, and the upper threshold's dynamic part was 3.3 mV at -40 C and 5.2 mV at 85 C.
+On its layout the pre-amplifier's nodes carried 16.7 fF (pre), 16.4 fF (the mirror gate),
+31.5 and 26.4 fF (the pair's drains) of wiring (``signoff extract
+signoff/hoypix_core.toml comparator``), and it fired 13 to 15 mV late at the lower
+threshold and made no decision within 60 mV at the upper one at codes 0 and 8 (53.0 mV
+at code 15). The lower comparator stayed high after every near-threshold pulse, so
+comparator_alone failed.
+
+Attempt 2 held the inn half of the pair at a fixed 0.4 uA with a flipped follower on the
+common source, so that the inn side needs no mirror and the whole signal current reaches
+pre. The follower loop has no compensation, responds to the pulse's edge and fired
+more than 20 mV below the static trip in four of six cases on the schematic, so it was
+not drawn.
+
+Attempt 3 kept attempt 1's circuit and redrew it with the cascodes under the loads and the
+output stage beside them, which brought pre to 8.0 fF and the mirror gate to 10.2 fF, but
+the pair's drains grew to 38 and 32 fF, since their steering switches, bleeds and
+cascodes sit in three rows. It fired 11 to 12 mV late at the lower threshold and 46 to
+51 mV late at the upper one, and the lower comparator stayed high after the pulse at
+every code.
+
+The cause is the signal charge. Above the trip by 5 mV, the upper pulse gives a pair of
+about 11 uS some 0.5 fC. The inp drain, a cascode's source, moves by n UT ln(3.7), about
+45 mV, as that half goes from its bleed alone to balance, and pre travels about 0.1 V
+from its clamp, so the drawn nodes take several femtocoulombs before the output stage
+sees a change. Within 3 uA a decision at the static trip needs either a few femtofarads
+on every node that swings, which the channel-routed rows do not give, or a pre-amplifier
+that is not fully switched at rest, so that no node moves by more than a few millivolts
+near the trip.
+
+The trim rows follow from the same comparator. With the first cut the step is 137.9 e at
+the lower threshold and 155.2 e at the upper one, and the upper threshold moves 449.2 e
+when the lower code goes from 0 to 15 (``signoff sim signoff/hoypix.toml trim --corner tt
+--samples 0`` on e185c37). None of the attempts reached the channel, so the spread, drift
+and window rows keep their figures in the README.
+
 Checks met after attempts
 -------------------------
 
