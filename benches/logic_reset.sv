@@ -26,10 +26,10 @@ module logic_reset;
     return total;
   endfunction
 
-  // Run the free clock at 50 MHz
+  // Run the free clock at 12.5 MHz
   initial begin
     clk = 1'b0;
-    forever #10 clk = ~clk;
+    forever #40 clk = ~clk;
   end
 
   initial begin
@@ -40,19 +40,19 @@ module logic_reset;
     comp_hi = 1'b0;
     gate    = 2'b11;
     rst_n   = 1'b1;
-    #100;
+    #400;
     $display("unknown outputs before reset: %0d", unknown_bits(out_bits));
 
     // Apply reset for three clock periods
     $display("reset asserted at %0t", $time);
     rst_n = 1'b0;
-    #60;
+    #240;
     $display("unknown outputs in reset: %0d", unknown_bits(out_bits));
     rst_n = 1'b1;
     $display("reset released at %0t", $time);
 
     // Let the clock gates settle with the comparators idle
-    #200;
+    #800;
     $display("counts after reset: %h %h", out_bits[23:12], out_bits[11:0]);
     $display("unknown_outputs = %0d", unknown_bits(out_bits));
     $finish;

@@ -27,7 +27,7 @@ isig 0 det pwl(0 0 1.5u 0 1.5001u 96.13n 1.51u 96.13n 1.5101u 0)
 * Hold clk low until the analog blocks have settled, because every clock edge
 * costs the transistor-level logic many time steps.
 xside comp_lo comp_hi lo_d hi_d vddd 0 logic_side
-vclk clk_s 0 pulse(0 {vdd} 1.01u 1n 1n 9n 20n)
+vclk clk_s 0 pulse(0 {vdd} 1.01u 1n 1n 39n 80n)
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 1.1u 0 1.101u {vdd})
 rrst rst_s rst_n 1k

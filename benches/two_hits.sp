@@ -25,7 +25,7 @@ xafe in tp vthl vthh off off off on off off off on comp_lo comp_hi vdd 0 hoypix_
 
 * logic with both gates open
 xside comp_lo comp_hi lo_d hi_d vddd 0 logic_side
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 39n 80n)
 rclk clk_s clk 1k
 cclk clk 0 2f
 vrst rst_s 0 pwl(0 0 200n 0 201n {vdd})

@@ -2,7 +2,7 @@
 
 current_design hoypix_logic
 
-set clk_period 20.0
+set clk_period 80.0
 set clk_port [get_ports {in_bits[2]}]
 set comp_lo_port [get_ports {in_bits[0]}]
 set comp_hi_port [get_ports {in_bits[1]}]

@@ -99,7 +99,7 @@ def logic(supply="{vdd}"):
     counts = " ".join(f"c0_{bit}" for bit in range(12)) + " " + " ".join(f"c1_{bit}" for bit in range(12))
     return "\n".join([
         include(BENCHES / "logic_cosim.spice"),
-        f"vclk clk_s 0 pulse(0 {supply} 10n 1n 1n 9n 20n)",
+        f"vclk clk_s 0 pulse(0 {supply} 10n 1n 1n 39n 80n)",
         "rclk clk_s clk 1k",
         "cclk clk 0 2f",
         "rrst rst_s rst_n 1k",

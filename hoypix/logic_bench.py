@@ -8,7 +8,7 @@ from . import channel
 from .edges import read_columns
 from .spice import ROOT, Session, compose, corner, run_bench
 
-CLOCK_PERIOD = 20e-9
+CLOCK_PERIOD = 80e-9
 # clk crosses the input threshold halfway up its first 1 ns rise
 CLOCK_FIRST_EDGE = 10.5e-9
 FULL_SCALE = 4095
@@ -113,7 +113,7 @@ def expected_counts(lo, hi, gates, resets, reads):
     Stimuli that leave the outcome to the flops' own timing raise BenchError.
     """
     for (_, fall), (_, next_fall) in zip(lo, lo[1:]):
-        if next_fall - fall < 2 * CLOCK_PERIOD - MARGIN:
+        if next_fall - fall < CLOCK_PERIOD + 2 * MARGIN:
             raise BenchError(f"comp_lo falls at {fall:.6g} and {next_fall:.6g} s, too close to count apart")
     decisions = []
     for rise, fall in lo:
@@ -152,25 +152,28 @@ def expected_counts(lo, hi, gates, resets, reads):
 
 # Direct cases, each in its own slot. Times are from the slot's start; gates are
 # open unless a case says otherwise.
-SLOT = 400e-9
-READ = 390e-9
-FIRST_SLOT = 310e-9
+# A slot is eight clock periods, so every slot meets the clock at the same phase
+# and a clock edge comes 0.5 ns into it. No comp_lo edge lies near a clock edge.
+SLOT = 640e-9
+READ = 630e-9
+FIRST_SLOT = 330e-9
 DIRECT_CASES = [
-    ("pulse shorter than a clock period", {"lo": [(100e-9, 105e-9)], "reads": [150e-9, 170e-9]}),
-    ("pulse longer than a clock period", {"lo": [(100e-9, 190e-9)]}),
-    ("two short pulses three periods apart", {"lo": [(100e-9, 104e-9), (170e-9, 174e-9)]}),
-    ("comp_hi before comp_lo, high at its rise", {"lo": [(100e-9, 190e-9)], "hi": [(80e-9, 150e-9)]}),
-    ("comp_hi before comp_lo, low again at its rise", {"lo": [(100e-9, 190e-9)], "hi": [(40e-9, 70e-9)]}),
-    ("comp_hi with comp_lo", {"lo": [(100e-9, 190e-9)], "hi": [(100e-9, 140e-9)]}),
-    ("comp_hi after comp_lo", {"lo": [(100e-9, 190e-9)], "hi": [(130e-9, 160e-9)]}),
+    ("pulse shorter than a clock period", {"lo": [(100e-9, 105e-9)], "reads": [310e-9, 330e-9]}),
+    ("pulse longer than a clock period", {"lo": [(100e-9, 220e-9)]}),
+    ("two short pulses three periods apart", {"lo": [(100e-9, 104e-9), (380e-9, 384e-9)]}),
+    ("two short pulses one and a half periods apart", {"lo": [(100e-9, 104e-9), (220e-9, 224e-9)]}),
+    ("comp_hi before comp_lo, high at its rise", {"lo": [(100e-9, 220e-9)], "hi": [(80e-9, 150e-9)]}),
+    ("comp_hi before comp_lo, low again at its rise", {"lo": [(100e-9, 220e-9)], "hi": [(40e-9, 70e-9)]}),
+    ("comp_hi with comp_lo", {"lo": [(100e-9, 220e-9)], "hi": [(100e-9, 140e-9)]}),
+    ("comp_hi after comp_lo", {"lo": [(100e-9, 220e-9)], "hi": [(130e-9, 160e-9)]}),
     ("comp_hi within a short pulse", {"lo": [(100e-9, 106e-9)], "hi": [(102e-9, 104e-9)]}),
-    ("comp_hi after comp_lo falls", {"lo": [(100e-9, 190e-9)], "hi": [(200e-9, 230e-9)]}),
-    ("gate 0 closes during the pulse", {"lo": [(100e-9, 190e-9)], "gate0": [(140e-9, 0), (300e-9, 1)]}),
-    ("gate 1 opens during the pulse", {"lo": [(100e-9, 190e-9)], "gate1": [(-50e-9, 0), (140e-9, 1)]}),
-    ("both gates closed", {"lo": [(100e-9, 190e-9)], "gate0": [(-50e-9, 0), (300e-9, 1)],
+    ("comp_hi after comp_lo falls", {"lo": [(100e-9, 220e-9)], "hi": [(230e-9, 260e-9)]}),
+    ("gate 0 closes during the pulse", {"lo": [(100e-9, 220e-9)], "gate0": [(140e-9, 0), (300e-9, 1)]}),
+    ("gate 1 opens during the pulse", {"lo": [(100e-9, 220e-9)], "gate1": [(-50e-9, 0), (140e-9, 1)]}),
+    ("both gates closed", {"lo": [(100e-9, 220e-9)], "gate0": [(-50e-9, 0), (300e-9, 1)],
                            "gate1": [(-50e-9, 0), (300e-9, 1)]}),
-    ("reset during the pulse", {"lo": [(100e-9, 190e-9)], "reset": [(130e-9, 150e-9)]}),
-    ("reset while the count lands", {"lo": [(100e-9, 105e-9)], "reset": [(130e-9, 140e-9)]}),
+    ("reset during the pulse", {"lo": [(100e-9, 220e-9)], "reset": [(130e-9, 150e-9)]}),
+    ("reset while the count lands", {"lo": [(100e-9, 105e-9)], "reset": [(190e-9, 210e-9)]}),
     ("count after the reset", {"lo": [(100e-9, 105e-9)]}),
 ]
 
@@ -288,8 +291,8 @@ def recorded(spice, path):
 
 # Saturation: short pulses every two clock periods, in phase with the clock so
 # that no fall meets a clock edge
-TRAIN_START = 304.5e-9
-TRAIN_PERIOD = 40e-9
+TRAIN_START = 334.5e-9
+TRAIN_PERIOD = 160e-9
 TRAIN_WIDTH = 10e-9
 TRAIN_EDGE = 1e-9
 SATURATION_READS = [4000, 4094, 4095, 4096, 4100]
