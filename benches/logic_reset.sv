@@ -26,7 +26,7 @@ module logic_reset;
     return total;
   endfunction
 
-  // Run the free clock at 12.5 MHz
+  // Run the periphery's clock at 12.5 MHz, which the logic must ignore
   initial begin
     clk = 1'b0;
     forever #40 clk = ~clk;
@@ -43,7 +43,7 @@ module logic_reset;
     #400;
     $display("unknown outputs before reset: %0d", unknown_bits(out_bits));
 
-    // Apply reset for three clock periods
+    // Apply reset for 240 ns
     $display("reset asserted at %0t", $time);
     rst_n = 1'b0;
     #240;
@@ -51,7 +51,7 @@ module logic_reset;
     rst_n = 1'b1;
     $display("reset released at %0t", $time);
 
-    // Let the clock gates settle with the comparators idle
+    // Wait with the comparators idle
     #800;
     $display("counts after reset: %h %h", out_bits[23:12], out_bits[11:0]);
     $display("unknown_outputs = %0d", unknown_bits(out_bits));

@@ -24,8 +24,7 @@ xafe in tp vthl vthh off off off on off off off on comp_lo comp_hi vdd 0 hoypix_
 * One 6 ke photon in the microsecond from 1.2 to 2.2 us, so both counters count at 1 Mcps
 isig 0 det pwl(0 0 1.5u 0 1.5001u 96.13n 1.51u 96.13n 1.5101u 0)
 
-* Hold clk low until the analog blocks have settled, because every clock edge
-* costs the transistor-level logic many time steps.
+* clk stands in for the periphery's clock, which the logic does not use.
 xside comp_lo comp_hi lo_d hi_d vddd 0 logic_side
 vclk clk_s 0 pulse(0 {vdd} 1.01u 1n 1n 39n 80n)
 rclk clk_s clk 1k

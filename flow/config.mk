@@ -23,7 +23,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Build the clock trees from the smallest buffers and without insertion delay, because
-# clk never stops and each buffer on it draws power at every edge.
+# each buffer on them draws power at every photon.
 export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 50 -sink_clustering_max_diameter 200 \
     -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
     -buf_list {sky130_fd_sc_hd__clkbuf_1} -root_buf sky130_fd_sc_hd__clkbuf_1

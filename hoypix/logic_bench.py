@@ -8,14 +8,12 @@ from . import channel
 from .edges import read_columns
 from .spice import ROOT, Session, compose, corner, run_bench
 
-CLOCK_PERIOD = 80e-9
-# clk crosses the input threshold halfway up its first 1 ns rise
-CLOCK_FIRST_EDGE = 10.5e-9
 FULL_SCALE = 4095
-# A count lands at the third rising clock edge after comp_lo falls.
-LANDING_EDGE = 3
 # Edges closer than this to each other leave the outcome to the flops' own timing.
 MARGIN = 2e-9
+# Falls of comp_lo closer than this leave the counter too little time to settle.
+# The analog chain never separates two photons by less than about 100 ns.
+SHORTEST_SPACING = 20e-9
 # midway between the input bridges' 0.7 and 0.8 V
 LEVEL = 0.75
 
@@ -91,15 +89,10 @@ def edges_of(times, values, level=LEVEL):
 def landing(fall):
     """Earliest and latest time at which the count of a comp_lo pulse that falls at fall lands.
 
-    A fall within MARGIN of a clock edge may be taken at that edge or the next one.
+    The fall of comp_lo clocks the counter through its gate, so the count lands
+    within the gate's and the counter's own delay.
     """
-    cycles = (fall - CLOCK_FIRST_EDGE) / CLOCK_PERIOD
-    nearest = round(cycles)
-    if abs(cycles - nearest) * CLOCK_PERIOD < MARGIN:
-        earliest = CLOCK_FIRST_EDGE + (nearest + LANDING_EDGE - 1) * CLOCK_PERIOD
-        return earliest, earliest + CLOCK_PERIOD
-    landed = CLOCK_FIRST_EDGE + (math.floor(cycles) + LANDING_EDGE) * CLOCK_PERIOD
-    return landed, landed
+    return fall, fall + MARGIN
 
 
 def expected_counts(lo, hi, gates, resets, reads):
@@ -113,7 +106,7 @@ def expected_counts(lo, hi, gates, resets, reads):
     Stimuli that leave the outcome to the flops' own timing raise BenchError.
     """
     for (_, fall), (_, next_fall) in zip(lo, lo[1:]):
-        if next_fall - fall < CLOCK_PERIOD + 2 * MARGIN:
+        if next_fall - fall < SHORTEST_SPACING:
             raise BenchError(f"comp_lo falls at {fall:.6g} and {next_fall:.6g} s, too close to count apart")
     decisions = []
     for rise, fall in lo:
@@ -152,16 +145,14 @@ def expected_counts(lo, hi, gates, resets, reads):
 
 # Direct cases, each in its own slot. Times are from the slot's start; gates are
 # open unless a case says otherwise.
-# A slot is eight clock periods, so every slot meets the clock at the same phase
-# and a clock edge comes 0.5 ns into it. No comp_lo edge lies near a clock edge.
-SLOT = 640e-9
-READ = 630e-9
+SLOT = 400e-9
+READ = 390e-9
 FIRST_SLOT = 330e-9
 DIRECT_CASES = [
-    ("pulse shorter than a clock period", {"lo": [(100e-9, 105e-9)], "reads": [310e-9, 330e-9]}),
-    ("pulse longer than a clock period", {"lo": [(100e-9, 220e-9)]}),
-    ("two short pulses three periods apart", {"lo": [(100e-9, 104e-9), (380e-9, 384e-9)]}),
-    ("two short pulses one and a half periods apart", {"lo": [(100e-9, 104e-9), (220e-9, 224e-9)]}),
+    ("short pulse", {"lo": [(100e-9, 105e-9)], "reads": [102e-9, 110e-9]}),
+    ("long pulse", {"lo": [(100e-9, 220e-9)]}),
+    ("two short pulses 200 ns apart", {"lo": [(100e-9, 104e-9), (300e-9, 304e-9)]}),
+    ("two short pulses 100 ns apart", {"lo": [(100e-9, 104e-9), (200e-9, 204e-9)]}),
     ("comp_hi before comp_lo, high at its rise", {"lo": [(100e-9, 220e-9)], "hi": [(80e-9, 150e-9)]}),
     ("comp_hi before comp_lo, low again at its rise", {"lo": [(100e-9, 220e-9)], "hi": [(40e-9, 70e-9)]}),
     ("comp_hi with comp_lo", {"lo": [(100e-9, 220e-9)], "hi": [(100e-9, 140e-9)]}),
@@ -173,7 +164,7 @@ DIRECT_CASES = [
     ("both gates closed", {"lo": [(100e-9, 220e-9)], "gate0": [(-50e-9, 0), (300e-9, 1)],
                            "gate1": [(-50e-9, 0), (300e-9, 1)]}),
     ("reset during the pulse", {"lo": [(100e-9, 220e-9)], "reset": [(130e-9, 150e-9)]}),
-    ("reset while the count lands", {"lo": [(100e-9, 105e-9)], "reset": [(190e-9, 210e-9)]}),
+    ("reset after the pulse", {"lo": [(100e-9, 105e-9)], "reset": [(190e-9, 210e-9)]}),
     ("count after the reset", {"lo": [(100e-9, 105e-9)]}),
 ]
 
@@ -289,10 +280,10 @@ def recorded(spice, path):
     return pairs
 
 
-# Saturation: short pulses every two clock periods, in phase with the clock so
-# that no fall meets a clock edge
+# Saturation: short pulses every 100 ns, about as close as the analog chain
+# separates two photons
 TRAIN_START = 334.5e-9
-TRAIN_PERIOD = 160e-9
+TRAIN_PERIOD = 100e-9
 TRAIN_WIDTH = 10e-9
 TRAIN_EDGE = 1e-9
 SATURATION_READS = [4000, 4094, 4095, 4096, 4100]
@@ -307,8 +298,8 @@ def train_pulse(index):
 def run_saturation(settings, workdir):
     """Both counters driven past full scale; returns the number of failed counts."""
     supply = settings["vdd"]
-    reads = [landing(train_pulse(number - 1)[1])[1] + CLOCK_PERIOD / 2 for number in SATURATION_READS]
-    stop = reads[-1] + CLOCK_PERIOD / 2
+    reads = [landing(train_pulse(number - 1)[1])[1] + TRAIN_PERIOD / 2 for number in SATURATION_READS]
+    stop = reads[-1] + TRAIN_PERIOD / 2
     count = math.ceil((stop - TRAIN_START) / TRAIN_PERIOD)
     lo = [train_pulse(index) for index in range(count)]
     stimulus = Stimulus(gate0=[(0.0, 1)], gate1=[(0.0, 1)], reset=[(0.0, 0), (200e-9, 1)], reads=reads)
@@ -345,7 +336,7 @@ MODEL_READ = 0.8e-6
 # so a 6 ke pulse holds comp_lo high from about 75 to 140 ns after the photon.
 DURING = 100e-9
 MODEL_CASES = [
-    ("charge inside the window, pulse longer than a clock period", {"hits": [(0.0, INSIDE_E)]}),
+    ("charge inside the window", {"hits": [(0.0, INSIDE_E)]}),
     ("charge below the window", {"hits": [(0.0, BELOW_E)]}),
     ("charge above the window, comp_hi after comp_lo", {"hits": [(0.0, ABOVE_E)]}),
     ("gate 0 closes during the pulse", {"hits": [(0.0, INSIDE_E)], "gate0": [(DURING, 0), (600e-9, 1)],

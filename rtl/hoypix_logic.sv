@@ -7,7 +7,10 @@ module hoypix_logic (
 
   logic       comp_lo;
   logic       comp_hi;
+  // clk is kept as a port for the periphery, but no flop uses it
+  /* verilator lint_off UNUSEDSIGNAL */
   logic       clk;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic       rst_n;
   logic [1:0] gate;
 
@@ -21,9 +24,6 @@ module hoypix_logic (
   logic       veto_clear;
   logic       no_veto;
   logic [1:0] gate_held;
-  logic [1:0] toggle;
-  logic [1:0] sync_first;
-  logic [1:0] sync_second;
 
   // Hold the veto as its complement so that reset and comp_hi share one
   // asynchronous clear. A flop with both set and reset would need two
@@ -48,49 +48,27 @@ module hoypix_logic (
     end
   end
 
-  // Decide at the end of the window
-  always_ff @(negedge comp_lo or negedge rst_n) begin
-    if (!rst_n) begin
-      toggle <= '0;
-    end else begin
-      toggle <= toggle ^ (gate_held & {2{no_veto}});
-    end
-  end
-
-  // Synchronize the toggles into the clock domain
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sync_first  <= '0;
-      sync_second <= '0;
-    end else begin
-      sync_first  <= toggle;
-      sync_second <= sync_first;
-    end
-  end
-
-  // Clock each counter through its own gate
+  // Count at the end of the window, each counter clocked through its own gate
+  // by the falling edge of comp_lo. No free-running clock reaches the logic.
   for (genvar k = 0; k < 2; k++) begin : counter
     logic        due;
     logic        enable;
-    logic        gated_clk;
+    logic        count_clk;
     logic [11:0] value;
 
-    // Count while the toggle differs from the count's lowest bit, which flips with
-    // every count. This spares a third flop on the free-running clock. At full
-    // scale the two part until the next reset, which clears both.
-    assign due = (sync_second[k] ^ value[0]) && (value != 12'hfff);
+    assign due = gate_held[k] && no_veto && (value != 12'hfff);
 
-    // Latch the request while clk is low, so that it stays steady while clk is
-    // high and the gated clock cannot glitch.
+    // Latch the decision while comp_lo is high, so that it stays steady while
+    // comp_lo is low and the counter's clock cannot glitch.
     always_latch begin
-      if (!clk) begin
+      if (comp_lo) begin
         enable = due;
       end
     end
 
-    assign gated_clk = clk & enable;
+    assign count_clk = ~comp_lo & enable;
 
-    always_ff @(posedge gated_clk or negedge rst_n) begin
+    always_ff @(posedge count_clk or negedge rst_n) begin
       if (!rst_n) begin
         value <= '0;
       end else begin

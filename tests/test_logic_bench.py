@@ -8,10 +8,8 @@ from hoypix import logic_bench as bench
 
 OPEN = [(0.0, 1)]
 CLOSED = []
-# a fall halfway between two clock edges
-FALL = bench.CLOCK_FIRST_EDGE + 10.5 * bench.CLOCK_PERIOD
+FALL = 850.5e-9
 RISE = FALL - 60e-9
-LANDED = bench.CLOCK_FIRST_EDGE + 13 * bench.CLOCK_PERIOD
 # a read well after every count of these tests has landed
 LATE = 20e-6
 
@@ -24,20 +22,12 @@ def test_a_clean_pulse_counts_in_both_open_counters():
     assert rule([(RISE, FALL)]) == [(1, 1)]
 
 
-def test_the_count_lands_at_the_third_clock_edge_after_the_fall():
-    assert bench.landing(FALL) == pytest.approx((LANDED, LANDED))
-    before, after = LANDED - 5e-9, LANDED + 5e-9
+def test_the_count_lands_as_comp_lo_falls():
+    assert bench.landing(FALL) == pytest.approx((FALL, FALL + bench.MARGIN))
+    before, after = FALL - 5e-9, FALL + 5e-9
     assert rule([(RISE, FALL)], reads=[before, after]) == [(0, 0), (1, 1)]
-
-
-def test_a_fall_on_a_clock_edge_may_land_at_either_of_two_edges():
-    edge = bench.CLOCK_FIRST_EDGE + 7 * bench.CLOCK_PERIOD
-    for fall in (edge - 0.5e-9, edge + 0.5e-9):
-        assert bench.landing(fall) == pytest.approx((edge + 2 * bench.CLOCK_PERIOD, edge + 3 * bench.CLOCK_PERIOD))
-    lo = [(edge - 50e-9, edge + 0.5e-9)]
-    assert rule(lo, reads=[edge + 3 * bench.CLOCK_PERIOD + 10e-9]) == [(1, 1)]
     with pytest.raises(bench.BenchError):
-        rule(lo, reads=[edge + 2.5 * bench.CLOCK_PERIOD])
+        rule([(RISE, FALL)], reads=[FALL + 0.5e-9])
 
 
 def test_comp_hi_vetoes_before_with_and_after_the_rise():
@@ -58,38 +48,36 @@ def test_gates_are_taken_at_the_rise_in_either_direction():
 
 
 def test_reset_clears_earlier_counts_and_drops_a_pending_one():
-    second_rise = LANDED + 60e-9
+    second_rise = FALL + 60e-9
     second_fall = second_rise + 60e-9
-    resets = [(LANDED + 10e-9, LANDED + 30e-9)]
-    reads = [LANDED + 5e-9, LANDED + 20e-9, LANDED + 40e-9, LATE]
+    resets = [(FALL + 10e-9, FALL + 30e-9)]
+    reads = [FALL + 5e-9, FALL + 20e-9, FALL + 40e-9, LATE]
     assert rule([(RISE, FALL), (second_rise, second_fall)], resets=resets, reads=reads) == \
         [(1, 1), (0, 0), (0, 0), (1, 1)]
-    dropped = [(FALL + 10e-9, FALL + 20e-9)]
+    dropped = [(RISE + 10e-9, RISE + 20e-9)]
     assert rule([(RISE, FALL)], resets=dropped) == [(0, 0)]
 
 
 def test_counts_saturate_at_full_scale():
-    rises = [RISE + index * 2 * bench.CLOCK_PERIOD for index in range(4100)]
+    rises = [RISE + index * 100e-9 for index in range(4100)]
     lo = [(rise, rise + 60e-9) for rise in rises]
     assert rule(lo, reads=[1.0]) == [(4095, 4095)]
 
 
-def test_falls_more_than_a_period_apart_count_twice():
-    second_fall = FALL + 1.25 * bench.CLOCK_PERIOD
+def test_falls_apart_by_the_shortest_spacing_count_twice():
+    second_fall = FALL + bench.SHORTEST_SPACING
     lo = [(RISE, FALL), (second_fall - 4e-9, second_fall)]
     assert rule(lo) == [(2, 2)]
-    assert rule(lo, reads=[LANDED + 10e-9]) == [(1, 1)]
+    assert rule(lo, reads=[FALL + 10e-9]) == [(1, 1)]
 
 
 def test_close_or_ambiguous_stimuli_are_refused():
     with pytest.raises(bench.BenchError):
-        rule([(RISE, FALL), (FALL + 10e-9, FALL + 20e-9)])
-    with pytest.raises(bench.BenchError):
-        rule([(RISE, FALL), (FALL + 40e-9, FALL + bench.CLOCK_PERIOD + 3e-9)])
+        rule([(RISE, FALL), (FALL + 5e-9, FALL + bench.SHORTEST_SPACING - 1e-9)])
     with pytest.raises(bench.BenchError):
         rule([(RISE, FALL)], hi=[(RISE - 20e-9, RISE + 0.5e-9)])
     with pytest.raises(bench.BenchError):
-        rule([(RISE, FALL)], reads=[LANDED + 0.5e-9])
+        rule([(RISE, FALL)], reads=[FALL + 0.5e-9])
     with pytest.raises(bench.BenchError):
         rule([(RISE, math.inf)])
 
