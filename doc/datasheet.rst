@@ -29,10 +29,10 @@ noise near a slow peak neither loses nor doubles a count.
 The window and gating logic runs from its own supply, vddd, because the amplifier's input
 device references vdd. The rising edge of comp_lo captures both gates and arms the
 decision, comp_hi vetoes it for as long as it is high, and the falling edge of comp_lo
-toggles one flop per counter whose gate was open. Only these toggles cross into the clk
-domain, through two flip-flops, so a pulse of any width counts once. Each counter is
-clocked through its own clock gate, which opens for one cycle when a count is due, and
-stops at 4095.
+clocks each counter whose gate was open through the counter's own clock gate, so a pulse
+of any width counts once. The gate's latch holds the decision while comp_lo is low, so
+the counter's clock cannot glitch. Each counter stops at 4095. No free-running clock
+reaches the logic, which draws power only when a photon arrives.
 
 Ports
 -----
@@ -44,7 +44,7 @@ in                  analog in sensor node, holes in, 200 fF sensor, 10 to 20 nA 
 tp                  analog in test-pulse strobe; a step of V on the 9 fF Ctp injects Ctp V
 vthl, vthh          analog in absolute threshold voltages, above VBL
 trim_lo, trim_hi    digital   4-bit trim code of each comparator, 8 is mid-range
-clk                 digital   logic clock, 50 MHz
+clk                 digital   periphery clock, 12.5 MHz, not used by the logic
 rst_n               digital   active-low reset of counters and flags
 gate[1:0]           digital   gate of each counter, sampled at comp_lo's rising edge
 count0, count1      digital   12-bit saturating photon counts
@@ -71,8 +71,8 @@ for 1.4 and 12 ke the thresholds lie near VBL + 27 mV and VBL + 234 mV, plus the
 comparators' own pulse offset, which the calibration absorbs.
 
 Open a gate (gate[k] high) to count into counter k. A photon counts when gate[k] was high
-at the rising edge of comp_lo. The count lands three clock periods after comp_lo falls,
-so read the counters with the gates closed and at least 200 ns after the last photon.
+at the rising edge of comp_lo. The count lands as comp_lo falls, so read the counters
+with the gates closed and at least 200 ns after the last photon.
 
 Keep vdd quiet. A 1 mV step on vdd injects charge through the sensor capacitance into the
 amplifier's input, which references vdd, and moves the idle shaper output by -30 mV
