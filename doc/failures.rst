@@ -439,6 +439,25 @@ each clkbuf_1 0.47 uW at that rate, and the clock wires and pins add about 5 uW.
 placement and met1 clock wiring made the wires worse and were undone. The analog blocks
 alone draw 79.7 uW, so the power row cannot be met by the logic alone.
 
+The clock then went to 12.5 MHz, with every bench and the flow's constraints at 80 ns
+and the logic bench's cases kept at the same number of clock periods. The logic drew
+4.58 uW against its own limit of 4 uW (signoff sim power at tt on f569dae). A copy of
+that deck with the comparator outputs as sources and a current probe on each group of
+cells gave 4.53 uW, and 120 fC drawn at every clock cycle while idle, so the
+free-running clock alone took 1.5 uA. Over the counting microsecond the three clkbuf_1
+of the clk tree drew 0.82 uA, the four synchronizer flops 0.56 uA and the two
+clock-gate latches 0.23 uA, against 0.33 uA for the 24 counter flops and 0.17 uA for
+their gated trees. A lower clock does not help enough, because two comp_lo falls about
+100 ns apart (the dead time at ff_hot) must still give two toggles that the
+synchronizer sees.
+
+The counters now count at the falling edge of comp_lo, each through its own clock gate,
+and the toggles, the synchronizer and the clk tree are gone. The logic draws 1.10 uW and
+the channel 81.3 uW while counting 1 Mcps at tt (signoff sim power at tt on ed4c470).
+The flow's worst slack is then 0.00 ns, because the decision latches open with the same
+edge of comp_lo that launches their data and borrow about 1.5 ns of its high phase. The
+channel's excess over 80 uW is now the analog blocks' own.
+
 Rows still missed
 -----------------
 

@@ -73,7 +73,7 @@ datasheet in `doc/datasheet.rst` describes the channel for its users.
 | vthl, vthh | analog in | absolute threshold voltages, above VBL |
 | tl0..tl3, th0..th3 | digital in | trim code of each comparator, 8 is mid-range |
 | comp_lo, comp_hi | digital out | comparator outputs on vdd, to the logic's buffers |
-| clk | digital in | 50 MHz logic clock |
+| clk | digital in | 12.5 MHz periphery clock, not used by the logic |
 | rst_n | digital in | active-low reset of counters and flags |
 | gate[1:0] | digital in | gate of each counter, sampled at the photon's leading edge |
 | count0[11:0], count1[11:0] | digital out | saturating photon counts |
@@ -148,11 +148,20 @@ configurations in SIGNOFF PASS.
 The logic rows run once, with no corner: the reset test in Icarus, the self-checking
 bench on the RTL with the model at its tt fit, and the stock OpenROAD flow on
 sky130_fd_sc_hd with its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views and a
-5 % derate (worst slack 0.11 ns, the hold slack at the fast corner). The logic is clocked
-at 50 MHz. Only four flops and the two counters' clock-gate latches see the free-running
-clock, and it draws 12.7 uW there while counting 1 Mcps, so the whole channel draws
+5 % derate (worst slack 0.11 ns, the hold slack at the fast corner). In that run the logic
+was clocked at 50 MHz and drew 12.7 uW while counting 1 Mcps, so the whole channel drew
 92.9 uW against 80 uW. The analog blocks alone draw 79.7 uW, which is itself over the
 plan's 65 uW.
+
+Since then each counter counts at the falling edge of comp_lo through its own clock gate,
+and no free-running clock reaches the logic. clk stays a port, and every bench drives it
+at 12.5 MHz. With this logic the logic draws 1.10 uW and the channel 81.3 uW while
+counting 1 Mcps at tt, the flow gives 0 route violations and a worst slack of 0.00 ns
+(the decision latches borrow about 1.5 ns of comp_lo's high phase, and the worst hold
+slack is 0.118 ns), the logic bench gives 0 failures, the reset test 0 unknown outputs,
+and the two-hit bench 2 counts at tt, ss_cold and ff_hot at both leakages (`signoff sim
+signoff/hoypix.toml` with power at tt, logic_flow, logic_bench, logic_reset and two_hits
+on commit ed4c470).
 
 The model is a Verilog-A description of the amplifier (charge on Cf with its rise, input
 and Mf poles), the pole-zero network and shaper (three poles and the network's zero), the
