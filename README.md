@@ -159,9 +159,10 @@ at 12.5 MHz. With this logic the logic draws 1.10 uW and the channel 81.3 uW whi
 counting 1 Mcps at tt, the flow gives 0 route violations and a worst slack of 0.00 ns
 (the decision latches borrow about 1.5 ns of comp_lo's high phase, and the worst hold
 slack is 0.118 ns), the logic bench gives 0 failures, the reset test 0 unknown outputs,
-and the two-hit bench 2 counts at tt, ss_cold and ff_hot at both leakages (`signoff sim
-signoff/hoypix.toml` with power at tt, logic_flow, logic_bench, logic_reset and two_hits
-on commit ed4c470).
+the two-hit bench 2 counts at tt, ss_cold and ff_hot at both leakages, and the
+seeded-noise bench 0 lost and 0 doubled hits at tt (`signoff sim signoff/hoypix.toml`
+with power at tt, logic_flow, logic_bench, logic_reset, two_hits and noise_hits on
+commit ed4c470).
 
 The model is a Verilog-A description of the amplifier (charge on Cf with its rise, input
 and Mf poles), the pole-zero network and shaper (three poles and the network's zero), the
