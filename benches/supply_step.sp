@@ -16,7 +16,7 @@ vcode_on on_s 0 {vdd}
 rcode_on on_s on 1k
 vcode_off off_s 0 0
 rcode_off off_s off 1k
-xafe in tp vthl vthh off off off on off off off on comp_lo comp_hi vstep 0 hoypix_afe
+xafe in tp vthl vthh off off off on off off off on on comp_lo comp_hi vstep 0 hoypix_afe
 clo comp_lo 0 2f
 chi comp_hi 0 2f
 
@@ -34,7 +34,7 @@ vonq onq_s 0 {vdd}
 ronq onq_s onq 1k
 voffq offq_s 0 0
 roffq offq_s offq 1k
-xafeq inq tpq vthlq vthhq offq offq offq onq offq offq offq onq comp_loq comp_hiq vdd 0 hoypix_afe
+xafeq inq tpq vthlq vthhq offq offq offq onq offq offq offq onq onq comp_loq comp_hiq vdd 0 hoypix_afe
 cloq comp_loq 0 2f
 chiq comp_hiq 0 2f
 
@@ -42,6 +42,9 @@ chiq comp_hiq 0 2f
 * operating point two solutions near its threshold.
 .nodeset v(comp_lo)=0 v(comp_hi)=0 v(comp_loq)=0 v(comp_hiq)=0
 .control
+* Stop on a failed operating point rather than fall back on a transient one.
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 save v(xafe.shp) v(xafeq.shp) v(comp_lo) v(comp_hi)
 tran 0.5n 3u
 let excursion = v(xafe.shp) - v(xafeq.shp)

@@ -74,7 +74,8 @@ def front_end(vthl, vthh, code_lo=8, code_hi=8, supply="{vdd}"):
         f"vthh vthh_s 0 {vthh:.6f}",
         "rthh vthh_s vthh 1k",
         *bits,
-        "xafe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 comp_lo comp_hi vdd 0 hoypix_afe",
+        "rrst vdd rst_n 1k",
+        "xafe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 rst_n comp_lo comp_hi vdd 0 hoypix_afe",
         # The lower comparator's hysteresis gives the operating point two solutions near
         # its threshold, and gmin stepping can fail between them. Start both outputs low.
         ".nodeset v(comp_lo)=0 v(comp_hi)=0",
