@@ -21,6 +21,9 @@ xtlo itr_lo itr_lo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8
 xthi itr_hi itr_hi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8
 cshp shp 0 20f
 
+* The holder's loop gain at nanoampere currents defeats gmin stepping on the
+* channel, so its nodes start near their levels.
+.nodeset v(xbaseline.vc)={vdd-1.05} v(xbaseline.vbl)=0.65 v(xbaseline.tail)=1.0 v(xbaseline.na)=0.33 v(xbaseline.nb)=0.33 v(xbaseline.pc)={vdd-0.6}
 .control
 * Stop on a failed operating point rather than fall back on a transient one.
 set strict_errorhandling

@@ -24,6 +24,9 @@ chi comp_hi 0 2f
 * Start both comparators low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(comp_lo)=0 v(comp_hi)=0
+* The holder's loop gain at nanoampere currents defeats gmin stepping on the
+* channel, so its nodes start near their levels.
+.nodeset v(xafe.xbaseline.vc)={vdd-1.05} v(xafe.xbaseline.vbl)=0.65 v(xafe.xbaseline.tail)=1.0 v(xafe.xbaseline.na)=0.33 v(xafe.xbaseline.nb)=0.33 v(xafe.xbaseline.pc)={vdd-0.6}
 .option method=gear
 .control
 * Stop on a failed operating point rather than fall back on a transient one.

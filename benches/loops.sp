@@ -54,6 +54,11 @@ chi2 chi2 0 2f
 * Start both comparators low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(clo)=0 v(chi)=0 v(clo2)=0 v(chi2)=0 v(clo3)=0 v(chi3)=0
+* The holder's loop gain at nanoampere currents defeats gmin stepping on the
+* channel, so its nodes start near their levels.
+.nodeset v(xbaseline.vc)={vdd-1.05} v(xbaseline.vbl)=0.65 v(xbaseline.tail)=1.0 v(xbaseline.na)=0.33 v(xbaseline.nb)=0.33 v(xbaseline.pc)={vdd-0.6}
+.nodeset v(xbaseline2.vc)={vdd-1.05} v(xbaseline2.vbl)=0.65 v(xbaseline2.tail)=1.0 v(xbaseline2.na)=0.33 v(xbaseline2.nb)=0.33 v(xbaseline2.pc)={vdd-0.6}
+.nodeset v(xbaseline3.vc)={vdd-1.05} v(xbaseline3.vbl)=0.65 v(xbaseline3.tail)=1.0 v(xbaseline3.na)=0.33 v(xbaseline3.nb)=0.33 v(xbaseline3.pc)={vdd-0.6}
 .control
 * Stop on a failed operating point rather than fall back on a transient one.
 set strict_errorhandling

@@ -38,6 +38,9 @@ xlogic lo_d hi_d clk rst_n gate gate c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_
 * Start both comparators low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(comp_lo)=0 v(comp_hi)=0
+* The holder's loop gain at nanoampere currents defeats gmin stepping on the
+* channel, so its nodes start near their levels.
+.nodeset v(xafe.xbaseline.vc)={vdd-1.05} v(xafe.xbaseline.vbl)=0.65 v(xafe.xbaseline.tail)=1.0 v(xafe.xbaseline.na)=0.33 v(xafe.xbaseline.nb)=0.33 v(xafe.xbaseline.pc)={vdd-0.6}
 .control
 * Stop on a failed operating point rather than fall back on a transient one.
 set strict_errorhandling

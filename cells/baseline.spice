@@ -1,11 +1,6 @@
 * baseline holder
 .subckt baseline shp vref sin ib rst_n vdd vss
 
-* operating point guess
-* The holder's loop gain at nanoampere currents defeats gmin stepping on the channel,
-* so its nodes start near their levels.
-.nodeset v(vc)={vdd-1.05} v(vbl)=0.65 v(tail)=1.0 v(na)=0.33 v(nb)=0.33 v(pc)={vdd-0.6}
-
 * reset levels on vdd
 XIp rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so a vddd below vdd leaks little through it
 XIn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter pull-down

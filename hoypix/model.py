@@ -117,6 +117,7 @@ def amplifier(settings, workdir):
         "xshaper cout sin amp amp shp vfb vshin ib_shp vdd 0 shaper",
         "rrst vdd rst_n 1k",
         "xbaseline shp vbl sin ib_bl rst_n vdd 0 baseline",
+        channel.holder_nodesets("xbaseline"),
         "xwires in cout sin shp 0 core_wires",
         "cwvfb vfb 0 20f",
         "cwbias ib_csa 0 10f",
@@ -154,6 +155,7 @@ def shaper(settings, workdir, amplifier_trace, step):
         "xshaper cout sin amp amp shp vfb vshin ib_shp vdd 0 shaper",
         "rrst vdd rst_n 1k",
         "xbaseline shp vbl sin ib_bl rst_n vdd 0 baseline",
+        channel.holder_nodesets("xbaseline"),
         "xwires 0 cout sin shp 0 core_wires",
         "cwvfb vfb 0 20f",
         f"vquiet quiet 0 {QUIET}",
@@ -272,6 +274,7 @@ def chain(settings, workdir):
         f"vthl vthl 0 {QUIET}", f"vthh vthh 0 {QUIET}", "von on 0 {vdd}", "voff off 0 0",
         "rrst on rst_n 1k",
         "xafe in tp vthl vthh off off off on off off off on rst_n lo hi vdd 0 hoypix_afe",
+        channel.holder_nodesets(),
         f"clo lo 0 {LOAD}", f"chi hi 0 {LOAD}",
     ])
     stop = hits(CHARGES)[-1][0] + PEAK_WINDOW

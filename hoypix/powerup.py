@@ -29,7 +29,7 @@ def body(supply, vthl, vthh, ramp=True):
     else:
         supplies = [f"vdd vdd 0 {supply}", f"vddd vddd 0 {supply}"]
         thresholds = [f"vthl vthl_s 0 {vthl:.6f}", f"vthh vthh_s 0 {vthh:.6f}"]
-        reset = f"vrst rst_s 0 {supply}\n.nodeset v(comp_lo)=0 v(comp_hi)=0"
+        reset = "\n".join([f"vrst rst_s 0 {supply}", ".nodeset v(comp_lo)=0 v(comp_hi)=0", channel.holder_nodesets()])
         hit = "isig 0 det 0"
     return "\n".join([
         *supplies,
