@@ -28,7 +28,9 @@ HEADROOM = 0.3
 SPACING = 0.4e-6
 PEAK_WINDOW = 300e-9
 AMPLIFIER_WINDOW = 170e-9
-HOLD_WINDOW = 0.6e-6
+# The holder returns the held step with a time constant near 60 us while counting, so its
+# recovery is fitted over a window that shows a third of it.
+HOLD_WINDOW = 20e-6
 RECOVERY_FROM = 200e-9
 # The holder's transconductor saturates a few tens of mV from balance; this
 # width is a design value, and only its rate is fitted.
