@@ -726,6 +726,13 @@ Cascodes on the filtered VBL
   430 ns transient in 17 minutes; with the old holder the same deck ran 100 ns in 17 s. The
   cascodes now take their gates from vref, and the deck runs in 8 s.
 
+Model fit of the slow holder
+  The model bench fits the holder's rate to the shaper's recovery from a held step, and
+  over the 0.6 us it used the slow holder showed no decay, so the bench stopped ("the
+  trace does not decay"). Over 20 us it fits a rate of 679 V/s (a time constant of 59 us)
+  at tt, and the model agrees with the transistors within 2.0 % (signoff sim
+  signoff/hoypix.toml model --corner tt on 8bfa125).
+
 Window with the slow holder
   With the slow holder the window bench at tt (``signoff sim signoff/hoypix.toml window
   --corner tt`` on 467f3e7) counts the 1.8 ke hit 2 us after 40 ke at both leakages, and
