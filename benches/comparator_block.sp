@@ -27,6 +27,9 @@ xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
 set num_threads=1
+* Stop on a failed operating point rather than fall back on a transient one.
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 op
 let level = v(vdd)
 set supply = "$&level"

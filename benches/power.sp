@@ -52,8 +52,8 @@ optran 1 1 1 0 1u 0
 save i(vdd) i(vddd) v(c0_0) v(c0_1) v(c0_2) v(c0_3) v(c0_4) v(c0_5) v(c0_6) v(c0_7) v(c0_8) v(c0_9) v(c0_10) v(c0_11) v(c1_0) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(c1_6) v(c1_7) v(c1_8) v(c1_9) v(c1_10) v(c1_11)
 tran 1n 2.2u
 
-* analog blocks alone, idle
-meas tran ianalog avg i(vdd) from=0.5u to=1u
+* analog blocks alone, idle and counting, before the photon
+meas tran ianalog avg i(vdd) from=1.2u to=1.45u
 let analog = -ianalog * const.supply * 1e6
 echo analog_uw = $&analog
 

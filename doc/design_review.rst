@@ -36,8 +36,11 @@ First review
    * - R3
      - The veto flag was never cleared, and a decision could be changed by the next photon.
      - blocks the window row
-     - comp_lo rising clears the flag, comp_hi sets it while high, comp_lo falling toggles
-       one flop per counter, and only the toggles cross into the clock domain.
+     - comp_lo rising clears the flag, comp_hi sets it while high, and comp_lo falling
+       clocks each counter whose gate was open through its own clock gate, whose enable is
+       latched while comp_lo is high. The next photon cannot change a decision already made.
+       (The first logic crossed a toggle per counter into a 50 MHz clock domain; R25 removed
+       that clock.)
      - ``window`` (15 ke then 6 ke), ``two_hits``, ``logic_bench`` (comp_hi before, with and
        after comp_lo, reset during a pulse), ``logic_reset``
    * - R4
@@ -187,9 +190,10 @@ reviewed again by one reviewer who had no part in it.
      - ``loop_stability`` (shaper) at every corner
    * - R16
      - Without hysteresis, noise near a slow peak gives a second comp_lo pulse 10 to
-       30 ns after the first. Two toggles within one clock period cancel and the photon is
-       lost, or one clock edge between them counts it twice. Devices are silent in
-       transient, so every other bench passes.
+       30 ns after the first. With the counters clocked by the fall of comp_lo, the second
+       pulse counts the photon twice (with the earlier clocked toggles, two toggles within one
+       clock period cancelled and the photon was lost). Devices are silent in transient, so
+       every other bench passes.
      - threatens the window row in use
      - The lower comparator has about 500 e of hysteresis on its falling trip. A bench adds
        seeded noise sized to the channel's own .noise at the shaper output and sends hits
@@ -249,3 +253,110 @@ These faults were found in the results of the first channel rather than in the p
      - The logic's gate netlist from the flow, clocked and counting, joins the power bench
        once the flow is built.
      - ``power``; the flow is open as ``logic_flow``
+
+Review of the drawn core
+------------------------
+
+The revised channel was drawn, extracted and run through the whole sign-off on a fresh
+clone. Its waveforms were then read on the extracted core: a 2, 6 and 12 ke train at
+20 nA at each corner and at -40 and 85 C, the comparator block bench on the drawn
+comparator, the loop-gain data and the datasheet's plots. Each finding below was measured
+there. R20 to R22, R24 and R27 concern the amplifier and the shaper, whose next revision
+carries the fix, so they are covered for now by the pending keys named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - On a 35 ns CR-RC² pulse at tt the drawn comparator fires 12.5 mV above its static
+       trip at the lower threshold (45 % of the pulse) and 71 to 85 mV above it at the
+       upper one, more at higher codes. The pulse stays 3 mV above a trip for only about
+       14 ns at 12 ke, and 440 kohm poly loads with 1 uA stages cannot decide in that
+       time. The overdrive moves with temperature (+335 to +785 e of drift) and magnifies
+       the trim step to 150 to 170 e and the untrimmed spread to 464 and 582 e.
+     - blocks drift, spread and window
+     - MOS loads of a few fF on the fast nodes, each stage's swing clamped, at most 3 uA a
+       comparator. The decision must come within 3 mV (lower) and 5 mV (upper) of the
+       static trip and move at most 0.5 mV from -40 to 85 C.
+     - ``hoypix_core:spec:comparator_overdrive_lower``, ``..._upper`` and ``..._drift``,
+       ``hoypix:spec:trim_step_lower`` and ``..._upper``, ``hoypix:spec:threshold_drift``
+   * - R19
+     - The lower comparator's code moves the upper threshold by up to 320 e, because both
+       comparator inputs hang on the shaper's 0.5 uA output follower and the lower one's
+       switching kicks it.
+     - blocks spread
+     - Each comparator's input is isolated, and the upper threshold may move by at most
+       20 e as the lower code goes from 0 to 15.
+     - ``hoypix:spec:comparator_crosstalk``
+   * - R20
+     - The shaper's loop gain is 10.7 dB at 3 MHz, so its virtual ground swings 11.6 mV on
+       12 ke and the charge gain follows its amplifier. The gain at 12 ke is 3.0 % lower
+       at 85 C than at -40 C, 11 % above the gain at 2 ke, and 1.1 to 2.9 % lower at 10 nA
+       than at 20 nA. Rs is 1.6 mm of poly carrying several times Cs.
+     - blocks drift
+     - A feedback shaper whose loop gain, at least 10 at the pulse's frequency, tracks the
+       time constants through the constant-gm reference, with Rs of the bias resistor's
+       type. Next revision of the shaper.
+     - ``hoypix:spec:threshold_drift``, ``hoypix:spec:gain_leakage``, ``shaper_gain_tracking``
+   * - R21
+     - Every hit leaves the shaper 15 to 20 % of its peak below its baseline about 150 ns
+       later and the amplifier output 20 % above its own at 280 ns. vfb follows the
+       output dip by 17 %, and the holder's input pair kicks VBL by 18.5 mV.
+     - threatens window (pile-up) and drift
+     - CR-RC² shaping with at most 2 % undershoot in the next revision of the shaper. vfb
+       stays unbuffered, since its motion cancels at the shaper. VBL reaches the holder
+       through a filter, within 0.2 mV during a hit.
+     - ``pulse_shape``, ``vbl_during_hit``
+   * - R22
+     - The amplifier's loop has 23 to 32 degrees at the Mf current of a 12 ke hit, with
+       about 130 MHz of GBW and the follower's pole near 80 MHz.
+     - threatens window and drift
+     - Cf of 60 fF, where a damping of 0.7 needs about 82 MHz of GBW. Next revision of the
+       amplifier.
+     - ``hoypix:spec:csa_stability_hit``
+   * - R23
+     - A 40 ke hit winds the holder's node 6 mV, so 2 us later the baseline is 3.6 mV
+       (about 190 e) low and a 1.8 ke photon is lost. The same slew leaves the baseline
+       0.12 V high at ss_cold when counting starts after power-up.
+     - blocks window and powerup_count
+     - The holder runs fast while rst_n is low and slow once counting starts, with a move
+       of at most 1 mV 2 us after a 40 ke hit.
+     - ``baseline_after_hit``, ``hoypix:spec:powerup_baseline``, ``hoypix:spec:window_typical``,
+       ``hoypix:spec:powerup_count``
+   * - R24
+     - A 1 mV step on vdd moves the shaper output by -30 mV (-1540 e) at tt, so a 1 mV dip
+       counts as a photon. The PMOS input sits at vdd minus its VSG, and Cdet·ΔV enters.
+     - blocks the window row in an array
+     - The input device is referenced to vss, with the input kept 0.2 V above the output.
+       Next revision of the amplifier.
+     - ``supply_rejection``
+   * - R25
+     - The channel draws 92.9 uW, of which the logic takes 12.7 uW at 50 MHz.
+     - blocks power
+     - Each counter is clocked through its own clock gate by the fall of comp_lo, and no
+       free-running clock reaches the logic, which then draws 1.1 uW while counting
+       1 Mcps. A 12.5 MHz clock drew 4.6 uW, most of it in the clock tree, the
+       synchronizer flops and the gate latches, and could not separate two comp_lo pulses
+       100 ns apart.
+     - ``power_logic``, ``hoypix:spec:power``
+   * - R26
+     - The leak-gain deck's operating point at tt came from ngspice's transient fallback,
+       so its figure could come from an unsettled channel.
+     - degrades a row's evidence
+     - Every plain deck turns ngspice's transient operating point off and stops on a failed
+       one. The decks carry nodesets for the holder's nodes, whose nanoampere loop defeats
+       gmin stepping, and the leak-gain deck also for the bias cell's.
+     - every plain deck
+   * - R27
+     - The peak comes at 56.9 ns at ss_cold on the extracted core, while ENC has 1 % of
+       margin at ff_hot (198 e).
+     - blocks peaking time, threatens ENC
+     - A peak at 36 to 44 ns at tt with CR-RC² shaping, and the noise budget rebuilt with
+       Mf's full shot noise. Next revision of the shaper.
+     - ``hoypix:spec:peaking_time``, ``hoypix:spec:enc``
