@@ -24,9 +24,6 @@ rservo err vfb 1g
 cservo vfb 0 1
 
 .control
-* Stop on a failed operating point rather than fall back on a transient one.
-set strict_errorhandling
-optran 1 1 1 0 1u 0
 * voltage and current injection at the break, combined as Middlebrook's return ratio
 ac dec 40 100 2g
 let tv = -v(core)/v(fg)

@@ -12,8 +12,7 @@ vinj fg core dc 0 ac 1
 iinj 0 fg dc 0 ac 0
 xshaper cout sin amp amp shp vfb vshin ib_shp vdd 0 shaper
 xwires in cout sin shp 0 core_wires
-xbaseline shp vbl sin ib_bl rst_n vdd 0 baseline
-rrst vdd rst_n 1k
+xbaseline shp vbl sin ib_bl vdd 0 baseline
 xbias vbl vfb vshin ib_csa ib_shp ib_bl ib_clo ib_chi itr_lo itr_hi vdd 0 bias
 xclo ib_clo ib_clo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8
 xchi ib_chi ib_chi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8
@@ -21,13 +20,7 @@ xtlo itr_lo itr_lo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8
 xthi itr_hi itr_hi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8
 cshp shp 0 20f
 
-* The holder's loop gain at nanoampere currents defeats gmin stepping on the
-* channel, so its nodes start near their levels.
-.nodeset v(xbaseline.vc)={vdd-1.05} v(xbaseline.vbl)=0.65 v(xbaseline.tail)=1.0 v(xbaseline.na)=0.33 v(xbaseline.nb)=0.33 v(xbaseline.pc)={vdd-0.6}
 .control
-* Stop on a failed operating point rather than fall back on a transient one.
-set strict_errorhandling
-optran 1 1 1 0 1u 0
 * voltage and current injection at the break, combined as Middlebrook's return ratio
 ac dec 40 100 2g
 let tv = -v(core)/v(fg)

@@ -13,11 +13,11 @@ vcode_off off 0 0
 
 xsen10 det10 in10 hv 0 sensor ileak=10n
 isig10 0 det10 pwl(0 0 2u 0 2.0001u 192.26n 2.01u 192.26n 2.0101u 0)
-xafe10 in10 tp vthl vthh off off off on off off off on on lo10 hi10 vdd 0 hoypix_afe
+xafe10 in10 tp vthl vthh off off off on off off off on lo10 hi10 vdd 0 hoypix_afe
 
 xsen20 det20 in20 hv 0 sensor ileak=20n
 isig20 0 det20 pwl(0 0 2u 0 2.0001u 192.26n 2.01u 192.26n 2.0101u 0)
-xafe20 in20 tp vthl vthh off off off on off off off on on lo20 hi20 vdd 0 hoypix_afe
+xafe20 in20 tp vthl vthh off off off on off off off on lo20 hi20 vdd 0 hoypix_afe
 
 clo10 lo10 0 2f
 chi10 hi10 0 2f
@@ -28,27 +28,11 @@ chi20 hi20 0 2f
 * Start both comparators low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(lo10)=0 v(hi10)=0 v(lo20)=0 v(hi20)=0
-* Start the bias cells and holders near their operating point, because without it
-* gmin and source stepping fail on the two channels and ngspice falls back on a
-* transient operating point.
-.nodeset v(xafe10.xbias.vn)=0.468 v(xafe10.xbias.vnc)=0.942 v(xafe10.xbias.bga)=0.62 v(xafe10.xbias.bgb)=0.62 v(xafe10.xbias.bge)=0.518
-.nodeset v(xafe10.xbias.su)=0 v(xafe10.xbias.vr)=0.745 v(xafe10.xbias.f1)=0.606 v(xafe10.xbias.vx)=0.548 v(xafe10.vbl)=0.652
-.nodeset v(xafe10.vfb)=0.924 v(xafe10.vshin)=1.132 v(xafe10.xbaseline.vbl)=0.652 v(xafe10.xbaseline.na)=0.332 v(xafe10.xbaseline.nb)=0.337
-.nodeset v(xafe10.xbaseline.tail)=1.005 v(xafe10.xbias.vp)={vdd-0.445} v(xafe10.xbias.vpc)={vdd-0.673} v(xafe10.xbias.vg)={vdd-1.05} v(xafe10.xbias.ax)={vdd-0.998}
-.nodeset v(xafe10.xbias.vf)={vdd-0.503} v(xafe10.xbias.sn)={vdd} v(xafe10.xbaseline.pb)={vdd-0.869} v(xafe10.xbaseline.pc)={vdd-0.611} v(xafe10.xbaseline.vc)={vdd-1.044}
-.nodeset v(xafe20.xbias.vn)=0.468 v(xafe20.xbias.vnc)=0.942 v(xafe20.xbias.bga)=0.62 v(xafe20.xbias.bgb)=0.62 v(xafe20.xbias.bge)=0.518
-.nodeset v(xafe20.xbias.su)=0 v(xafe20.xbias.vr)=0.745 v(xafe20.xbias.f1)=0.606 v(xafe20.xbias.vx)=0.548 v(xafe20.vbl)=0.652
-.nodeset v(xafe20.vfb)=0.924 v(xafe20.vshin)=1.132 v(xafe20.xbaseline.vbl)=0.652 v(xafe20.xbaseline.na)=0.332 v(xafe20.xbaseline.nb)=0.337
-.nodeset v(xafe20.xbaseline.tail)=1.005 v(xafe20.xbias.vp)={vdd-0.445} v(xafe20.xbias.vpc)={vdd-0.673} v(xafe20.xbias.vg)={vdd-1.05} v(xafe20.xbias.ax)={vdd-0.998}
-.nodeset v(xafe20.xbias.vf)={vdd-0.503} v(xafe20.xbias.sn)={vdd} v(xafe20.xbaseline.pb)={vdd-0.869} v(xafe20.xbaseline.pc)={vdd-0.611} v(xafe20.xbaseline.vc)={vdd-1.044}
 * Gear with trtol=0.1 and steps up to 20 ns, as in the window bench. Against steps
 * of at most 0.5 ns it reads the gain 0.6 % high at ss_cold (17.53 against 17.43 uV/e)
 * in less than half the time. The trapezoidal rule with 20 ns steps reads it 7 % high.
 .option trtol=0.1 method=gear
 .control
-* Stop on a failed operating point rather than fall back on a transient one.
-set strict_errorhandling
-optran 1 1 1 0 1u 0
 save v(xafe10.shp) v(xafe20.shp)
 tran 0.2n 2.3u 0 20n
 

@@ -17,7 +17,7 @@ vcode_on on_s 0 {vdd}
 rcode_on on_s on 1k
 vcode_off off_s 0 0
 rcode_off off_s off 1k
-xafe in tp vthl vthh off off off on off off off on on comp_lo comp_hi vdd 0 hoypix_afe
+xafe in tp vthl vthh off off off on off off off on comp_lo comp_hi vdd 0 hoypix_afe
 clo comp_lo 0 2f
 chi comp_hi 0 2f
 
@@ -33,13 +33,7 @@ itest 0 det2 dc 0 ac 1
 * Start both comparators low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(comp_lo)=0 v(comp_hi)=0
-* The holder's loop gain at nanoampere currents defeats gmin stepping on the
-* channel, so its nodes start near their levels.
-.nodeset v(xafe.xbaseline.vc)={vdd-1.05} v(xafe.xbaseline.vbl)=0.65 v(xafe.xbaseline.tail)=1.0 v(xafe.xbaseline.na)=0.33 v(xafe.xbaseline.nb)=0.33 v(xafe.xbaseline.pc)={vdd-0.6}
 .control
-* Stop on a failed operating point rather than fall back on a transient one.
-set strict_errorhandling
-optran 1 1 1 0 1u 0
 tran 0.2n 1.4u
 meas tran base avg v(xafe.shp) from=0.8u to=0.99u
 meas tran top max v(xafe.shp) from=1u to=1.3u

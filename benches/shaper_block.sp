@@ -35,9 +35,6 @@ is2 s2 0 1.25u
 ihold vdd sin 60n
 
 .control
-* Stop on a failed operating point rather than fall back on a transient one.
-set strict_errorhandling
-optran 1 1 1 0 1u 0
 * voltage and current injection at the break, combined as Middlebrook's return ratio
 ac dec 40 1k 2g
 let tv = -v(amp)/v(fb)

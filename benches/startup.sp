@@ -12,9 +12,7 @@ rbump det in 2
 vtp tp 0 0
 vthl vthl 0 0.71
 vthh vthh 0 1.15
-vrst rst_s 0 pwl(0 0 15u 0 15.001u {vdd})
-rrst rst_s rst_n 1k
-xafe in tp vthl vthh 0 0 0 vdd 0 0 0 vdd rst_n comp_lo comp_hi vdd 0 hoypix_afe
+xafe in tp vthl vthh 0 0 0 vdd 0 0 0 vdd comp_lo comp_hi vdd 0 hoypix_afe
 clo comp_lo 0 2f
 chi comp_hi 0 2f
 
@@ -32,9 +30,6 @@ cvbl vbl 0 50f
 cvsh vshin 0 20f
 
 .control
-* Stop on a failed operating point rather than fall back on a transient one.
-set strict_errorhandling
-optran 1 1 1 0 1u 0
 tran 10n 60u uic
 wrdata startup_channel.txt -i(vdd)
 wrdata startup_bias.txt -i(vddb)

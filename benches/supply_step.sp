@@ -16,7 +16,7 @@ vcode_on on_s 0 {vdd}
 rcode_on on_s on 1k
 vcode_off off_s 0 0
 rcode_off off_s off 1k
-xafe in tp vthl vthh off off off on off off off on on comp_lo comp_hi vstep 0 hoypix_afe
+xafe in tp vthl vthh off off off on off off off on comp_lo comp_hi vstep 0 hoypix_afe
 clo comp_lo 0 2f
 chi comp_hi 0 2f
 
@@ -34,21 +34,14 @@ vonq onq_s 0 {vdd}
 ronq onq_s onq 1k
 voffq offq_s 0 0
 roffq offq_s offq 1k
-xafeq inq tpq vthlq vthhq offq offq offq onq offq offq offq onq onq comp_loq comp_hiq vdd 0 hoypix_afe
+xafeq inq tpq vthlq vthhq offq offq offq onq offq offq offq onq comp_loq comp_hiq vdd 0 hoypix_afe
 cloq comp_loq 0 2f
 chiq comp_hiq 0 2f
 
 * Start every comparator low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(comp_lo)=0 v(comp_hi)=0 v(comp_loq)=0 v(comp_hiq)=0
-* The holder's loop gain at nanoampere currents defeats gmin stepping on the
-* channel, so its nodes start near their levels.
-.nodeset v(xafe.xbaseline.vc)={vdd-1.05} v(xafe.xbaseline.vbl)=0.65 v(xafe.xbaseline.tail)=1.0 v(xafe.xbaseline.na)=0.33 v(xafe.xbaseline.nb)=0.33 v(xafe.xbaseline.pc)={vdd-0.6}
-.nodeset v(xafeq.xbaseline.vc)={vdd-1.05} v(xafeq.xbaseline.vbl)=0.65 v(xafeq.xbaseline.tail)=1.0 v(xafeq.xbaseline.na)=0.33 v(xafeq.xbaseline.nb)=0.33 v(xafeq.xbaseline.pc)={vdd-0.6}
 .control
-* Stop on a failed operating point rather than fall back on a transient one.
-set strict_errorhandling
-optran 1 1 1 0 1u 0
 save v(xafe.shp) v(xafeq.shp) v(comp_lo) v(comp_hi)
 tran 0.5n 3u
 let excursion = v(xafe.shp) - v(xafeq.shp)

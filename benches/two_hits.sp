@@ -21,7 +21,7 @@ vcode_on on_s 0 {vdd}
 rcode_on on_s on 1k
 vcode_off off_s 0 0
 rcode_off off_s off 1k
-xafe in tp vthl vthh off off off on off off off on rst_n comp_lo comp_hi vdd 0 hoypix_afe
+xafe in tp vthl vthh off off off on off off off on comp_lo comp_hi vdd 0 hoypix_afe
 
 * logic with both gates open
 xside comp_lo comp_hi lo_d hi_d vddd 0 logic_side
@@ -38,13 +38,7 @@ xlogic lo_d hi_d clk rst_n gate gate c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_
 * Start both comparators low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(comp_lo)=0 v(comp_hi)=0
-* The holder's loop gain at nanoampere currents defeats gmin stepping on the
-* channel, so its nodes start near their levels.
-.nodeset v(xafe.xbaseline.vc)={vdd-1.05} v(xafe.xbaseline.vbl)=0.65 v(xafe.xbaseline.tail)=1.0 v(xafe.xbaseline.na)=0.33 v(xafe.xbaseline.nb)=0.33 v(xafe.xbaseline.pc)={vdd-0.6}
 .control
-* Stop on a failed operating point rather than fall back on a transient one.
-set strict_errorhandling
-optran 1 1 1 0 1u 0
 save v(xafe.shp) v(comp_lo) v(comp_hi) v(c0_0) v(c0_1) v(c0_2) v(c0_3) v(c0_4) v(c0_5) v(c0_6) v(c0_7) v(c0_8) v(c0_9) v(c0_10) v(c0_11) v(c1_0) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(c1_6) v(c1_7) v(c1_8) v(c1_9) v(c1_10) v(c1_11)
 tran 0.5n 2.8u
 meas tran peak max v(xafe.shp) from=2u to=2.2u

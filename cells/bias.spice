@@ -33,8 +33,8 @@ xo1 o1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.
 xo1c ib_csa vpc o1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, copy of xp4c
 xo2 o2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA, copy of xp4
 xo2c ib_shp vpc o2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, copy of xp4c
-xo3 o3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.1 uA, which the holder also mirrors into its pmos tails
-xo3c ib_bl vpc o3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, half a finger of xp4c
+xo3 o3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.2 uA, the holder needs only its 20 nA tail
+xo3c ib_bl vpc o3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, one finger of xp4c
 xo4 o4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.4 uA, two fingers of xp4
 xo4c ib_clo vpc o4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, two fingers of xp4c
 xo5 o5 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.4 uA, two fingers of xp4

@@ -1,10 +1,10 @@
 * hoypix analog front end
-.subckt hoypix_afe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 rst_n comp_lo comp_hi vdd vss
+.subckt hoypix_afe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 comp_lo comp_hi vdd vss
 
 * signal chain
 xcsa in core core cout tp vfb ib_csa vdd vss csa
 xshaper cout sin amp amp shp vfb vshin ib_shp vdd vss shaper
-xbaseline shp vbl sin ib_bl rst_n vdd vss baseline
+xbaseline shp vbl sin ib_bl vdd vss baseline
 
 * comparators
 * Only the lower comparator takes hysteresis, on its falling trip.

@@ -761,98 +761,3 @@ crossing_startup
   current, moves VBL by 2.3 to 2.9 mV, and no bench measures that loop's margin. The
   third attempt was kept: xsk, a diode from ax to vg, clamps ax during start-up and is off
   in operation.
-
-Baseline holder
----------------
-
-The holder now runs a PMOS pair on a 0.5 nA tail while counting and adds a 0.15 uA tail
-while rst_n is low, and VBL reaches the pair through 200 kohm and 0.8 pF. The variants
-below were run with ngspice on the holder bench's tt deck as signoff wrote it (``signoff
-sim signoff/hoypix.toml holder --corner tt`` on 7ce633e with benches/holder.sp added), each
-variant of the cell taking the place of the committed one.
-
-NMOS pair charged its own tail from vc
-  With the first cut's NMOS pair and the counting tail cut from 20 to 0.5 nA, the baseline
-  was still 3.1 mV low 2 us after a 40 ke hit, and VBL moved 8.8 mV during a 12 ke hit.
-  The pair's common source followed the pulse up by 0.43 V, so Ma, acting as a source
-  follower, charged the tail node from vc and wound vc down by 2.2 mV whatever the tail
-  current. The same swing kicked VBL through Mb. A PMOS pair keeps its common source on
-  the VBL side, because the shaper side turns off during a hit.
-
-Slow mirror nodes and a large tail
-  Mh's gate sits about 1 V below vdd, so the PMOS pair drives vc through a symmetrical
-  load. With 1 x 4 um mirror devices the baseline was 4.8 mV low 2 us after the 40 ke hit.
-  Each mirror node carried about 70 fF and recovered over about 10 us, while vc went on
-  winding down for 1.5 us after the pulse. Devices of 0.42 x 1 um gave 3.8 mV, and an
-  operating point showed why it stayed large: the tail, a stack of 0.42 um wide devices
-  mirrored from an 8 um wide diode, carried 7 nA instead of 0.5 nA, because the narrow
-  devices' threshold differs from the diode's. With the diode built from ten units of the
-  stack's width the tail carries 0.66 nA and the baseline moved 0.52 mV, and 400 kohm of
-  output degeneration in place of 100 kohm brought it to 0.31 mV.
-
-Holder offset from the mirrors' drain voltages
-  Without cascodes the output mirrors' NMOS devices sat at 0.34 V (diodes) and 0.76 to
-  1.13 V (outputs), and their currents differed by up to 40 %. That put the baseline 4.6
-  to 6.5 mV above VBL, a PTAT offset worth about 2 mV from -40 to 85 C. Cascodes with
-  their gates on VBL hold the outputs near the diodes' level, and the offset is 1.0 mV.
-
-Holder nodesets inside the cell
-  At nanoampere currents the holder's loop defeats gmin stepping, and the channel's
-  operating point fell back on a transient one. Nodesets written inside the holder cell
-  fixed that, but under ``uic`` ngspice also takes them as initial conditions, so the
-  power-up bench started vc 0.57 V above the ramping supply. The nodesets now sit in the
-  benches (``channel.holder_nodesets`` for the command benches).
-
-Cascodes on the filtered VBL
-  With the output cascodes' gates on the holder's filtered vbl, the window bench's
-  calibration at 10 nA ran at a time step near 56 ps after each hit and did not finish a
-  430 ns transient in 17 minutes; with the old holder the same deck ran 100 ns in 17 s. The
-  cascodes now take their gates from vref, and the deck runs in 8 s.
-
-Model fit of the slow holder
-  The model bench fits the holder's rate to the shaper's recovery from a held step, and
-  over the 0.6 us it used the slow holder showed no decay, so the bench stopped ("the
-  trace does not decay"). Over 20 us it fits a rate of 679 V/s (a time constant of 59 us)
-  at tt, and the model agrees with the transistors within 2.0 % (signoff sim
-  signoff/hoypix.toml model --corner tt on 8bfa125).
-
-Window with the slow holder
-  With the slow holder the window bench at tt (``signoff sim signoff/hoypix.toml window
-  --corner tt`` on 467f3e7) counts the 1.8 ke hit 2 us after 40 ke at both leakages, and
-  gives 0 wrong counts at 20 nA, 1.62 V and 1.98 V. At 10 nA the 6 ke hit 250 ns after a
-  15 ke hit is now lost in both counters (2 wrong counts). A 15 ke hit alone keeps comp_lo
-  high for 333 ns, so the 6 ke hit gives no new edge. The first holder slewed 20 nA during
-  the 15 ke pulse and lowered the shaper's tail below the falling trip in time, which is
-  the action inside a pulse that the plan removes. The cause is the shaper's CR-RC tail
-  (R31), which the CR-RC² shaper shortens.
-
-powerup_count and powerup_baseline
-  The power-up bench ramps the supply over 10 us, holds rst_n low until 15 us and sends a
-  6 ke hit at 40 us. With the holder slow once rst_n rises, the baseline must be settled
-  when the reset ends, and the channel is not alive by then. At tt VBL is 0.58 V at
-  15 us and reaches its level near 26 us, and the shaper output rises from 13 us and
-  crosses VBL near 21 us. At ss_cold VBL starts to rise at 16 us and is 9 mV above its
-  level at 44 us, and the shaper output crosses VBL near 27 us. During the reset the
-  holder sees the shaper output far below VBL, so it drives vc to the supply and Mh off,
-  and after the reset its 0.5 nA tail moves vc by 0.5 mV/us against the 1 V it must
-  travel. Three attempts, each run with ``signoff sim signoff/hoypix.toml powerup
-  --corner tt,ss_cold,ff_hot``, gave these offsets of the baseline from its settled level
-  when the hit arrives, and these counts:
-
-  1. A 0.15 uA tail while rst_n is low (d29cab9, and the same on 467f3e7): 169.0, 120.7
-     and 177.1 mV at tt, ss_cold and ff_hot, counts 1, 0 and 0.
-  2. As 1, with the fast tail held about 12 us after rst_n rises by a 2 pF delay on the
-     inverted reset (a copy of d29cab9): 30.1, 120.7 and 10.4 mV, counts 1, 0 and 0.
-  3. As 2, with a 0.75 uA fast tail (a copy of 467f3e7): 30.7, 120.7 and 10.6 mV, counts
-     1, 0 and 0.
-
-  Attempts 2 and 3 break the rule that the holder is slow once counting starts, and they
-  were not kept. They show that at tt and ff_hot the holder reaches the shaper's level
-  once its fast phase outlasts the shaper's start, and that a faster tail does not help.
-  At tt the baseline was still 30 mV high at 40 us because the shaper's own level kept
-  moving after the fast phase ended near 27 us. At ss_cold the shaper output reaches VBL
-  only as the delayed fast phase ends, and VBL itself has not settled by 40 us. In attempt
-  2 at ff_hot the baseline was 10.4 mV above its level, above the lower comparator's
-  falling trip, so comp_lo stayed high from 25.6 us and the hit gave no edge. The row
-  needs a reset that lasts until the bias cell and the shaper have settled (beyond 40 us
-  at ss_cold) or a bias cell that settles within the reset.

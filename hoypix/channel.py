@@ -55,16 +55,6 @@ def level_points(changes, initial, supply):
     return points
 
 
-def holder_nodesets(instance="xafe.xbaseline"):
-    """Starting levels of the baseline holder's nodes.
-
-    The holder's loop gain at nanoampere currents defeats gmin stepping on the
-    channel, and ngspice then falls back on a transient operating point.
-    """
-    return (f".nodeset v({instance}.vc)={{vdd-1.05}} v({instance}.vbl)=0.65 v({instance}.tail)=1.0 "
-            f"v({instance}.na)=0.33 v({instance}.nb)=0.33 v({instance}.pc)={{vdd-0.6}}")
-
-
 def front_end(vthl, vthh, code_lo=8, code_hi=8, supply="{vdd}"):
     """Sensor, analog top, thresholds and trim codes; the sensor current comes from isig."""
     bits = []
@@ -84,12 +74,10 @@ def front_end(vthl, vthh, code_lo=8, code_hi=8, supply="{vdd}"):
         f"vthh vthh_s 0 {vthh:.6f}",
         "rthh vthh_s vthh 1k",
         *bits,
-        "rrst vdd rst_n 1k",
-        "xafe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 rst_n comp_lo comp_hi vdd 0 hoypix_afe",
+        "xafe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 comp_lo comp_hi vdd 0 hoypix_afe",
         # The lower comparator's hysteresis gives the operating point two solutions near
         # its threshold, and gmin stepping can fail between them. Start both outputs low.
         ".nodeset v(comp_lo)=0 v(comp_hi)=0",
-        holder_nodesets(),
     ])
 
 

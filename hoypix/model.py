@@ -28,9 +28,7 @@ HEADROOM = 0.3
 SPACING = 0.4e-6
 PEAK_WINDOW = 300e-9
 AMPLIFIER_WINDOW = 170e-9
-# The holder returns the held step with a time constant near 60 us while counting, so its
-# recovery is fitted over a window that shows a third of it.
-HOLD_WINDOW = 20e-6
+HOLD_WINDOW = 0.6e-6
 RECOVERY_FROM = 200e-9
 # The holder's transconductor saturates a few tens of mV from balance; this
 # width is a design value, and only its rate is fitted.
@@ -117,9 +115,7 @@ def amplifier(settings, workdir):
         *bias_lines(), *sensor_lines(hit_list), "vtp tp 0 0",
         "xcsa in core core cout tp vfb ib_csa vdd 0 csa",
         "xshaper cout sin amp amp shp vfb vshin ib_shp vdd 0 shaper",
-        "rrst vdd rst_n 1k",
-        "xbaseline shp vbl sin ib_bl rst_n vdd 0 baseline",
-        channel.holder_nodesets("xbaseline"),
+        "xbaseline shp vbl sin ib_bl vdd 0 baseline",
         "xwires in cout sin shp 0 core_wires",
         "cwvfb vfb 0 20f",
         "cwbias ib_csa 0 10f",
@@ -155,9 +151,7 @@ def shaper(settings, workdir, amplifier_trace, step):
         f"vcin cin_s 0 pwl({replay(times, cout, start, start + AMPLIFIER_WINDOW, hold_at, step)})",
         "rcin cin_s cout 1k",
         "xshaper cout sin amp amp shp vfb vshin ib_shp vdd 0 shaper",
-        "rrst vdd rst_n 1k",
-        "xbaseline shp vbl sin ib_bl rst_n vdd 0 baseline",
-        channel.holder_nodesets("xbaseline"),
+        "xbaseline shp vbl sin ib_bl vdd 0 baseline",
         "xwires 0 cout sin shp 0 core_wires",
         "cwvfb vfb 0 20f",
         f"vquiet quiet 0 {QUIET}",
@@ -274,9 +268,7 @@ def chain(settings, workdir):
         f".include {SENSOR}", "vdd vdd 0 {vdd}", "vsen hv 0 5", "xsen det in hv 0 sensor ileak={ileak}",
         current_pwl(hits(CHARGES)), "vtp tp 0 0",
         f"vthl vthl 0 {QUIET}", f"vthh vthh 0 {QUIET}", "von on 0 {vdd}", "voff off 0 0",
-        "rrst on rst_n 1k",
-        "xafe in tp vthl vthh off off off on off off off on rst_n lo hi vdd 0 hoypix_afe",
-        channel.holder_nodesets(),
+        "xafe in tp vthl vthh off off off on off off off on lo hi vdd 0 hoypix_afe",
         f"clo lo 0 {LOAD}", f"chi hi 0 {LOAD}",
     ])
     stop = hits(CHARGES)[-1][0] + PEAK_WINDOW

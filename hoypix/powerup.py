@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from . import channel
-from .spice import Session, SpiceError, compose, corner, parse_figures, run_bench
+from .spice import Session, compose, corner, run_bench
 from .thresholds import calibrate
 
 RAMP = 10e-6
@@ -11,56 +11,38 @@ RESET_UNTIL = 15e-6
 HIT_AT = 40e-6
 READ_AT = 45e-6
 HIT_E = 6000
-SPAN = 0.5e-6
 
 
-def body(supply, vthl, vthh, ramp=True):
-    """Channel on a supply ramped from 0 V with reset held low, or already settled and counting."""
+def body(supply, vthl, vthh):
     bits = []
     for name in ("tl", "th"):
         for bit in range(4):
             level = "vdd" if bit == 3 else "0"
             bits.append(f"r{name}{bit} {level} {name}{bit} 1k")
-    if ramp:
-        supplies = [f"vdd vdd 0 pwl(0 0 {RAMP:.6g} {supply})", f"vddd vddd 0 pwl(0 0 {RAMP:.6g} {supply})"]
-        thresholds = [f"vthl vthl_s 0 pwl(0 0 {RAMP:.6g} {vthl:.6f})", f"vthh vthh_s 0 pwl(0 0 {RAMP:.6g} {vthh:.6f})"]
-        reset = f"vrst rst_s 0 {reset_pwl(supply)}\n.save v(xafe.vbl) v(xafe.xbaseline.vbl) v(xafe.xbaseline.vc)"
-        hit = "isig 0 det " + channel.pwl(channel.hit_points([(HIT_AT, HIT_E)]))
-    else:
-        supplies = [f"vdd vdd 0 {supply}", f"vddd vddd 0 {supply}"]
-        thresholds = [f"vthl vthl_s 0 {vthl:.6f}", f"vthh vthh_s 0 {vthh:.6f}"]
-        reset = "\n".join([f"vrst rst_s 0 {supply}", ".nodeset v(comp_lo)=0 v(comp_hi)=0", channel.holder_nodesets()])
-        hit = "isig 0 det 0"
     return "\n".join([
-        *supplies,
+        f"vdd vdd 0 pwl(0 0 {RAMP:.6g} {supply})",
+        f"vddd vddd 0 pwl(0 0 {RAMP:.6g} {supply})",
         # The leakage is a plain current source here, since the sensor's noisy leakage
         # device sits behind a 1 s gate filter and would start long after the supply.
         "isen 0 det {ileak}",
         "csen det 0 200f",
         "rbump det in 2",
-        hit,
+        "isig 0 det " + channel.pwl(channel.hit_points([(HIT_AT, HIT_E)])),
         "rtp tp 0 1k",
-        thresholds[0],
+        f"vthl vthl_s 0 pwl(0 0 {RAMP:.6g} {vthl:.6f})",
         "rthl vthl_s vthl 1k",
-        thresholds[1],
+        f"vthh vthh_s 0 pwl(0 0 {RAMP:.6g} {vthh:.6f})",
         "rthh vthh_s vthh 1k",
         *bits,
-        # the channel's reset, the same source as the logic's
-        reset,
-        "rrst rst_s rst_n 1k",
-        "xafe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 rst_n comp_lo comp_hi vdd 0 hoypix_afe",
+        "xafe in tp vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 comp_lo comp_hi vdd 0 hoypix_afe",
         channel.buffers(),
         channel.STEP_CONTROL,
     ])
 
 
-def reset_pwl(supply):
-    return channel.pwl([(0, 0), (RESET_UNTIL, 0), (RESET_UNTIL + 1e-9, supply)])
-
-
 def sources(supply):
     """Reset and both gates, released after the ramp."""
-    gate = reset_pwl(supply)
+    gate = channel.pwl([(0, 0), (RESET_UNTIL, 0), (RESET_UNTIL + 1e-9, supply)])
     return "\n".join([f"vrst rst_s 0 {gate}", f"vgate0 gate0_s 0 {gate}", f"vgate1 gate1_s 0 {gate}"])
 
 
@@ -74,23 +56,10 @@ def main():
     deck = compose(settings, body(settings["vdd"], vthl, vthh))
     with Session(deck, workdir, "powerup") as spice:
         spice.run(channel.transient(2e-9, READ_AT, start_up=True))
-        spice.command(f"wrdata {workdir / 'powerup_waves.txt'} v(xafe.shp) v(xafe.vbl) v(xafe.xbaseline.vbl) v(xafe.xbaseline.vc)")
-        baseline = spice.measure(f"meas tran baseline avg v(xafe.shp) from={HIT_AT - SPAN:.6g} to={HIT_AT:.6g}")
+        baseline = spice.measure(f"meas tran baseline avg v(xafe.shp) from={HIT_AT - 5e-6:.6g} to={HIT_AT:.6g}")
         counts = channel.replay(spice, workdir, "powerup_logic", settings["vdd"], sources(settings["vdd"]),
                                 [READ_AT - 1e-9], READ_AT)[0]
-    print(f"shaper baseline before the hit {baseline:.5f} V")
-
-    # settled level of the same channel, counting, from its operating point
-    print("operating point of the settled channel")
-    settled = compose(settings, body(settings["vdd"], vthl, vthh, ramp=False))
-    with Session(settled, workdir, "powerup_settled") as spice:
-        spice.run("op")
-        final = parse_figures(spice.command("let final = v(xafe.shp)\necho final = $&final")).get("final")
-    if not final:
-        raise SpiceError("the settled operating point printed no baseline")
-    final = final[-1]
-    print(f"settled shaper baseline {final:.5f} V")
-    print(f"baseline_offset_mv = {abs(baseline - final) * 1e3:.4f}")
+    print(f"shaper baseline before the hit {baseline:.4f} V")
     print(f"counted = {counts[0]}")
     print(f"counted = {counts[1]}")
 
