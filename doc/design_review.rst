@@ -312,7 +312,7 @@ carries the fix, so they are covered for now by the pending keys named.
      - CR-RC² shaping with at most 2 % undershoot in the next revision of the shaper. vfb
        stays unbuffered, since its motion cancels at the shaper. VBL reaches the holder
        through a filter, within 0.2 mV during a hit.
-     - ``pulse_shape``, ``vbl_during_hit``
+     - ``pulse_shape``, ``holder_slow_counting``
    * - R22
      - The amplifier's loop has 23 to 32 degrees at the Mf current of a 12 ke hit, with
        about 130 MHz of GBW and the follower's pole near 80 MHz.
@@ -327,8 +327,7 @@ carries the fix, so they are covered for now by the pending keys named.
      - blocks window and powerup_count
      - The holder runs fast while rst_n is low and slow once counting starts, with a move
        of at most 1 mV 2 us after a 40 ke hit.
-     - ``baseline_after_hit``, ``hoypix:spec:powerup_baseline``, ``hoypix:spec:window_typical``,
-       ``hoypix:spec:powerup_count``
+     - ``holder_slow_counting``, ``hoypix:spec:window_typical``, ``hoypix:spec:powerup_count``
    * - R24
      - A 1 mV step on vdd moves the shaper output by -30 mV (-1540 e) at tt, so a 1 mV dip
        counts as a photon. The PMOS input sits at vdd minus its VSG, and Cdet·ΔV enters.
@@ -350,9 +349,9 @@ carries the fix, so they are covered for now by the pending keys named.
        so its figure could come from an unsettled channel.
      - degrades a row's evidence
      - Every plain deck turns ngspice's transient operating point off and stops on a failed
-       one. The decks carry nodesets for the holder's nodes, whose nanoampere loop defeats
-       gmin stepping, and the leak-gain deck also for the bias cell's.
-     - every plain deck
+       one, with nodesets for the holder's and the bias cell's nodes where gmin stepping
+       cannot find them. The comparator block deck has the guard so far.
+     - ``fallback_guard``
    * - R27
      - The peak comes at 56.9 ns at ss_cold on the extracted core, while ENC has 1 % of
        margin at ff_hot (198 e).

@@ -761,3 +761,32 @@ crossing_startup
   current, moves VBL by 2.3 to 2.9 mV, and no bench measures that loop's margin. The
   third attempt was kept: xsk, a diode from ax to vg, clamps ax during start-up and is off
   in operation.
+
+Slow holder withdrawn
+---------------------
+
+A holder that runs fast only while rst_n is low was built and then withdrawn. Its input
+pair was a pair of pmos devices on a 0.66 nA tail while counting, with a 0.15 uA tail
+switched in during reset, a mirror load of 0.42 x 1 um devices with cascodes, 400 kohm of
+output degeneration and VBL reaching the pair through 200 kohm and 0.8 pF. On the
+extracted core at tt, ss_cold and ff_hot the baseline moved 0.25, 0.31 and 0.25 mV 2 us
+after a 40 ke hit, and VBL moved 7 to 9 uV during a 12 ke hit (``signoff sim
+signoff/hoypix.toml holder`` on 467f3e7), so the 1.8 ke hit after 40 ke was counted at tt.
+The power-up rows got worse (1, 0 and 0 counts at tt, ss_cold and ff_hot, the baseline
+120 to 177 mV above its settled level when the hit arrives), because during the 15 us
+reset the shaper output has not yet crossed VBL and the holder is already slow when it
+does. Three variants of the reset timing and tail (the fast tail held 12 us longer, and
+with 0.75 uA) gave 30.1, 120.7 and 10.4 mV and the same counts.
+
+The whole sign-off on a fresh clone of 446c9c9 showed why it could not stay. Its mirror
+devices of 0.42 x 1 um, which keep the mirror nodes fast at a nanoampere, carry a
+threshold mismatch that reaches the shaper baseline almost one to one: the baseline of
+the trim bench's 30 samples spread by about 17 mV rms (+36 to -41 mV from the
+mismatch-free design), against 2.9 mV for VBL before. Six samples had a lower threshold out
+of the trim's reach, the production trim's fixed-seed pixel sat 20 mV low and its target
+lay beyond the reach, and both spread rows and both production trim rows gave no figure.
+The same run took 48 minutes and 260 CPU-minutes. The first holder was restored, and
+the open holder rows stand in ``signoff/pending`` as ``holder_slow_counting``. A holder
+of this kind needs mirror devices large enough for a baseline spread near 1.5 mV rms, and
+with them the mirror nodes are too slow at a nanoampere, so its counting tail or its load
+must change.
