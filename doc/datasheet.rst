@@ -102,7 +102,7 @@ Figures
 -------
 
 The figures below come from one run of ``bash .ci/run`` on a fresh clone of commit
-4ae482e (``signoff run`` on every configuration), extracted layout unless the table says
+6d16f99 (``signoff run`` on every configuration), extracted layout unless the table says
 model, logic or schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff,
 1.98 V, 85 C), with 20 nA of leakage unless a row says otherwise. Rows that miss their
 limit are marked, and the README lists the attempts on each.
@@ -119,7 +119,8 @@ wrong counts, window bench, 10, 20 nA  0            2, 0       6, 4       2, 0  
 threshold spread after trim, e rms     50           103 upper, 108 lower             no
 threshold spread before trim, e rms    printed      464 upper, 582 lower
 threshold drift, -40 to 85 C, e        150          543        464        940        no
-supply power, analog and logic, uW     80           92.9                             no
+supply power, analog and logic, uW     80           81.3                             no
+logic power, counting 1 Mcps, uW       4            1.10                             yes
 analog power, uW                       65           79.7                             no
 amplifier loop phase margin, deg       60 min       63.4       63.1       60.3       yes
 shaper and holder loops, worst, deg    60 min       69.6       73.8       66.8       yes
@@ -130,7 +131,7 @@ energy resolution, 20 keV (model), keV 1.5 stretch  1.11       1.40       1.41  
 logic bench failures (logic)           0            0                                yes
 unknown outputs after reset (logic)    0            0                                yes
 route violations (logic)               0            0                                yes
-worst slack, slow and fast (logic), ns 0 min        0.11                             yes
+worst slack, slow and fast (logic), ns 0 min        0.00                             yes
 ====================================== ============ ========== ========== ========== =====
 
 The window bench calibrates the thresholds at 1.8 V and 27 C and then classifies 1.0 to

@@ -84,13 +84,11 @@ datasheet in `doc/datasheet.rst` describes the channel for its users.
 ## Results
 
 The extracted figures come from one run of `bash .ci/run` on a fresh clone of commit
-4ae482e with an empty HOME (`make test`: the unit tests, then `signoff run` on the three
-configurations side by side; 34.0 minutes of wall time on 8 cores and 190.8 CPU-minutes).
-An earlier fresh-clone run on f7d1043 gave the same figures for every row but ended in
-SIGNOFF FAIL, because the production trim bench stopped at code 0 (doc/failures.rst). That
-run took 59.5 minutes and 263 CPU-minutes, because the same transients took 1.7 to 1.9
-times the CPU time that they took in the run on 781965c (30.9 minutes, 174.5
-CPU-minutes). The run on 4ae482e is over the 30-minute aim by 4 minutes. The schematic figures come from `signoff sim signoff/hoypix.toml BENCH ...
+6d16f99 with an empty HOME (`make test`: the unit tests, then `signoff run` on the three
+configurations side by side; 33.4 minutes of wall time on 8 cores and 187.4 CPU-minutes),
+which is over the 30-minute aim by 3.4 minutes. An earlier fresh-clone run on 446c9c9,
+with a slow baseline holder that was then withdrawn, ended in SIGNOFF FAIL and took 48.0
+minutes and 260 CPU-minutes (doc/failures.rst). The schematic figures come from `signoff sim signoff/hoypix.toml BENCH ...
 --schematic` on commit a34ee63, run once outside CI before the model, the logic's gate
 netlist and the chain transients' step control (Gear with trtol=0.1 and steps up to
 20 ns), so the schematic window and power figures are from the earlier benches. Corners
@@ -101,9 +99,10 @@ figure: the gain bench's operating point failed at ss_cold on the schematic. Mod
 come from the behavioural model fitted at each corner to the drawn blocks alone, and the
 logic rows from the RTL, the model and the routed gate netlist.
 
-In the run on 4ae482e the channel's configuration ended in SIGNOFF OPEN (every failing row on
-`signoff/pending`, all three planted faults caught), and the core and schematic
-configurations in SIGNOFF PASS.
+In the run on 6d16f99 the channel's and the core's configurations ended in SIGNOFF OPEN
+(every failing row on `signoff/pending`, all four planted faults caught), and the
+schematic configuration in SIGNOFF PASS. The core's comparator rows are missed by the
+drawn comparator, which is the first cut's.
 
 | row | limit | schematic tt | ss_cold | ff_hot | extracted tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -114,7 +113,8 @@ configurations in SIGNOFF PASS.
 | threshold_drift, e | 150 | 375 | 308 | 358 | 543 | 464 | 940 |
 | threshold_spread after trim, upper and lower, e rms | 50 | not run | | | 103.3, 108.2 | | |
 | threshold_spread before trim, upper and lower, e rms | printed | not run | | | 464, 582 | | |
-| power (analog and logic), uW | 80 | 78.8 (no logic) |  |  | 92.9 |  |  |
+| power (analog and logic), uW | 80 | 78.8 (no logic) |  |  | 81.3 |  |  |
+| power_logic (logic on vddd, counting 1 Mcps), uW | 4 | | | | 1.10 | | |
 | power_analog, uW | 65 | 78.8 |  |  | 79.7 |  |  |
 | model_agreement, % | 5 | | | | 2.3 | 4.2 | 3.6 |
 | model_gain (model, 6 ke), uV/e | 15 min | | | | 19.3 | 17.9 | 20.2 |
@@ -124,7 +124,7 @@ configurations in SIGNOFF PASS.
 | logic_bench, failures | 0 | 0 | | | | | |
 | logic_reset, unknown outputs | 0 | 0 | | | | | |
 | logic_routed, violations | 0 | 0 | | | | | |
-| logic_slack, ns | 0 min | 0.11 | | | | | |
+| logic_slack, ns | 0 min | 0.00 | | | | | |
 | production_trim_lower, upper, e | -50 to 50 | | | | 48.9, -38.5 | | |
 | csa_stability, deg | 60 min | 69.3 | 69.1 | 65.6 | 63.4 | 63.1 | 60.3 |
 | loop_stability, deg | 60 min | 86.0 | 90.2 | 82.6 | 69.6 | 73.8 | 66.8 |
@@ -143,6 +143,11 @@ configurations in SIGNOFF PASS.
 | csa_alone (drawn amplifier alone), deg | 60 min | | | | 69.3 | 68.3 | 69.9 |
 | shaper_alone (drawn shaper alone), deg | 60 min | | | | 72.1 | 84.3 | 62.7 |
 | comparator_alone (drawn comparator alone), wrong decisions | 0 | | | | 0 | 0 | 0 |
+| comparator_overdrive_lower (drawn comparator alone), mV | 3 | | | | 12.7 | 14.6 | 11.8 |
+| comparator_overdrive_upper (drawn comparator alone), mV | 5 | | | | 85.2 | 106.4 | 71.2 |
+| comparator_overdrive_drift (drawn comparator alone), mV | 0.5 | | | | 4.07 | 5.06 | 3.32 |
+| trim_step_lower, upper, e | 100 | | | | 137.9, 155.2 | | |
+| comparator_crosstalk, e | -20 to 20 | | | | 449.2 | | |
 | window_schematic | 0 | 0, 0 | | | | | |
 
 The logic rows run once, with no corner: the reset test in Icarus, the self-checking
