@@ -153,21 +153,14 @@ drawn comparator, which is the first cut's.
 The logic rows run once, with no corner: the reset test in Icarus, the self-checking
 bench on the RTL with the model at its tt fit, and the stock OpenROAD flow on
 sky130_fd_sc_hd with its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views and a
-5 % derate (worst slack 0.11 ns, the hold slack at the fast corner). In that run the logic
-was clocked at 50 MHz and drew 12.7 uW while counting 1 Mcps, so the whole channel drew
-92.9 uW against 80 uW. The analog blocks alone draw 79.7 uW, which is itself over the
-plan's 65 uW.
-
-Since then each counter counts at the falling edge of comp_lo through its own clock gate,
+5 % derate. Each counter counts at the falling edge of comp_lo through its own clock gate,
 and no free-running clock reaches the logic. clk stays a port, and every bench drives it
-at 12.5 MHz. With this logic the logic draws 1.10 uW and the channel 81.3 uW while
-counting 1 Mcps at tt, the flow gives 0 route violations and a worst slack of 0.00 ns
-(the decision latches borrow about 1.5 ns of comp_lo's high phase, and the worst hold
-slack is 0.118 ns), the logic bench gives 0 failures, the reset test 0 unknown outputs,
-the two-hit bench 2 counts at tt, ss_cold and ff_hot at both leakages, and the
-seeded-noise bench 0 lost and 0 doubled hits at tt (`signoff sim signoff/hoypix.toml`
-with power at tt, logic_flow, logic_bench, logic_reset, two_hits and noise_hits on
-commit ed4c470).
+at 12.5 MHz. In the run on 6d16f99 the logic draws 1.10 uW and the channel 81.3 uW while
+counting 1 Mcps at tt, against 12.7 and 92.9 uW with the earlier 50 MHz logic. The analog
+blocks alone draw 79.7 uW, which is itself over the plan's 65 uW. The flow's worst slack
+is 0.00 ns, because the decision latches borrow about 1.5 ns of comp_lo's high phase (the
+worst hold slack is 0.118 ns, from `signoff sim signoff/hoypix.toml logic_flow` on
+ed4c470).
 
 The model is a Verilog-A description of the amplifier (charge on Cf with its rise, input
 and Mf poles), the pole-zero network and shaper (three poles and the network's zero), the
