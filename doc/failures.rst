@@ -458,6 +458,33 @@ The flow's worst slack is then 0.00 ns, because the decision latches open with t
 edge of comp_lo that launches their data and borrow about 1.5 ns of its high phase. The
 channel's excess over 80 uW is now the analog blocks' own.
 
+Model agreement with the comparators at their thresholds
+--------------------------------------------------------
+
+The model bench compared the model with a transistor channel whose vthl and vthh were
+both at 1.5 V, where neither comparator's input pair is near its trip, and printed 2.3,
+4.2 and 3.6 % at tt, ss_cold and ff_hot. The channel never runs there. With both channels
+at the thresholds that the window's calibration gives (1.8 V and 27 C, held at the
+corner's supply and temperature), the model lay +9.69, +11.02 and +7.46 % above the
+extracted channel at 2 ke, and -5.25 % below it at 12 ke at ff_hot (``signoff sim
+signoff/hoypix.toml model`` on the commit that moved the bench). Its hits also came
+0.4 us apart, where the model's undershoot was still recovering and added about 3 % to
+its 6 and 12 ke peaks, so they now come 1 us apart.
+
+The loss is in the shaper's output follower alone. At ss_cold the amplifier output, the
+follower's gate, peaks at 18.67, 18.75 and 18.67 uV/e at 2, 6 and 12 ke, and the same
+with the comparators at 1.5 V and at their thresholds. The follower carries 0.33 uA, so
+it gives 9.8 uS into 128 fF with the comparators at 1.5 V, and 174 fF at their
+thresholds (ac at the shaper output). One comparator's input capacitance at 10 MHz is
+46 fF far below its trip, 78 fF some 60 mV below it, and falls back to 47 fF well
+above it, where the tail follows the input. The lower comparator rests 14 mV below its
+trip, so a 2 ke pulse spends its peak on that bump, while a 12 ke pulse passes through
+it. The follower's exponential characteristic adds its own share, since it is faster
+while it sources more than its bias current: it loses 11 % of the amplifier's peak at
+2 ke and 6.5 % at 12 ke with the comparators at 1.5 V, and 17 and 6.4 % at their
+thresholds. The model drove its output from an ideal source after three linear poles,
+so it carried neither the load nor the follower's curvature.
+
 Rows still missed
 -----------------
 

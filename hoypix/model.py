@@ -10,6 +10,7 @@ from . import channel, modelfit
 from .edges import read_columns
 from .measure import ELECTRON, pulse_current
 from .spice import ROOT, Session, SpiceError, compose, corner, run_bench
+from .thresholds import calibrate
 
 OSDI = ROOT / "build" / "model" / "hoypix_model.osdi"
 MODEL = ROOT / "model" / "hoypix_model.spice"
@@ -25,7 +26,9 @@ FIT_CHARGE = 6000
 HOLD_CHARGE = 1000
 # The output stage needs about 0.3 V below the supply, a design value.
 HEADROOM = 0.3
-SPACING = 0.4e-6
+# Hits come far enough apart that each starts from a settled baseline. At 0.4 us the
+# model's undershoot was still recovering and added 3 % to its 6 and 12 ke peaks.
+SPACING = 1e-6
 PEAK_WINDOW = 300e-9
 AMPLIFIER_WINDOW = 170e-9
 HOLD_WINDOW = 0.6e-6
@@ -262,14 +265,17 @@ def comparators(settings, workdir, supply):
     return fit
 
 
-def chain(settings, workdir):
-    """Shaper output of the transistor channel for the hits."""
+def chain(settings, workdir, vthl, vthh):
+    """Shaper output of the transistor channel for the hits, with the comparators at vthl and vthh."""
     body = "\n".join([
         f".include {SENSOR}", "vdd vdd 0 {vdd}", "vsen hv 0 5", "xsen det in hv 0 sensor ileak={ileak}",
         current_pwl(hits(CHARGES)), "vtp tp 0 0",
-        f"vthl vthl 0 {QUIET}", f"vthh vthh 0 {QUIET}", "von on 0 {vdd}", "voff off 0 0",
+        f"vthl vthl 0 {vthl:.6f}", f"vthh vthh 0 {vthh:.6f}", "von on 0 {vdd}", "voff off 0 0",
         "xafe in tp vthl vthh off off off on off off off on lo hi vdd 0 hoypix_afe",
         f"clo lo 0 {LOAD}", f"chi hi 0 {LOAD}",
+        # The lower comparator's hysteresis gives the operating point two solutions near
+        # its threshold. Start both outputs low.
+        ".nodeset v(lo)=0 v(hi)=0",
     ])
     stop = hits(CHARGES)[-1][0] + PEAK_WINDOW
     times, (shp,) = transient(settings, workdir, "chain", body, f"tran 0.2n {stop:.6g} 0 {FIT_STEP:.6g}", ["v(xafe.shp)"])
@@ -365,15 +371,21 @@ def main():
     ileak = settings["ileak"] or "20n"
     parameters, residuals = fitted_parameters(settings, workdir)
 
+    # The comparators load the shaper output, and how much depends on their thresholds,
+    # so both channels run with the thresholds that the window is calibrated to.
+    print("model: window thresholds, calibrated at 1.8 V and 27 C", flush=True)
+    vthl, vthh = calibrate(settings, workdir, name="model_calibration")
+    print(f"model: vthl {vthl:.4f} V, vthh {vthh:.4f} V", flush=True)
+
     # the same hits through the model and through the transistors
     hit_list = hits(CHARGES)
     stop = hit_list[-1][0] + PEAK_WINDOW
     print("model: behavioural channel", flush=True)
-    path = run_model(model_deck(parameters, settings["vdd"], ileak, hit_list, stop), workdir, "model")
+    path = run_model(model_deck(parameters, settings["vdd"], ileak, hit_list, stop, vthl=vthl, vthh=vthh), workdir, "model")
     columns = read_columns(path, 2)
     model_peaks = peaks(np.asarray(columns[0]), np.asarray(columns[1]), hit_list)
     print("model: transistor channel", flush=True)
-    times, shp = chain(settings, workdir)
+    times, shp = chain(settings, workdir, vthl, vthh)
     chain_peaks = peaks(times, shp, hit_list)
 
     worst = 0.0
@@ -390,6 +402,8 @@ def main():
     print(f"uv_per_e = {middle[1] / middle[0] * 1e6:.4g}")
     print(f"peak_ns = {middle[2] * 1e9:.4g}")
     print(f"chain_peak_ns = {chain_peaks[1][2] * 1e9:.4g}")
+    print(f"vthl_v = {vthl:.5f}")
+    print(f"vthh_v = {vthh:.5f}")
     print(f"peak_error_pct = {worst:.4g}")
 
 
