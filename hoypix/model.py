@@ -61,6 +61,20 @@ GAP = 50e-9
 LOWER_VTH = 0.678
 UPPER_VTH = 0.89
 
+# Output follower from the shaper output's admittance: its conductance at 10 MHz, above
+# the holder and near the pulse, with a dc current pushed in and pulled out, and the
+# node capacitance at 100 MHz, where the follower's conductance is a small part.
+PUSH = 0.1e-6
+CONDUCTANCE_AT = 10e6
+CAPACITANCE_AT = 100e6
+
+# Comparator input capacitance at 10 MHz over the shaper output's range. Neither
+# comparator takes hysteresis here, because a pulse peaks before its comparator decides.
+INPUT_FROM = 0.45
+INPUT_TO = 1.0
+INPUT_STEP = 0.04
+INPUT_AT = 10e6
+
 
 def hits(charges, first=SETTLE, spacing=SPACING):
     """(start, electrons) of each hit."""
@@ -91,16 +105,21 @@ def sensor_lines(hit_list):
     return [f".include {SENSOR}", "vsen hv 0 5", "xsen det in hv 0 sensor ileak={ileak}", current_pwl(hit_list)]
 
 
-def transient(settings, workdir, name, body, analysis, vectors):
-    """Run one transient of a transistor deck and return its saved vectors as columns."""
+def transient(settings, workdir, name, body, analysis, vectors, then=None):
+    """Run one transient of a transistor deck and return its saved vectors as columns.
+
+    then, when given, runs on the same session afterwards and its result is returned too.
+    """
     path = Path(workdir) / f"{name}.txt"
     body = "\n".join([body, channel.STEP_CONTROL])
     with Session(compose(settings, body), workdir, name, nodesets=True) as spice:
         spice.command("save " + " ".join(vectors))
         spice.run(analysis)
         spice.command(f"wrdata {path} " + " ".join(vectors))
+        extra = then(spice) if then else None
     columns = read_columns(path, 2 * len(vectors))
-    return np.asarray(columns[0]), [np.asarray(columns[2 * k + 1]) for k in range(len(vectors))]
+    result = np.asarray(columns[0]), [np.asarray(columns[2 * k + 1]) for k in range(len(vectors))]
+    return (*result, extra) if then else result
 
 
 def before(times, values, stop, span=0.1e-6):
@@ -145,8 +164,8 @@ def replay(times, cout, start, stop, hold_at, step):
 
 
 # shaper with holder, comparators as its load, driven by the amplifier's recorded output
-def shaper(settings, workdir, amplifier_trace, step):
-    times, cout = amplifier_trace
+def shaper(settings, workdir, amplifier_fit, step):
+    times, cout = amplifier_fit["trace"]
     start = SETTLE
     hold_at = start + AMPLIFIER_WINDOW + 50e-9
     body = "\n".join([
@@ -162,23 +181,35 @@ def shaper(settings, workdir, amplifier_trace, step):
         "xhi shp quiet 0 0 0 vdd 0 ib_chi itr_hi hi vdd 0 comparator",
         f"clo lo 0 {LOAD}",
         f"chi hi 0 {LOAD}",
+        "ishp 0 shp dc 0 ac 1",
     ])
     stop = hold_at + HOLD_WINDOW
-    times, (cin, shp) = transient(settings, workdir, "shaper", body, f"tran 0.1n {stop:.6g} 0 {FIT_STEP:.6g}", ["v(cout)", "v(shp)"])
+    times, (amp, shp), follower = transient(
+        settings, workdir, "shaper", body, f"tran 0.1n {stop:.6g} 0 {FIT_STEP:.6g}", ["v(amp)", "v(shp)"],
+        then=lambda spice: output_admittance(spice, workdir))
     baseline = before(times, shp, start, span=0.1e-6)
-    level = before(times, cin, start, span=0.1e-6)
-    # Fit up to the fall to a tenth of the peak, before the holder and the slow
+    gate = before(times, amp, start, span=0.1e-6)
+
+    # The poles and zero are fitted at the follower's gate, which the comparators do not
+    # load. Fit up to the fall to a tenth of the peak, before the holder and the slow
     # ringing of the shaper input take over the tail.
-    top, when = modelfit.peak(times, shp, start, start + AMPLIFIER_WINDOW)
+    top, when = modelfit.peak(times, amp, start, start + AMPLIFIER_WINDOW)
     replayed = times < hold_at
     try:
-        end = modelfit.crossing(times[replayed], shp[replayed], baseline + 0.1 * (top - baseline), rising=False, after=when)
+        end = modelfit.crossing(times[replayed], amp[replayed], gate + 0.1 * (top - gate), rising=False, after=when)
     except ValueError:
         # a slow shaper may not fall that far before the held step
         end = hold_at - 10e-9
-    window = (times >= start - 20e-9) & (times <= end)
-    shifted = times[window] - times[window][0]
-    fit = modelfit.fit_shaper(shifted, level - cin[window], shp[window] - baseline)
+
+    # The poles are fitted to the model amplifier's response to the same hit rather than
+    # to the recorded drive. The amplifier's fit alone is a few percent off its output,
+    # and fitted this way the two together give the follower's gate its recorded shape.
+    grid = np.arange(start - 20e-9, end, modelfit.STEP)
+    current = np.where((grid >= start) & (grid < start + HIT_WIDTH), pulse_current(FIT_CHARGE, HIT_WIDTH), 0.0)
+    drive = modelfit.amplifier_response(current, amplifier_fit["gain_csa"], amplifier_fit["tau_rise"],
+                                        amplifier_fit["tau_input"], amplifier_fit["tau_fall"])
+    fit = modelfit.fit_shaper(grid - grid[0], drive, np.interp(grid, times, amp) - gate)
+    fit.update(follower)
 
     # The holder returns the held step's pole-zero tail; its recovery sets the rate.
     recovery = (times >= hold_at + RECOVERY_FROM) & (times <= stop)
@@ -186,6 +217,68 @@ def shaper(settings, workdir, amplifier_trace, step):
     fit["hold_rate"] = HOLD_WIDTH / modelfit.decay_time(times[recovery], shp[recovery] - baseline)
     fit["vbl"] = baseline
     return fit
+
+
+def ac_row(path, frequency, columns):
+    """The single row of an ac run's wrdata file at one frequency."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != columns:
+        raise ValueError(f"{Path(path).name}: expected one row of {columns} columns from the ac run at {frequency:.3g} Hz")
+    values = [float(field) for field in rows[0]]
+    if not all(math.isfinite(value) for value in values) or not math.isclose(values[0], frequency, rel_tol=1e-6):
+        raise ValueError(f"{Path(path).name}: the ac row at {frequency:.3g} Hz is garbled")
+    return values
+
+
+def output_admittance(spice, workdir):
+    """Follower bias, slope and output node capacitance from ac runs at the shaper output."""
+    path = Path(workdir) / "shaper_ac.txt"
+
+    def admittance(frequency):
+        spice.run(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
+        spice.command(f"wrdata {path} v(shp)")
+        _, real, imaginary = ac_row(path, frequency, 3)
+        return 1 / complex(real, imaginary)
+
+    conductances = []
+    for pushed in (-PUSH, 0.0, PUSH):
+        spice.command(f"alter ishp dc = {pushed:.6g}")
+        conductances.append(admittance(CONDUCTANCE_AT).real)
+    spice.command("alter ishp dc = 0")
+    capacitance = admittance(CAPACITANCE_AT).imag / (2 * math.pi * CAPACITANCE_AT)
+    bias, slope = modelfit.follower_bias(PUSH, conductances)
+    if capacitance <= 0:
+        raise ValueError("the shaper output's capacitance is not positive")
+    return {"follower_bias": bias, "follower_slope": slope, "out_cap": capacitance}
+
+
+# lower comparator at its threshold and upper one far below it, the same input on each
+def input_capacitance(settings, workdir):
+    body = "\n".join([
+        *bias_lines(),
+        "vinlo inlo 0 dc 0.65 ac 1",
+        "vinhi inhi 0 dc 0.65 ac 1",
+        f"vthl vthl 0 {LOWER_VTH}",
+        f"vquiet quiet 0 {QUIET}",
+        "xlo inlo vthl 0 0 0 vdd 0 ib_clo itr_lo lo vdd 0 comparator",
+        "xhi inhi quiet 0 0 0 vdd 0 ib_chi itr_hi hi vdd 0 comparator",
+        f"clo lo 0 {LOAD}",
+        f"chi hi 0 {LOAD}",
+    ])
+    path = Path(workdir) / "input_ac.txt"
+    inputs = np.arange(INPUT_FROM, INPUT_TO + INPUT_STEP / 2, INPUT_STEP)
+    extra = []
+    with Session(compose(settings, body), workdir, "input", nodesets=True) as spice:
+        for level in inputs:
+            spice.command(f"alter vinlo dc = {level:.6f}")
+            spice.command(f"alter vinhi dc = {level:.6f}")
+            spice.run(f"ac lin 1 {INPUT_AT:.6g} {INPUT_AT:.6g}")
+            spice.command(f"wrdata {path} i(vinlo) i(vinhi)")
+            row = ac_row(path, INPUT_AT, 6)
+            # Each source's current flows out of the comparator's input, so the sign is turned.
+            at_trip, far_below = (-row[k] / (2 * math.pi * INPUT_AT) for k in (2, 5))
+            extra.append(at_trip - far_below)
+    return modelfit.fit_input_capacitance(inputs - LOWER_VTH, np.asarray(extra))
 
 
 # both comparators on a step and on slow ramps through their thresholds, at three codes
@@ -262,6 +355,9 @@ def comparators(settings, workdir, supply):
     }
     if fit["hysteresis"] <= 0 or fit["delay"] <= 0:
         raise ValueError("the comparator fit gave no hysteresis or no delay")
+    loading = input_capacitance(settings, workdir)
+    fit["input_residual"] = loading.pop("residual")
+    fit.update(loading)
     return fit
 
 
@@ -287,8 +383,11 @@ def model_parameters(amplifier_fit, shaper_fit, comparator_fit, supply):
              "gain_shaper": shaper_fit, "tau_zero": shaper_fit, "tau_shaper": shaper_fit, "tau_third": shaper_fit,
              "tau_amp": shaper_fit,
              "vbl": shaper_fit, "hold_rate": shaper_fit, "hold_width": shaper_fit,
+             "out_cap": shaper_fit, "follower_bias": shaper_fit, "follower_slope": shaper_fit,
              "offset_lo": comparator_fit, "offset_hi": comparator_fit, "step_lo": comparator_fit,
-             "step_hi": comparator_fit, "hysteresis": comparator_fit, "width": comparator_fit, "delay": comparator_fit}
+             "step_hi": comparator_fit, "hysteresis": comparator_fit, "width": comparator_fit, "delay": comparator_fit,
+             "input_cap": comparator_fit, "input_at": comparator_fit, "input_below": comparator_fit,
+             "input_above": comparator_fit}
     parameters = {name: source[name] for name, source in names.items()}
     parameters["swing"] = supply - HEADROOM - parameters["vbl"]
     return parameters
@@ -355,13 +454,15 @@ def fitted_parameters(settings, workdir):
     print("model: amplifier " + ", ".join(f"{key} {value:.4g}" for key, value in amplifier_fit.items() if key != "trace"), flush=True)
     step = amplifier_fit["gain_csa"] * HOLD_CHARGE * ELECTRON
     print("model: shaper alone", flush=True)
-    shaper_fit = shaper(settings, workdir, amplifier_fit.pop("trace"), step)
+    shaper_fit = shaper(settings, workdir, amplifier_fit, step)
+    amplifier_fit.pop("trace")
     print("model: shaper " + ", ".join(f"{key} {value:.4g}" for key, value in shaper_fit.items()), flush=True)
     print("model: comparators alone", flush=True)
     comparator_fit = comparators(settings, workdir, settings["vdd"])
     print("model: comparators " + ", ".join(f"{key} {value:.4g}" for key, value in comparator_fit.items()), flush=True)
     parameters = model_parameters(amplifier_fit, shaper_fit, comparator_fit, settings["vdd"])
-    residuals = {"amplifier": amplifier_fit["residual"], "shaper": shaper_fit["residual"]}
+    residuals = {"amplifier": amplifier_fit["residual"], "shaper": shaper_fit["residual"],
+                 "input": comparator_fit["input_residual"]}
     return parameters, residuals
 
 
@@ -399,6 +500,7 @@ def main():
     middle = model_peaks[1]
     print(f"amplifier_fit_residual = {residuals['amplifier']:.4g}")
     print(f"shaper_fit_residual = {residuals['shaper']:.4g}")
+    print(f"input_fit_residual = {residuals['input']:.4g}")
     print(f"uv_per_e = {middle[1] / middle[0] * 1e6:.4g}")
     print(f"peak_ns = {middle[2] * 1e9:.4g}")
     print(f"chain_peak_ns = {chain_peaks[1][2] * 1e9:.4g}")

@@ -25,8 +25,9 @@ def scan_deck(parameters, supply, ileak, charges, levels, per_electron):
     hit_list = [(model.SETTLE + k * SPACING, charge) for k, charge in enumerate(charges)]
     amplifier = " ".join(f"{name}={parameters[name]:.8g}" for name in (
         "gain_csa", "tau_rise", "tau_input", "tau_fall", "gain_shaper", "tau_zero", "tau_shaper", "tau_third", "tau_amp",
-        "vbl", "swing", "hold_rate", "hold_width"))
-    comparator = " ".join(f"{name}={parameters[name]:.8g}" for name in ("hysteresis", "width", "delay"))
+        "vbl", "swing", "hold_rate", "hold_width", "out_cap", "follower_bias", "follower_slope"))
+    comparator = " ".join(f"{name}={parameters[name]:.8g}" for name in (
+        "hysteresis", "width", "delay", "input_cap", "input_at", "input_below", "input_above"))
     thresholds = [parameters["vbl"] + electrons * per_electron - parameters["offset_lo"] for electrons in levels]
     stop = hit_list[-1][0] + SPACING
     lines = [

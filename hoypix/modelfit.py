@@ -148,6 +148,74 @@ def fit_shaper(times, drive, output, start=(17e-9, 8e-9, 8e-9, 100e-9)):
             "tau_amp": tau_amp, "residual": residual}
 
 
+def follower_bias(offset, conductances):
+    """Bias current and slope n UT of a weak-inversion follower from its output conductance.
+
+    conductances are the output conductances with a dc current of -offset, 0 and
+    +offset pushed into the output, which leaves the follower that much less to carry.
+    Its conductance is then (bias - pushed) / slope.
+    """
+    if offset <= 0:
+        raise ValueError("the pushed current must be positive")
+    pulled, rest, pushed = (float(value) for value in conductances)
+    if not all(math.isfinite(value) and value > 0 for value in (pulled, rest, pushed)):
+        raise ValueError("the follower's conductances must be positive numbers")
+    if not pulled > rest > pushed:
+        raise ValueError("the follower's conductance does not fall as its current falls")
+    slope = 2 * offset / (pulled - pushed)
+    return rest * slope, slope
+
+
+def input_capacitance(offsets, peak, at, below, above):
+    """Input capacitance of a comparator beyond its level far below the trip.
+
+    It peaks at offset 'at' from the trip and falls off as a Lorentzian below that
+    (the pair's gate charge grows slowly as its tail comes down from far below the
+    trip) and as sech^2 above it, where the tail follows the input.
+    """
+    offsets = np.asarray(offsets, dtype=float) - at
+    low = 1 / (1 + (np.minimum(offsets, 0) / below) ** 2)
+    high = 1 / np.cosh(np.maximum(offsets, 0) / above) ** 2
+    return peak * np.where(offsets < 0, low, high)
+
+
+def fit_input_capacitance(offsets, capacitances, start=(-0.05, 0.1, 0.1)):
+    """Peak, position and widths of input_capacitance that best match measured capacitances.
+
+    offsets are input voltages from the trip and capacitances the comparator's input
+    capacitance there less its value far below the trip. Returns the parameters and
+    the rms residual as a share of the peak.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    capacitances = np.asarray(capacitances, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != capacitances.shape or len(offsets) < 6:
+        raise ValueError("the capacitance fit needs matching lists of six points or more")
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(capacitances)):
+        raise ValueError("a capacitance or offset is not a number")
+    if np.max(capacitances) <= 0:
+        raise ValueError("the input capacitance never rises above its level far below the trip")
+
+    # The search runs on capacitances scaled to their largest, since its tolerance is relative.
+    scale = float(np.max(capacitances))
+    scaled = capacitances / scale
+
+    def solve(point):
+        shape = input_capacitance(offsets, 1.0, point[0], *np.exp(point[1:]))
+        peak = float(np.dot(shape, scaled) / np.dot(shape, shape))
+        return peak, float(np.sum((peak * shape - scaled) ** 2))
+
+    point, _ = minimize(lambda point: solve(point)[1], np.array([start[0], *np.log(start[1:])]), [0.02, 0.3, 0.3],
+                        iterations=600)
+    peak, error = solve(point)
+    if peak <= 0:
+        raise ValueError("the capacitance fit gave a peak that is not positive")
+    error *= scale ** 2
+    peak *= scale
+    below, above = (float(value) for value in np.exp(point[1:]))
+    return {"input_cap": peak, "input_at": float(point[0]), "input_below": below, "input_above": above,
+            "residual": math.sqrt(error / len(offsets)) / peak}
+
+
 def decay_time(times, values):
     """Time constant of an exponential decay toward zero, from a log-linear fit."""
     times = np.asarray(times, dtype=float)

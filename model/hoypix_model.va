@@ -7,7 +7,7 @@
 module hoypix_amp(in, shp, vss);
   inout in, shp, vss;
   electrical in, shp, vss;
-  electrical held, loop, csa, out, rise, late, hold;
+  electrical held, loop, csa, out, rise, late, hold, sourced;
 
   // amplifier
   parameter real vin = 1.2;          // input operating level, V
@@ -21,17 +21,21 @@ module hoypix_amp(in, shp, vss);
   parameter real gain_shaper = 0.19u;  // Rs Cpz, s
   parameter real tau_zero = 70n;       // Cpz/gpz, s
   parameter real tau_shaper = 17n;     // Rs Cs, s
-  parameter real tau_third = 10n;      // output follower pole, s
+  parameter real tau_third = 10n;      // third pole at the amplifier output, s
   parameter real tau_amp = 5n;         // shaper amplifier pole, s
   parameter real vbl = 0.65;           // baseline, V
   parameter real swing = 0.85;         // clipping level above the baseline, V
-  parameter real gout = 1m;            // output conductance, S
+
+  // output follower
+  parameter real follower_bias = 0.4u;  // bias current of the follower, A
+  parameter real follower_slope = 30m;  // n UT of the follower, V
+  parameter real out_cap = 120f;        // output node with the comparators far from their trips, F
 
   // baseline holder
   parameter real hold_rate = 2e4;      // largest slew of the held level at the shaper input, V/s
   parameter real hold_width = 20m;     // shaper excursion that saturates the holder, V
 
-  real current, step, drive, excess;
+  real current, step, drive, excess, ratio;
 
   analog begin
     // input charge
@@ -55,9 +59,19 @@ module hoypix_amp(in, shp, vss);
     excess = (V(shp, vss) - vbl) / hold_width;
     I(hold) <+ ddt(hold_width / hold_rate * V(hold)) - hold_width * (tanh(excess) + 1m * excess);
 
-    // output, clipped smoothly near the rails
+    // amplifier output, clipped smoothly near the rails
     drive = vbl + V(late) / pow(1 + pow(V(late) / swing, 4), 0.25) + 1m * V(late);
-    I(shp, vss) <+ gout * (V(shp, vss) - drive);
+
+    // follower, sourcing bias (1 + sourced) into the output node: its gate-source voltage
+    // is n UT ln(1 + sourced) above its resting value, so it speeds up while it sources
+    // and slews at its bias while the gate falls. The comparators add their own charge to
+    // the output node. The follower is written through its current, not its voltage, so
+    // that the operating point is a linear problem from any start. The logarithm takes a
+    // smooth maximum of its argument and zero, which stays positive (1e-3 at zero).
+    ratio = 1 + V(sourced);
+    ratio = 0.5 * (ratio + sqrt(ratio * ratio + 4e-6));
+    I(sourced) <+ V(shp, vss) - drive + follower_slope * ln(ratio);
+    I(shp, vss) <+ ddt(out_cap * V(shp, vss)) - follower_bias * V(sourced);
   end
 endmodule
 
@@ -73,7 +87,13 @@ module hoypix_comparator(inp, inn, out, vdd, vss);
   parameter real delay = 5n;         // time to mid-swing after a large overdrive, s
   parameter real gout = 1m;          // output conductance, S
 
-  real overdrive, stage;
+  // input pair's capacitance beyond its value far below the trip
+  parameter real input_cap = 0;      // peak, F
+  parameter real input_at = -50m;    // input at the peak, from inn, V
+  parameter real input_below = 0.1;  // width below the peak, V
+  parameter real input_above = 0.1;  // width above the peak, V
+
+  real overdrive, stage, offset_in, charge;
 
   analog begin
     // decision, fast so that short pulses are not filtered
@@ -87,5 +107,13 @@ module hoypix_comparator(inp, inn, out, vdd, vss);
     I(second) <+ ddt(stage * V(second)) + V(second) - V(first);
     I(third) <+ ddt(stage * V(third)) + V(third) - V(second);
     I(out, vss) <+ gout * (V(out, vss) - V(vdd, vss) * V(third));
+
+    // input charge, Lorentzian below the peak and sech^2 above it
+    offset_in = V(inp, inn) - input_at;
+    if (offset_in < 0)
+      charge = input_cap * input_below * atan(offset_in / input_below);
+    else
+      charge = input_cap * input_above * tanh(offset_in / input_above);
+    I(inp, vss) <+ ddt(charge);
   end
 endmodule

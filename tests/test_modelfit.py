@@ -56,6 +56,51 @@ def test_shaper_fit_refuses_an_inverted_response():
         modelfit.fit_shaper(grid, drive, output)
 
 
+def test_follower_bias_from_conductances_at_three_currents():
+    bias, slope = 0.4e-6, 0.035
+    conductances = [(bias - pushed) / slope for pushed in (-0.1e-6, 0.0, 0.1e-6)]
+    assert modelfit.follower_bias(0.1e-6, conductances) == pytest.approx((bias, slope), rel=1e-9)
+
+
+@pytest.mark.parametrize("conductances", [[9e-6, 12e-6, 15e-6], [12e-6, 9e-6, 10e-6], [12e-6, float("nan"), 6e-6],
+                                          [12e-6, 0.0, -6e-6], [12e-6, 9e-6]])
+def test_follower_bias_refuses_conductances_in_the_wrong_order_or_garbled(conductances):
+    with pytest.raises(ValueError):
+        modelfit.follower_bias(0.1e-6, conductances)
+
+
+def test_input_capacitance_peaks_at_its_offset_and_falls_each_side():
+    offsets = np.array([-0.4, -0.16, -0.06, 0.04, 0.3])
+    values = modelfit.input_capacitance(offsets, 30e-15, -0.06, 0.1, 0.05)
+    assert values[2] == pytest.approx(30e-15)
+    assert values[1] == pytest.approx(15e-15)
+    assert values[3] == pytest.approx(30e-15 / math.cosh(2) ** 2)
+    assert values[0] < values[1] and values[4] < values[3]
+
+
+@pytest.mark.parametrize("below, above", [(0.15, 0.06), (0.06, 0.15)])
+def test_input_capacitance_fit_finds_known_widths_in_either_order(below, above):
+    offsets = np.linspace(-0.3, 0.3, 25)
+    measured = modelfit.input_capacitance(offsets, 32e-15, -0.05, below, above)
+    fit = modelfit.fit_input_capacitance(offsets, measured)
+    assert fit["input_cap"] == pytest.approx(32e-15, rel=1e-3)
+    assert fit["input_at"] == pytest.approx(-0.05, abs=1e-3)
+    assert fit["input_below"] == pytest.approx(below, rel=1e-2)
+    assert fit["input_above"] == pytest.approx(above, rel=1e-2)
+    assert fit["residual"] < 1e-3
+
+
+@pytest.mark.parametrize("offsets, capacitances", [
+    (np.linspace(-0.3, 0.3, 5), np.ones(5) * 1e-15),
+    (np.linspace(-0.3, 0.3, 8), -np.ones(8) * 1e-15),
+    (np.linspace(-0.3, 0.3, 8), np.array([1, 2, 3, float("nan"), 3, 2, 1, 0]) * 1e-15),
+    (np.linspace(-0.3, 0.3, 8), np.ones(7) * 1e-15),
+])
+def test_input_capacitance_fit_refuses_short_negative_or_garbled_data(offsets, capacitances):
+    with pytest.raises(ValueError):
+        modelfit.fit_input_capacitance(offsets, capacitances)
+
+
 def test_decay_time_of_a_known_exponential():
     times = np.linspace(0, 2e-6, 50)
     assert modelfit.decay_time(times, 0.02 * np.exp(-times / 0.7e-6)) == pytest.approx(0.7e-6, rel=1e-6)
