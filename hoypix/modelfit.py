@@ -7,14 +7,20 @@ import numpy as np
 STEP = 0.05e-9
 
 
+def paired(first, second, least, what):
+    """Two lists as float arrays of one length, at least least long, with numbers only."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or len(first) < least:
+        raise ValueError(f"{what} needs two matching lists of {least} points or more")
+    if not np.all(np.isfinite(first)) or not np.all(np.isfinite(second)):
+        raise ValueError(f"{what} holds a value that is not a number")
+    return first, second
+
+
 def resample(times, values, step=STEP, stop=None):
     """A trace on a uniform grid from its first time to stop."""
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or len(times) < 3:
-        raise ValueError("a trace needs matching time and value lists of three points or more")
-    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)):
-        raise ValueError("the trace holds a value that is not a number")
+    times, values = paired(times, values, 3, "a trace")
     if np.any(np.diff(times) <= 0):
         raise ValueError("the trace's times do not rise")
     stop = times[-1] if stop is None else min(stop, times[-1])
@@ -186,12 +192,7 @@ def fit_input_capacitance(offsets, capacitances, start=(-0.05, 0.1, 0.1)):
     capacitance there less its value far below the trip. Returns the parameters and
     the rms residual as a share of the peak.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    capacitances = np.asarray(capacitances, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != capacitances.shape or len(offsets) < 6:
-        raise ValueError("the capacitance fit needs matching lists of six points or more")
-    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(capacitances)):
-        raise ValueError("a capacitance or offset is not a number")
+    offsets, capacitances = paired(offsets, capacitances, 6, "the capacitance fit")
     if np.max(capacitances) <= 0:
         raise ValueError("the input capacitance never rises above its level far below the trip")
 
