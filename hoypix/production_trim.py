@@ -49,6 +49,7 @@ UNTRIMMED_E = {"lo": 630.0, "hi": 480.0}
 # Run the model at 0.2 ns steps. At 2 ns its upper decision moved by up to 100 e with the charge
 # of an earlier pulse in the same transient, and at 0.5 ns only by that pulse's small tail.
 MODEL_WINDOW = "tran 0.2n 220n 0 0.2n"
+START_ABOVE = 0.05
 
 
 class BeyondScan(ScanError):
@@ -328,7 +329,11 @@ class ModelPixel:
             "xsen det in hv 0 sensor ileak=20n",
             "vtp tp_s 0 pwl(0 0 1 0)",
             "rtp tp_s tp 1k",
-            f"vthl vthl_s 0 {self.volts['lo']:.6f}",
+            # The lower threshold lies within the model's hysteresis of the baseline, and the
+            # operating point then finds comp_lo high. The threshold starts above that band
+            # for the first nanosecond, and the charge it moves on the shaper output settles
+            # before the pulse, the same in every scan.
+            f"vthl vthl_s 0 pwl(0 {self.volts['lo'] + START_ABOVE:.6f} 1n {self.volts['lo']:.6f})",
             "rthl vthl_s vthl 1k",
             f"vthh vthh_s 0 {self.volts['hi']:.6f}",
             "rthh vthh_s vthh 1k",

@@ -152,8 +152,12 @@ def first_guess(charges, counts, pulses):
     """Midpoint and width from the half-way crossing and the 16 and 84 % crossings."""
     fraction = counts / pulses
 
+    # A level that the scan never reaches is taken at its upper end, as one that the first
+    # point already passes is taken at its lower end.
     def crossing(level):
         above = np.flatnonzero(fraction >= level)
+        if len(above) == 0:
+            return charges[-1]
         at = above[0]
         if at == 0:
             return charges[0]

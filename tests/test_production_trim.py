@@ -42,6 +42,16 @@ def test_fit_width_is_the_gaussian_sigma():
     assert scurve.s_curve([900.0, 1100.0], 1000.0, 100.0, 1.0) == pytest.approx([0.1587, 0.8413], abs=1e-4)
 
 
+def test_fit_takes_a_scan_that_ends_below_the_upper_plateau():
+    # the scan stops near 1.1 widths above the midpoint, where about 86 % fire, less the jitter
+    charges = np.arange(500.0, 1111.0, 25.0)
+    counts = np.round(scurve.s_curve(charges, 1000.0, 100.0, 64))
+    counts[-1] = min(counts[-1], 50)
+    found = scurve.fit(charges, counts, 64)
+    assert found.midpoint == pytest.approx(1000.0, abs=20.0)
+    assert found.width == pytest.approx(100.0, rel=0.2)
+
+
 def test_order_check_passes_the_right_order_and_refuses_swapped_thresholds():
     lower, upper = fit_file("lower_clean.csv"), fit_file("upper_noisy.csv")
     scurve.check_order(lower, upper)
