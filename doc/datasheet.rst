@@ -93,16 +93,18 @@ fall, a scan of the wrong length) or a lower threshold above the upper one stops
 procedure with an error that names the fault.
 
 One trim step moves a threshold by 150 to 170 e of test-pulse charge on the extracted
-channel of the sample below, and by about 86 e on the model. On the model, 16 seeded pixels
-with untrimmed offsets of 630 and 480 e rms trimmed to 25.9 and 33.9 e rms at the lower and
-upper thresholds, with 2 and 3 pixels out of the trim's reach (``make
-production_trim_model``, commit 330d0d5, 498 CPU-seconds).
+channel of the sample below, and by 114 and 99 e at the lower and upper thresholds on the
+model. On the model, 16 seeded pixels with untrimmed offsets of 630 and 480 e rms trimmed
+to 32.5 and 39.6 e rms at the lower and upper thresholds, with 1 and 3 pixels out of the
+trim's reach. One pixel was not trimmed, because its lower threshold lies below the
+baseline at every code (``make production_trim_model``, commit b34f5a4, 428
+CPU-seconds).
 
 Figures
 -------
 
 The figures below come from one run of ``bash .ci/run`` on a fresh clone of commit
-6d16f99 (``signoff run`` on every configuration), extracted layout unless the table says
+f456a60 (``signoff run`` on every configuration), extracted layout unless the table says
 model, logic or schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff,
 1.98 V, 85 C), with 20 nA of leakage unless a row says otherwise. Rows that miss their
 limit are marked, and the README lists the attempts on each.
@@ -111,7 +113,7 @@ limit are marked, and the README lists the attempts on each.
 figure                                 limit        tt         ss_cold    ff_hot     met
 ====================================== ============ ========== ========== ========== =====
 ENC (estimate from .noise), e rms      200          192        184        198        yes
-peaking time, 2 ke, ns                 50           50.1       56.9       44.5       no
+peaking time, 2 ke, ns                 50           50.1       56.9       44.6       no
 gain at the shaper, 12 ke, uV/e        15 min       19.5       17.5       21.0       yes
 gain change, 10 against 20 nA, %       -1 to 1      -1.14      -2.89      -0.46      no
 two 6 ke hits 250 ns apart, counts     2            2, 2       2, 2       2, 2       yes
@@ -125,9 +127,9 @@ analog power, uW                       65           79.7                        
 amplifier loop phase margin, deg       60 min       63.4       63.1       60.3       yes
 shaper and holder loops, worst, deg    60 min       69.6       73.8       66.8       yes
 bias start-up, us                      20           11.5       15.4       10.4       yes
-model against transistors, peak, %     5            2.3        4.2        3.6        yes
-dead time (model), ns                  150 stretch  116.5      151.3      98.1       no
-energy resolution, 20 keV (model), keV 1.5 stretch  1.11       1.40       1.41       yes
+model against transistors, peak, %     5            2.5        2.0        2.1        yes
+dead time (model), ns                  150 stretch  130.3      158.4      98.8       no
+energy resolution, 20 keV (model), keV 1.5 stretch  1.64       1.32       1.38       no
 logic bench failures (logic)           0            0                                yes
 unknown outputs after reset (logic)    0            0                                yes
 route violations (logic)               0            0                                yes
@@ -150,8 +152,10 @@ commit and origin are printed in small type under each plot.
 .. figure:: images/pulse_shapes.png
 
    Shaper output for 2, 6 and 12 ke at tt, ss_cold and ff_hot, extracted, and the model at
-   tt. The model's undershoot is deeper than the transistors', because its pole-zero zero
-   is fitted over the peak only.
+   tt, with both comparators at the window's calibrated thresholds. The steps on the
+   falling edges are the lower comparator's decision, which kicks the shaper output. The
+   model's undershoot is deeper than the transistors', because its pole-zero zero is
+   fitted over the peak only.
 
 .. figure:: images/enc_leakage.png
 
@@ -171,7 +175,7 @@ commit and origin are printed in small type under each plot.
 .. figure:: images/count_rate.png
 
    Counted rate against photon rate for 6 ke photons, model fitted at tt, with the
-   paralyzable curve of the fitted dead time (118 ns).
+   paralyzable curve of the fitted dead time (130 ns).
 
 .. figure:: images/baseline_shift.png
 

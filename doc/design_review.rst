@@ -359,3 +359,22 @@ carries the fix, so they are covered for now by the pending keys named.
      - A peak at 36 to 44 ns at tt with CR-RC² shaping, and the noise budget rebuilt with
        Mf's full shot noise. Next revision of the shaper.
      - ``hoypix:spec:peaking_time``, ``hoypix:spec:enc``
+
+Found while the channel was run
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At the calibrated thresholds the model lay up to 11 % above the extracted channel
+       at 2 ke, as the comparators' inputs load the shaper's follower.
+     - blocks model agreement
+     - The model carries the follower and each comparator's input capacitance.
+     - ``model_agreement``

@@ -467,9 +467,9 @@ both at 1.5 V, where neither comparator's input pair is near its trip, and print
 at the thresholds that the window's calibration gives (1.8 V and 27 C, held at the
 corner's supply and temperature), the model lay +9.69, +11.02 and +7.46 % above the
 extracted channel at 2 ke, and -5.25 % below it at 12 ke at ff_hot (``signoff sim
-signoff/hoypix.toml model`` on the commit that moved the bench). Its hits also came
-0.4 us apart, where the model's undershoot was still recovering and added about 3 % to
-its 6 and 12 ke peaks, so they now come 1 us apart.
+signoff/hoypix.toml model`` on 666a247). Its hits also came 0.4 us apart, where the
+model's undershoot was still recovering and added about 3 % to its 6 and 12 ke peaks, so
+they now come 1 us apart.
 
 The loss is in the shaper's output follower alone. At ss_cold the amplifier output, the
 follower's gate, peaks at 18.67, 18.75 and 18.67 uV/e at 2, 6 and 12 ke, and the same
@@ -481,9 +481,44 @@ above it, where the tail follows the input. The lower comparator rests 14 mV bel
 trip, so a 2 ke pulse spends its peak on that bump, while a 12 ke pulse passes through
 it. The follower's exponential characteristic adds its own share, since it is faster
 while it sources more than its bias current: it loses 11 % of the amplifier's peak at
-2 ke and 6.5 % at 12 ke with the comparators at 1.5 V, and 17 and 6.4 % at their
+2 ke and 6.4 % at 12 ke with the comparators at 1.5 V, and 17 and 6.6 % at their
 thresholds. The model drove its output from an ideal source after three linear poles,
 so it carried neither the load nor the follower's curvature.
+
+The model now carries both. Its output is a weak-inversion follower into the output
+node's capacitance, with the bias (0.33, 0.52 and 0.73 uA at ss_cold, tt and ff_hot) and
+slope (34, 45 and 52 mV) taken from the shaper output's conductance at 10 MHz with 0.1 uA
+pushed in and pulled out, and the capacitance (123 to 128 fF) at 100 MHz. Written as an
+exponential current into the output node, the follower made every stepping method of the
+operating point fail (a singular matrix, with the output near 1e17 V), while the same
+deck with a linear follower converged. The follower is therefore written through an
+internal node that carries its current, which keeps the operating point a linear problem.
+Each model comparator draws the charge of its input capacitance beyond its level far
+below the trip, fitted to ac runs of one comparator at its threshold against one far
+below it (32 fF at 65 mV below the trip at tt, within 2 to 4 % rms). With these alone the
+model's follower gate still peaked 3.3 % low and 4 ns late at tt, because the shaper was
+fitted to the recorded amplifier output while the amplifier's own fit is 6 % rms off it.
+The shaper is now fitted to the fitted amplifier's response, so the two together give the
+follower's gate its recorded shape. The model then lies within 2.49, 1.96 and 2.10 % of
+the extracted channel at 2, 6 and 12 ke at tt, ss_cold and ff_hot, with the comparators
+at their calibrated thresholds (clean-clone run on f456a60).
+
+With the load in the model, the stretch rows on the model moved (clean-clone run on
+f456a60). A pulse that peaks near the scanning comparator's trip loses more of its peak
+than a larger one, so the threshold scan of the 20 keV line is wider and its midpoint
+lies 5 to 10 % below the line: the energy resolution is 1.64, 1.32 and 1.38 keV at tt,
+ss_cold and ff_hot, against 1.11, 1.40 and 1.41 before, and the row is missed at tt. The
+slower output node lengthens the comp_lo pulses, and the dead time is 130.3, 158.4 and
+98.8 ns, against 116.5, 151.3 and 98.1.
+
+The lower small-pulse gain also put the production trim's model pixel at a lower
+threshold, 25.2 mV above the baseline, which lies within the model's fitted hysteresis
+(27.7 mV, read from ramps, against the 7.4 mV designed). Its operating point then came
+up with comp_lo high and ``make production_trim_model`` stopped at the reference scan.
+The model pixel's lower threshold now starts 50 mV higher for the first nanosecond of
+each transient, which moves the same charge on the shaper output in every scan. A model
+pixel's scan that never reached 84 % of its pulses then stopped the S-curve's first
+guess with an index error, and such a level is now taken at the scan's upper end.
 
 Rows still missed
 -----------------
@@ -593,10 +628,12 @@ power_analog and power
   margins in the amplifier and the shaper. power_analog needs another 5.8 uA and power
   another 4.8 uA on vdd beyond the third attempt.
 
-dead_time and model_peaking_time, on the model
-  Printed only. The model's dead time is 151.4 ns at ss_cold (117.8 at tt, 98.4 at
-  ff_hot) against the stretch limit of 150 ns, and its peak comes 3 to 6 ns after the
-  transistors', at 52.1, 58.1 and 46.1 ns.
+dead_time, energy_resolution and model_peaking_time, on the model
+  Printed only. The model's dead time is 158.4 ns at ss_cold (130.3 at tt, 98.8 at
+  ff_hot) against the stretch limit of 150 ns, its energy resolution at the 20 keV line
+  is 1.64 keV at tt (1.32 at ss_cold, 1.38 at ff_hot) against 1.5 keV, and its peak comes
+  2 to 3 ns after the transistors', at 51.7, 58.9 and 46.1 ns. Both moved when the model
+  took the comparators' load (above).
 
 powerup_count
   On the extracted core the channel counts 0 at tt and ss_cold and 1 at ff_hot, because

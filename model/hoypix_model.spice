@@ -1,6 +1,6 @@
 * hoypix behavioural model
 * The defaults are the fit at tt from the model bench (amplifier, shaper and
-* comparators alone on the extracted core, commit fe554b1); the bench passes
+* comparators alone on the extracted core, commit f456a60); the bench passes
 * each corner's own fit.
 .subckt hoypix_model in tp vthl vthh comp_lo comp_hi vdd vss
 + gain_csa=3.901e13 tau_rise=19.2n tau_input=3.347n tau_fall=75.65n

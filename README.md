@@ -84,11 +84,16 @@ datasheet in `doc/datasheet.rst` describes the channel for its users.
 ## Results
 
 The extracted figures come from one run of `bash .ci/run` on a fresh clone of commit
-6d16f99 with an empty HOME (`make test`: the unit tests, then `signoff run` on the three
-configurations side by side; 33.4 minutes of wall time on 8 cores and 187.4 CPU-minutes),
-which is over the 30-minute aim by 3.4 minutes. An earlier fresh-clone run on 446c9c9,
-with a slow baseline holder that was then withdrawn, ended in SIGNOFF FAIL and took 48.0
-minutes and 260 CPU-minutes (doc/failures.rst). The schematic figures come from `signoff sim signoff/hoypix.toml BENCH ...
+f456a60 with an empty HOME (`make test`: the unit tests, then `signoff run` on the three
+configurations side by side; 39.5 minutes of wall time on 8 cores and 224.8
+CPU-minutes), which is over the 30-minute aim by 9.5 minutes and over the budget of about
+200 CPU-minutes. The run on 6d16f99, with the earlier model, took 33.4 minutes and 187.4
+CPU-minutes. On an idle machine the model bench now takes about 100 CPU-seconds a corner
+against 52 before (the threshold calibration, the follower's ac runs and the
+comparator's input sweep), and the input sweep adds about 12 CPU-seconds to each run of
+the model rate and spectrum benches. An earlier fresh-clone run on 446c9c9, with a slow
+baseline holder that was then withdrawn, ended in SIGNOFF FAIL and took 48.0 minutes and
+260 CPU-minutes (doc/failures.rst). The schematic figures come from `signoff sim signoff/hoypix.toml BENCH ...
 --schematic` on commit a34ee63, run once outside CI before the model, the logic's gate
 netlist and the chain transients' step control (Gear with trtol=0.1 and steps up to
 20 ns), so the schematic window and power figures are from the earlier benches. Corners
@@ -99,7 +104,7 @@ figure: the gain bench's operating point failed at ss_cold on the schematic. Mod
 come from the behavioural model fitted at each corner to the drawn blocks alone, and the
 logic rows from the RTL, the model and the routed gate netlist.
 
-In the run on 6d16f99 the channel's and the core's configurations ended in SIGNOFF OPEN
+In the run on f456a60 the channel's and the core's configurations ended in SIGNOFF OPEN
 (every failing row on `signoff/pending`, all four planted faults caught), and the
 schematic configuration in SIGNOFF PASS. The core's comparator rows are missed by the
 drawn comparator, which is the first cut's.
@@ -116,11 +121,11 @@ drawn comparator, which is the first cut's.
 | power (analog and logic), uW | 80 | 78.8 (no logic) |  |  | 81.3 |  |  |
 | power_logic (logic on vddd, counting 1 Mcps), uW | 4 | | | | 1.10 | | |
 | power_analog, uW | 65 | 78.8 |  |  | 79.7 |  |  |
-| model_agreement, % | 5 | | | | 2.3 | 4.2 | 3.6 |
-| model_gain (model, 6 ke), uV/e | 15 min | | | | 19.3 | 17.9 | 20.2 |
-| model_peaking_time (model, printed), ns | 50 | | | | 52.1 | 58.1 | 46.1 |
-| dead_time (model, stretch), ns | 150 | | | | 116.5 | 151.3 | 98.1 |
-| energy_resolution (model, stretch), keV FWHM | 1.5 | | | | 1.11 | 1.40 | 1.41 |
+| model_agreement, % | 5 | | | | 2.5 | 2.0 | 2.1 |
+| model_gain (model, 6 ke), uV/e | 15 min | | | | 18.3 | 16.6 | 19.8 |
+| model_peaking_time (model, printed), ns | 50 | | | | 51.7 | 58.9 | 46.1 |
+| dead_time (model, stretch), ns | 150 | | | | 130.3 | 158.4 | 98.8 |
+| energy_resolution (model, stretch), keV FWHM | 1.5 | | | | 1.64 | 1.32 | 1.38 |
 | logic_bench, failures | 0 | 0 | | | | | |
 | logic_reset, unknown outputs | 0 | 0 | | | | | |
 | logic_routed, violations | 0 | 0 | | | | | |
@@ -133,7 +138,7 @@ drawn comparator, which is the first cut's.
 | noise_hits_lost | 0 | 0 |  |  | 0 |  |  |
 | noise_hits_doubled | 0 | 0 |  |  | 0 |  |  |
 | powerup_count | 1 | 2 | 0 | 1 | 1 | 0 | 1 |
-| peaking_time, ns | 50 | 39.7 | 45.9 | 34.9 | 50.1 | 56.9 | 44.5 |
+| peaking_time, ns | 50 | 39.7 | 45.9 | 34.9 | 50.1 | 56.9 | 44.6 |
 | window_supply | 0 | 0, 0 |  |  | 2, 0 |  |  |
 | leakage_shot_noise | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
 | csa_stability_hit, deg | 60 min | 30.6 | 25.7 | 27.7 | 31.6 | 23.3 | 31.5 |
@@ -163,14 +168,20 @@ worst hold slack is 0.118 ns, from `signoff sim signoff/hoypix.toml logic_flow` 
 ed4c470).
 
 The model is a Verilog-A description of the amplifier (charge on Cf with its rise, input
-and Mf poles), the pole-zero network and shaper (three poles and the network's zero), the
-baseline holder (a saturating transconductor into a held level) and two comparators with
-a smooth edge, a propagation delay and, on the lower one, hysteresis. `hoypix/model.py`
-fits its parameters at each corner to the amplifier, the shaper and the comparators alone
-on the extracted core, then runs the model and the transistor channel on the same 2, 6 and
-12 ke hits. The production trim on 16 seeded model pixels over every code (`make
-production_trim_model` on commit 330d0d5) trimmed the lower and upper thresholds to 25.9
-and 33.9 e rms, with 2 and 3 pixels out of the trim's reach.
+and Mf poles), the pole-zero network and shaper up to the output follower's gate (three
+poles and the network's zero), the output follower (a weak-inversion follower into the
+output node), the baseline holder (a saturating transconductor into a held level) and two
+comparators with a smooth edge, a propagation delay, the input pair's capacitance around
+the trip and, on the lower one, hysteresis. The comparators' inputs load the 0.3 to
+0.7 uA follower, and a 2 ke pulse loses about 6 % of its peak to them at the window's
+thresholds, so the model carries that load. `hoypix/model.py` fits its parameters at each
+corner to the amplifier, the shaper and the comparators alone on the extracted core,
+then runs the model and the transistor channel on the same 2, 6 and 12 ke hits, with the
+comparators of both at the thresholds that the window bench's calibration gives. The
+production trim on 16 seeded model pixels over every code (`make production_trim_model`
+on commit b34f5a4) trimmed the lower and upper thresholds to 32.5 and 39.6 e rms, with 1
+and 3 pixels out of the trim's reach and one pixel not trimmed, whose lower threshold lies
+below the baseline at every code.
 
 Rows that miss are listed in `signoff/pending` with their best figures, and
 `doc/failures.rst` records the attempts on each. The datasheet is `doc/datasheet.rst`.
