@@ -85,15 +85,17 @@ datasheet in `doc/datasheet.rst` describes the channel for its users.
 
 The extracted figures come from one run of `bash .ci/run` on a fresh clone of commit
 f456a60 with an empty HOME (`make test`: the unit tests, then `signoff run` on the three
-configurations side by side; 39.5 minutes of wall time on 8 cores and 224.8
-CPU-minutes), which is over the 30-minute aim by 9.5 minutes and over the budget of about
-200 CPU-minutes. The run on 6d16f99, with the earlier model, took 33.4 minutes and 187.4
-CPU-minutes. On an idle machine the model bench now takes about 100 CPU-seconds a corner
-against 52 before (the threshold calibration, the follower's ac runs and the
-comparator's input sweep), and the input sweep adds about 12 CPU-seconds to each run of
-the model rate and spectrum benches. An earlier fresh-clone run on 446c9c9, with a slow
-baseline holder that was then withdrawn, ended in SIGNOFF FAIL and took 48.0 minutes and
-260 CPU-minutes (doc/failures.rst). The schematic figures come from `signoff sim signoff/hoypix.toml BENCH ...
+configurations side by side; 39.5 minutes of wall time on 8 cores and 224.8 CPU-minutes),
+which is over the 30-minute aim by 9.5 minutes and over the budget of about 200
+CPU-minutes. A fresh-clone run of 148f99f gave the same figures in 37.6 minutes and 217.0
+CPU-minutes, and one of 7615d1a, with the earlier model, took 34.5 minutes and 191.9
+CPU-minutes on the same day (33.4 minutes and 187.4 CPU-minutes on 6d16f99 before). On an
+idle machine the model bench now takes about 100 CPU-seconds a corner against 52 before
+(the threshold calibration, the follower's ac runs and the comparator's input sweep), and
+the input sweep adds about 12 CPU-seconds to each run of the model rate and spectrum
+benches. An earlier fresh-clone run on 446c9c9, with a slow baseline holder that was then
+withdrawn, ended in SIGNOFF FAIL and took 48.0 minutes and 260 CPU-minutes
+(doc/failures.rst). The schematic figures come from `signoff sim signoff/hoypix.toml BENCH ...
 --schematic` on commit a34ee63, run once outside CI before the model, the logic's gate
 netlist and the chain transients' step control (Gear with trtol=0.1 and steps up to
 20 ns), so the schematic window and power figures are from the earlier benches. Corners
