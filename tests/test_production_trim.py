@@ -43,7 +43,8 @@ def test_fit_width_is_the_gaussian_sigma():
 
 
 def test_fit_takes_a_scan_that_ends_below_the_upper_plateau():
-    # the scan stops near 1.1 widths above the midpoint, where about 86 % fire, less the jitter
+    # the scan stops 1.1 widths above the midpoint, and its last point is held at 50 of 64,
+    # so no point reaches 84 % of the pulses
     charges = np.arange(500.0, 1111.0, 25.0)
     counts = np.round(scurve.s_curve(charges, 1000.0, 100.0, 64))
     counts[-1] = min(counts[-1], 50)
