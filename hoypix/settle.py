@@ -1,10 +1,17 @@
-"""Settling time of every start-up current a deck wrote."""
+"""Settling time of every start-up current a deck wrote.
+
+The self-biased blocks are the bias cell's constant-gm core and its bandgap, each
+read at one leg. The row's figure is the later of the two; the whole channel's
+supply current is printed apart.
+"""
 
 import os
 from pathlib import Path
 
 from .measure import settle_time
 from .spice import run_bench
+
+SELF_BIASED = ("core", "bandgap")
 
 
 def read_trace(path):
@@ -22,19 +29,29 @@ def read_trace(path):
     return times, values
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def settle_times(folder):
+    """Settling time in seconds of each startup_<block>.txt, by block."""
     files = sorted(folder.glob("startup_*.txt"))
     if not files:
         raise ValueError(f"no startup_*.txt in {folder}")
+    found = {}
     for path in files:
         times, values = read_trace(path)
-        settled = settle_time(times, values, 0.05)
-        block = path.stem[8:]
-        print(f"{block}: final current {values[-1] * 1e6:.3f} uA")
-        # Only the bias cell biases itself; the whole channel's current is printed apart.
-        name = "settle_us" if block == "bias" else f"{block}_settle_us"
-        print(f"{name} = {settled * 1e6:.3f}")
+        found[path.stem[8:]] = (settle_time(times, values, 0.05), values[-1])
+    missing = [block for block in SELF_BIASED if block not in found]
+    if missing:
+        raise ValueError(f"no start-up trace of {', '.join(missing)} in {folder}")
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    found = settle_times(folder)
+    for block, (settled, final) in found.items():
+        print(f"{block}: final current {final * 1e6:.3f} uA")
+        print(f"{block}_settle_us = {settled * 1e6:.3f}")
+    worst = max(found[block][0] for block in SELF_BIASED)
+    print(f"settle_us = {worst * 1e6:.3f}")
 
 
 if __name__ == "__main__":
