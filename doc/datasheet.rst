@@ -56,9 +56,11 @@ vss                 supply    ground and substrate, the sensor's return
 Operation
 ---------
 
-Apply vdd and vddd together and hold rst_n low for at least 20 us. The bias cell settles
-within 15.4 us of the supply ramp at every corner, but the shaper baseline takes longer,
-because the holder's capacitor starts at vdd and the holder's 20 nA tail slews it down.
+Apply vdd and vddd together and hold rst_n low for at least 20 us. After a 10 us supply
+ramp the bias cell's constant-gm core is within 5 % of its current 11.8, 16.6 and 10.0 us
+from the ramp's start at tt, ss_cold and ff_hot, and its bandgap 18.2, 35.4 and 16.7 us
+(signoff sim startup on 6dd5f74), so the bandgap misses the start-up limit of 20 us at the
+slow, cold corner. The shaper baseline takes longer still, because the holder's capacitor starts at vdd and the holder's 20 nA tail slews it down.
 At typical the baseline reaches VBL about 40 us after a 10 us ramp, and at the slow, cold
 corner it is still 0.12 V above VBL at 40 us. Wait at least 50 us at typical, and longer
 at the slow, cold corner, before you count.
@@ -126,7 +128,7 @@ logic power, counting 1 Mcps, uW       4            1.10                        
 analog power, uW                       65           79.7                             no
 amplifier loop phase margin, deg       60 min       63.4       63.1       60.3       yes
 shaper and holder loops, worst, deg    60 min       69.6       73.8       66.8       yes
-bias start-up, us                      20           11.5       15.4       10.4       yes
+bias start-up, us (a)                  20           18.2       35.4       16.7       no
 model against transistors, peak, %     5            2.5        2.0        2.1        yes
 dead time (model), ns                  150 stretch  130.3      158.4      98.8       no
 energy resolution, 20 keV (model), keV 1.5 stretch  1.64       1.32       1.38       no
@@ -135,6 +137,11 @@ unknown outputs after reset (logic)    0            0                           
 route violations (logic)               0            0                                yes
 worst slack, slow and fast (logic), ns 0 min        0.00                             yes
 ====================================== ============ ========== ========== ========== =====
+
+(a) The later of the bias cell's two self-biased blocks, each within 5 % of its own
+current (the drain current of xp4 for the constant-gm core, of xg1d for the bandgap),
+from the start of a 10 us ramp from 0 V, in the channel with the sensor's 20 nA applied
+1 us after the ramp (signoff sim startup on 6dd5f74).
 
 The window bench calibrates the thresholds at 1.8 V and 27 C and then classifies 1.0 to
 40 ke with each gate open and closed, a 1.8 ke hit 2 us after a 40 ke one and a 6 ke hit

@@ -854,3 +854,34 @@ the open holder rows stand in ``signoff/pending`` as ``holder_slow_counting``. A
 of this kind needs mirror devices large enough for a baseline spread near 1.5 mV rms, and
 with them the mirror nodes are too slow at a nanoampere, so its counting tail or its load
 must change.
+
+Bandgap start-up judged on its own current
+------------------------------------------
+
+The start-up bench judged the bias cell's total supply current on diode loads, which was
+within 5 % 15.4 us after the ramp's start at ss_cold while the bandgap's own branch was
+still 20 % low. On each block's own leg in the channel (signoff sim startup on 6dd5f74) the
+core settles at 11.8, 16.6 and 10.0 us and the bandgap at 18.2, 35.4 and 16.7 us at tt,
+ss_cold and ff_hot, so startup is on ``signoff/pending``. At ss_cold the start-up releases
+(su falls) with vg near its final level but bgb, lifted by xsi, 0.29 V above bga; the
+amplifier then raises vg, the branch falls to 77 % at 26 us, and the loop, whose crossover
+is 26.6 kHz with 61 degrees of margin at every corner (an ac break between the amplifier
+output and the mirror gates), takes until 35 us to recover.
+
+Variants run on the start-up deck (not kept, none merged yet), figures for tt, ss_cold and
+ff_hot in us:
+
+* bga shorted to bgb while su is high: 26.7, 34.3, 23.7. After the release bgb trails
+  bga (the 48 emitters' node behind R1), the amplifier pulls vg down and the branch
+  overshoots.
+* the lift into bga in place of bgb, with or without ax switched to vg: 30.9 to 33.2,
+  39.7 to 42.6, 26.7 to 28.5.
+* a hold after the release (bga shorted to bgb until a 128 fF timer charges), with the
+  amplifier still driving vg: 22.6 to 25.6 at tt and 24.8 to 43.3 at ss_cold, because
+  the amplifier's tail node and ax are out of balance when the short closes and move vg.
+* the same hold with the amplifier's output switched from vg to ax during the start-up
+  and the hold, and a replica of its load (four pfet_01v8_lvt 1 x 5 um in series at
+  0.3 uA) on ax during both: 12.4, 19.0 and 20.3 us; with the lift kept on through the
+  hold, 12.4, 19.0 and 20.6 us. vg is held during the hold, so the remaining error is vg
+  at the release, which is 15 % high at ff_hot, where the core's PTAT pull on vg (xse) is
+  strongest against the bandgap's flat current.

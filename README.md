@@ -135,7 +135,7 @@ drawn comparator, which is the first cut's.
 | production_trim_lower, upper, e | -50 to 50 | | | | 48.9, -38.5 | | |
 | csa_stability, deg | 60 min | 69.3 | 69.1 | 65.6 | 63.4 | 63.1 | 60.3 |
 | loop_stability, deg | 60 min | 86.0 | 90.2 | 82.6 | 69.6 | 73.8 | 66.8 |
-| startup, us | 20 | 11.5 | 15.3 | 10.4 | 11.5 | 15.4 | 10.4 |
+| startup (later of the core and bandgap legs, in the channel; signoff sim on 6dd5f74), us | 20 | | | | 18.2 | 35.4 | 16.7 |
 | window_leakage | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 0 | 6, 2 | 4, 0 |
 | noise_hits_lost | 0 | 0 |  |  | 0 |  |  |
 | noise_hits_doubled | 0 | 0 |  |  | 0 |  |  |
