@@ -44,14 +44,18 @@ def settle_times(folder):
     return found
 
 
+def row_figure(found):
+    """The row's figure: the later settling time of the self-biased blocks."""
+    return max(found[block][0] for block in SELF_BIASED)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     found = settle_times(folder)
     for block, (settled, final) in found.items():
         print(f"{block}: final current {final * 1e6:.3f} uA")
         print(f"{block}_settle_us = {settled * 1e6:.3f}")
-    worst = max(found[block][0] for block in SELF_BIASED)
-    print(f"settle_us = {worst * 1e6:.3f}")
+    print(f"settle_us = {row_figure(found) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ def test_later_block_sets_the_figure(tmp_path):
     found = settle.settle_times(tmp_path)
     assert found["core"][0] == pytest.approx(12e-6, abs=0.6e-6)
     assert found["bandgap"][0] == pytest.approx(25e-6, abs=0.6e-6)
-    assert max(found[block][0] for block in settle.SELF_BIASED) == found["bandgap"][0]
+    assert settle.row_figure(found) == found["bandgap"][0]
 
 
 def test_missing_block_is_refused(tmp_path):
