@@ -885,3 +885,38 @@ ff_hot in us:
   hold, 12.4, 19.0 and 20.6 us. vg is held during the hold, so the remaining error is vg
   at the release, which is 15 % high at ff_hot, where the core's PTAT pull on vg (xse) is
   strongest against the bandgap's flat current.
+
+A second round on the same deck (signoff sim startup on variants of cells/bias.spice as of
+64d2350, not kept), figures for tt, ss_cold and ff_hot in us, all on top of the last
+variant above unless said:
+
+* the core's trickle ended by a copy of the core's own current (pfet_01v8_lvt 2 x 2 um from
+  vp onto sn) rather than by the bandgap's mirrors: the core settles at 10.4, 12.5 and
+  8.4 us, but without the core's overshoot xse pulls vg more slowly and the bandgap takes
+  17.1, 24.2 and 21.9; with xse 60 or 80 um wide, 22.3 to 23.8, 23.4 to 31.3 and 22.0
+  to 22.4.
+* su buffered by two inverters, so that xse's pull ends at once: 12.2, 33.0 and 15.4. The
+  release comes at 84 % at ss_cold and the hold lasts 7 us there. With xsb 1 to 2 um wide
+  or 2 um long, or a hold twice as fast, ss_cold ranges from 18.3 to 38.7, tt from 12.2
+  to 21.0 and ff_hot from 12.8 to 20.3: the figure jumps with small changes, so none of
+  these sizes is a design.
+* a coarse pull of a few uA until a short copy of the mirror (one 0.5 x 20 um device)
+  carries 0.1 uA: the copy answers too late, the branch passes 150 % at tt, and the
+  figures are 25.9, 27.8 and 20.9.
+* the amplifier's tail doubled: the recovery after the release speeds up from a time
+  constant of about 6 us to about 3 us, but the loop rings (from 105 % down to 71 % and
+  back to 106 % at tt with the hold timed from the core's start), and the figures are
+  20.4, 28.3 and 17.4 with the timer as before.
+* vg pinned by an ideal source to its final level until 12 or 14 us, with xse and the lift
+  removed, and then handed to the amplifier: 22.3, 29.4 to 30.0 and 9.0 (the core's own
+  time at ff_hot); without the replica on ax, 24.8, 30.0 and 22.5. At ss_cold at 14 us,
+  with the branch current at its final value, bga and bgb are still 55 and 97 mV below
+  their final levels and ax is 0.56 V from its level; after the hand-over ax takes about
+  15 us to settle and the branch swings by up to 10 %. The share of the amplifier's input
+  gates (20 x 20 um each, body on the tail) in the slow bga and bgb was not separated.
+
+So even a vg placed exactly does not meet 20 us: the amplifier's own slow nodes (ax on four
+1 x 20 um loads at 75 nA, and bga and bgb as its inputs load them) have to be placed as
+well, or the amplifier and mirrors made faster, which moves vbl's spread, drift and noise.
+Neither was done. cells/bias.spice is unchanged, and startup stays on ``signoff/pending``
+with the figure 35.4 us at ss_cold.
