@@ -48,6 +48,6 @@ XMf fx vfb out out sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=
 XMcf in vfb fx fx sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, so the gate on vfb leaves Mf in saturation; own deep n-well, no wider because its channel noise reaches the input above gm/C of fx
 
 * test pulse
-XCtp tp in sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, the smallest unit the kit generator draws, 12 ke from a 0.21 V step
+XCtp tp in sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF nominal, the smallest unit the kit generator draws; a 0.21 V step injects about 12 ke, not calibrated against the sensor's charge
 
 .ends csa

@@ -41,7 +41,9 @@ Ports
 port                direction description
 =================== ========= ==========================================================
 in                  analog in sensor node, holes in, 200 fF sensor, 10 to 20 nA leakage
-tp                  analog in test-pulse strobe; a step of V on the 9 fF Ctp injects Ctp V
+tp                  analog in test-pulse strobe; a step of V on Ctp (nominally 9 fF) injects
+                              about Ctp V, not calibrated against the sensor's charge, so
+                              calibrate energy with photons
 vthl, vthh          analog in absolute threshold voltages, above VBL
 trim_lo, trim_hi    digital   4-bit trim code of each comparator, 8 is mid-range
 clk                 digital   periphery clock, 12.5 MHz, not used by the logic
@@ -56,11 +58,14 @@ vss                 supply    ground and substrate, the sensor's return
 Operation
 ---------
 
-Apply vdd and vddd together and hold rst_n low for at least 20 us. After a 10 us supply
-ramp the bias cell's constant-gm core is within 5 % of its current 11.8, 16.6 and 10.0 us
-from the ramp's start at tt, ss_cold and ff_hot, and its bandgap 18.2, 35.4 and 16.7 us
-(signoff sim startup on 6dd5f74), so the bandgap misses the start-up limit of 20 us at the
-slow, cold corner. The shaper baseline takes longer still, because the holder's capacitor starts at vdd and the holder's 20 nA tail slews it down.
+Apply vdd and vddd together, apply the sensor bias only once vdd is up, and remove it
+before vdd falls: while the channel is unbiased nothing carries the sensor's leakage, and
+the input, the gate of a 1.8 V device, rises above vdd. Hold rst_n low for at least 20 us.
+After a 10 us supply ramp the bias cell's constant-gm core is within 5 % of its current
+11.8, 16.6 and 10.0 us from the ramp's start at tt, ss_cold and ff_hot, and its bandgap
+18.2, 35.4 and 16.7 us (signoff sim startup on 6dd5f74), so the bandgap misses the
+start-up limit of 20 us at the slow, cold corner. The shaper baseline takes longer still,
+because the holder's capacitor starts at vdd and the holder's 20 nA tail slews it down.
 At typical the baseline reaches VBL about 40 us after a 10 us ramp, and at the slow, cold
 corner it is still 0.12 V above VBL at 40 us. Wait at least 50 us at typical, and longer
 at the slow, cold corner, before you count.

@@ -69,7 +69,7 @@ datasheet in `doc/datasheet.rst` describes the channel for its users.
 | port | direction | description |
 |---|---|---|
 | in | analog in | sensor node, holes in, 200 fF sensor, 10 to 20 nA leakage |
-| tp | analog in | test pulse, a step of V on Ctp injects Ctp V |
+| tp | analog in | test pulse, a step of V on Ctp (nominally 9 fF) injects about Ctp V; not calibrated against the sensor's charge, so calibrate energy with photons |
 | vthl, vthh | analog in | absolute threshold voltages, above VBL |
 | tl0..tl3, th0..th3 | digital in | trim code of each comparator, 8 is mid-range |
 | comp_lo, comp_hi | digital out | comparator outputs on vdd, to the logic's buffers |
