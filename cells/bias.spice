@@ -135,21 +135,24 @@ xtg1p vgo sh vg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * amplifier takes vg over with the branches, bga, bgb and ax already near their final values.
 * The loop crosses over near 27 kHz, with a pole of its own on ax (four 1 x 20 um loads at
 * 75 nA), so from a state far from its own it takes tens of us to settle.
-* su is high while bga is below the threshold of xsb: it lifts bgb, whose node trails
-* bga, and holds the hold's timer at zero. The follower alone starts the bandgap from zero.
+* su is high while bga is below the threshold of xsb and holds the timer at its start, so
+* the follower alone starts the bandgap from zero.
 xsa su vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 nA from the core
 xsb su bga vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, pulls su down at the 0.5 V of bga at ff and 85 C
-xsi si vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ one core finger, 0.2 uA into bgb
-xsj bgb su si vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
-* hold timer: sh is high until sx, charged after su falls, passes the inverter's threshold
-xhs sx su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sx at zero while su is high
-xhc sx vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 15 to 43 nA: with xch the hold lasts 3.9, 6.9 and 2.5 us at tt, ss_cold and ff_hot, time for bga and bgb to settle
-xch sx vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF
-xhi1 sh sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-xhi2 sh sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-xhg1 sg sh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sg is sh inverted
-xhg2 sg sh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+* hold timer: sh is high while sx, held at vdd while su is high and then discharged by a
+* copy of the core, is above the inverter's threshold. sx falls rather than rises so that
+* in the operating point a weak node settles where operation has it.
+xsu1 sun su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sun is su inverted
+xsu2 sun su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xhs sx sun vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sx at vdd while su is high
+xhc sx vn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 11 to 25 nA: with xch the hold lasts 9.5, 15.5 and 6.1 us at tt, ss_cold and ff_hot, long enough for bga and bgb to settle with margin
+xch sx vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF to vdd, so sx follows the supply ramp and the hold starts with it
+xhf sx sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ positive feedback: pulls sx down as sg rises, so sh and sg switch fast and the pull-ups on wg, bp and axr do not conduct with the switches to vp long enough to kick the core
+xhi1 sg sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xhi2 sg sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xhg1 sh sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sh is sg inverted
+xhg2 sh sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 
 * replica leg: two mirror legs side by side at twice the branch current, so the reference
 * resistors are half as long
@@ -170,6 +173,7 @@ xbqb vss vss be sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xbqa
 xbf bp bi bf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, its source at VBE
 xbr bf vss vss sky130_fd_pr__res_high_po w=0.35 l=3003 $ half of Rc, for twice its current
 xbp1 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror, because the follower's source sits above vgr at ss_cold
+xbu bp sh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the mirror off in operation, where bp would float
 xbp2 bm bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbp1
 xbn1 bm bm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror into vgr
 xbn2 vgr bm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbn1
@@ -180,14 +184,17 @@ xpn vgr vn vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 ad=1.1 as=1.1 pd=8.18 ps=8.
 xpv vgr vnc pv vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ the density of xnnb, so its source sits at vn
 xpr pv vss vss sky130_fd_pr__res_high_po w=0.35 l=3455 $ about 0.14 uA
 
-* follower: holds vg at vgr; its 3 to 5 uA tail slews vg at 0.5 to 1 V/us
-xw0 wt0 sg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, open in operation
-xwt wt vp wt0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten core fingers at half length
+* follower: holds vg at vgr; its 4 to 7 uA tail slews vg at 0.7 to 1.2 V/us
+xwg wg sg vp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the tail's gate on vp during the hold
+xwu wg sh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail off in operation; long, because sh falls before sg rises and both switches conduct for a moment
+xwt wt wg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten core fingers at half length
+xwz wt sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pair's sources low in operation, where they would float
 xw1 w1 vgr wt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos pair, vg sits 0.6 to 1 V below vdd
 xw2 wo vg wt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xw1
 xw3 w1 w1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 xw4 wo w1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xw3
-xws wo sh vg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output switch
+xws wo sh vg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output switch, standard threshold so that little leaks from vg in operation
+xwy wo sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds wo low in operation
 
 * amplifier during the hold: output on ax, and a short replica of the loads on ax
 xtg2n vgo sh ax vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both loads as diodes share the tail
@@ -198,6 +205,7 @@ xra3 xra3s axr xra2s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=
 xra4 axr axr xra3s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series, diode
 xrax axr sh ax vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the replica's gates leave ax after the hold
 xras axr sh rs0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xraz axr sh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the replica off in operation, where axr would float
 xrs rs0 vn vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 uA, twice xa0
 
 * vbl and vr
