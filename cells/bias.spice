@@ -148,7 +148,7 @@ xsu2 sun su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 xhs sx sun vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sx at vdd while su is high
 xhc sx vn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 11 to 25 nA: with xch the hold lasts 9.5, 15.5 and 6.1 us at tt, ss_cold and ff_hot, long enough for bga and bgb to settle with margin
 xch sx vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF to vdd, so sx follows the supply ramp and the hold starts with it
-xhf sx sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ positive feedback: pulls sx down as sg rises, so sh and sg switch fast and the pull-ups on wg, bp and axr do not conduct with the switches to vp long enough to kick the core
+xhf sx sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ positive feedback: pulls sx down as sg rises, so sh and sg switch fast and xwu does not conduct with xwg long enough to kick the core through vp
 xhi1 sg sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xhi2 sg sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xhg1 sh sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sh is sg inverted
