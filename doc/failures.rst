@@ -925,11 +925,11 @@ core's start until a timed hold after su falls, a follower holds vg at the gate 
 a replica mirror leg carrying a copy of the branch current built as the branch builds it
 (VBE of two PNPs over half of Rc, plus a PTAT share mixed from a core copy and vn over a
 resistor), the amplifier's output is switched to ax and a short replica of its loads holds
-ax. signoff sim startup on that branch gave the bandgap 13.0, 16.1 and 11.7 us and the core
+ax. signoff sim startup on c3d8dde gave the bandgap 13.0, 16.1 and 11.7 us and the core
 10.4, 12.5 and 8.4 us, with VBL at the operating point within 0.01 mV and the bandgap loop's
 margin unchanged. Its first cut left nodes floating in operation and a hold timer that
 gmin stepping met in the hold state, so several decks fell back to ngspice's transient
-operating point; both were mended there. A fresh-clone .ci/run on the branch still failed:
+operating point; both were mended there. A fresh-clone .ci/run on 13e8123 still failed:
 production_trim_upper read -89.6 e at tt (met before), 6 of 30 trim samples found no root,
 and the drift bench's operating point at ff_hot and -40 C fell back to the transient one.
 These were not traced before the end of the work, so cells/bias.spice is unchanged and
