@@ -19,6 +19,9 @@ xafe in tp vthl vthh 0 0 0 vdd 0 0 0 vdd comp_lo comp_hi vdd 0 hoypix_afe
 clo comp_lo 0 2f
 chi comp_hi 0 2f
 
+* Gear, because the trapezoidal rule leaves the supply current ringing by several uA from
+* step to step after the comparator switches, which the channel's settling read as a failure.
+.option method=gear
 .control
 save -i(vdd) @m.xafe.xbias.xp4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xafe.xbias.xg1d.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10n 60u uic

@@ -22,11 +22,14 @@ xnpb vpc vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 xppb vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, leaves about 0.25 V across xp4
 
 * start-up
-* The trickle into vnc runs until the bandgap mirrors lift sn. vfb alone cannot end it,
-* because at ff and 85 C vfb sits 1.2 V below vdd, so the trickle stayed on and moved vbl by 1 mV.
+* The trickle into vnc runs until sn rises, lifted by a copy of the core's own current (xsm),
+* so the core's start no longer waits for the bandgap. vfb alone cannot end it, because at
+* ff and 85 C vfb sits 1.2 V below vdd, so the trickle stayed on and moved vbl by 1 mV.
 xs1 s0 vfb s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high vt
 xs2 s1 vfb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to start the core within the ramp at ss and -40 C
 xs3 vnc sn s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once sn is high
+xcn sn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF holds sn low through the supply ramp
+xsm sn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of a core finger, about 0.1 uA into xcn; no current once sn is high
 
 * ptat outputs
 xo1 o1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA, copy of xp4
@@ -110,7 +113,7 @@ xrcb bgb vss vss sky130_fd_pr__res_high_po w=0.35 l=6006 $ matches xrca
 * bandgap amplifier
 xa0 at vn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.15 uA from the core, sets the crossover near 25 kHz
 xa1 ax bgb at at sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um^2 for about 0.5 mV of offset, in deep n-well with the body on the tail so its gate load on bgb stays low
-xa2 vg bga at at sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xa1
+xa2 vgo bga at at sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xa1
 xa3a xa3s1 ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in series like the mirror legs, ax sits 10 to 80 mV above vg
 xa3b xa3s2 ax xa3s1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xa3c xa3s3 ax xa3s2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
@@ -118,25 +121,92 @@ xa3d ax ax xa3s3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.5
 xa4a xa4s1 ax vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xa3
 xa4b xa4s2 ax xa4s1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xa4c xa4s3 ax xa4s2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
-xa4d vg ax xa4s3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xa4d vgo ax xa4s3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xcc vg vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF with the mirror gates sets the dominant pole
+xtg1n vgo sg vg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the output to vg in operation
+xtg1p vgo sh vg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos half of the gate
 
 * bandgap start-up
-* While bga is below the threshold of xsb, su is high, xse pulls vg down with a limited
-* current and xsi lifts bgb. Without the lift bgb trails bga by several us, the amplifier
-* keeps pulling vg down and the branches overshoot to twice their current.
+* From the core's start to the end of a hold after su falls (sh high), a follower (xw*)
+* holds vg at vgr, the gate voltage of a replica mirror leg (xg7*) that carries a copy of
+* the branch current built as the branch builds it: VBE over a copy of Rc (xb*) plus a PTAT
+* share from the core (xpn, xpv). Meanwhile the amplifier's output is tied to ax, and a
+* short replica of its loads (xra*) holds ax near its level, so at the end of the hold the
+* amplifier takes vg over with the branches, bga, bgb and ax already near their final values.
+* The loop crosses over near 27 kHz, with a pole of its own on ax (four 1 x 20 um loads at
+* 75 nA), so from a state far from its own it takes tens of us to settle.
+* su is high while bga is below the threshold of xsb and holds the timer at its start, so
+* the follower alone starts the bandgap from zero.
 xsa su vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 nA from the core
 xsb su bga vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, pulls su down at the 0.5 V of bga at ff and 85 C
-xsc vg su sc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xse sc vn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 0.5 uA, half of xn1
-xcn sn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF holds sn low through the supply ramp
-xsn sn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts sn once the mirrors conduct, no current after that
-xsi si vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ one core finger, 0.2 uA into bgb
-xsj bgb su si vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-* The amplifier's load gates (ax) are lifted to vdd by the ramp, and after start-up its tail
-* alone took about 8 us to pull them down, while vg lagged and the legs overshot. xsk holds
-* ax within a threshold of vg during start-up.
-xsk ax ax vg vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in operation, where ax sits 10 to 90 mV above vg
+
+* hold timer: sh is high while sx, held at vdd while su is high and then discharged by a
+* copy of the core, is above the inverter's threshold. sx falls rather than rises so that
+* in the operating point a weak node settles where operation has it.
+xsu1 sun su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sun is su inverted
+xsu2 sun su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xhs sx sun vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sx at vdd while su is high
+xhc sx vn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 11 to 25 nA: with xch the hold lasts 9.5, 15.5 and 6.1 us at tt, ss_cold and ff_hot, long enough for bga and bgb to settle with margin
+xch sx vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF to vdd, so sx follows the supply ramp and the hold starts with it
+xhf sx sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ positive feedback: pulls sx down as sg rises, so sh and sg switch fast and xwu does not conduct with xwg long enough to kick the core through vp
+xhi1 sg sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xhi2 sg sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xhg1 sh sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sh is sg inverted
+xhg2 sh sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+
+* replica leg: two mirror legs side by side at twice the branch current, so the reference
+* resistors are half as long
+xg7a xg7s1 vgr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same length and density as xg1
+xg7b xg7s2 vgr xg7s1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series
+xg7c xg7s3 vgr xg7s2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series
+xg7d g7d vgr xg7s3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series
+xg7s g7d sh vgr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closes the replica as a diode during the hold; off, no current flows in any reference below
+
+* reference: twice the branch current, drawn from vgr
+* VBE over a copy of Rc, as in branch a: a diode lifts be by the follower's gate voltage
+xbi bi0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one core finger, 0.2 uA
+xbs bi sg bi0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open in operation
+xbz bi sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the follower off in operation, where bi would float near 0.4 V and pass 15 nA
+xbd bi bi be vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xbf at the same current
+xbqa vss vss be sky130_fd_pr__pnp_05v5_W3p40L3p40 $ two emitters at 0.1 uA each, the density of xq1
+xbqb vss vss be sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xbqa
+xbf bp bi bf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, its source at VBE
+xbr bf vss vss sky130_fd_pr__res_high_po w=0.35 l=3003 $ half of Rc, for twice its current
+xbp1 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror, because the follower's source sits above vgr at ss_cold
+xbu bp sh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the mirror off in operation, where bp would float
+xbp2 bm bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbp1
+xbn1 bm bm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror into vgr
+xbn2 vgr bm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbn1
+* PTAT share: the core's current rises more steeply with temperature and process than
+* ln(48) UT/R1, and vn over a resistor is nearly flat, so a mix of the two follows the
+* branch's PTAT part; the split puts vg within 2 % of its final current at every corner
+xpn vgr vn vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 ad=1.1 as=1.1 pd=8.18 ps=8.18 $ about 50 nA, a copy of xn1
+xpv vgr vnc pv vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ the density of xnnb, so its source sits at vn
+xpr pv vss vss sky130_fd_pr__res_high_po w=0.35 l=3455 $ about 0.14 uA
+
+* follower: holds vg at vgr; its 4 to 7 uA tail slews vg at 0.7 to 1.2 V/us
+xwg wg sg vp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the tail's gate on vp during the hold
+xwu wg sh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail off in operation; long, because sh falls before sg rises and both switches conduct for a moment
+xwt wt wg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten core fingers at half length
+xwz wt sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pair's sources low in operation, where they would float
+xw1 w1 vgr wt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos pair, vg sits 0.6 to 1 V below vdd
+xw2 wo vg wt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xw1
+xw3 w1 w1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xw4 wo w1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xw3
+xws wo sh vg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output switch, standard threshold so that little leaks from vg in operation
+xwy wo sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds wo low in operation
+
+* amplifier during the hold: output on ax, and a short replica of the loads on ax
+xtg2n vgo sh ax vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both loads as diodes share the tail
+xtg2p vgo sg ax vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos half of the gate
+xra1 xra1s axr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four times shorter than xa3 at four times its current, so ax settles within the hold
+xra2 xra2s axr xra1s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xra3 xra3s axr xra2s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
+xra4 axr axr xra3s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series, diode
+xrax axr sh ax vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the replica's gates leave ax after the hold
+xras axr sh rs0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xraz axr sh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the replica off in operation, where axr would float
+xrs rs0 vn vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 uA, twice xa0
 
 * vbl and vr
 * vr takes the 0.1 uA of xsh on a resistor of its own, because that small copy

@@ -62,10 +62,12 @@ Apply vdd and vddd together, apply the sensor bias only once vdd is up, and remo
 before vdd falls: while the channel is unbiased nothing carries the sensor's leakage, and
 the input, the gate of a 1.8 V device, rises above vdd. Hold rst_n low for at least 20 us.
 After a 10 us supply ramp the bias cell's constant-gm core is within 5 % of its current
-11.8, 16.6 and 10.0 us from the ramp's start at tt, ss_cold and ff_hot, and its bandgap
-18.2, 35.4 and 16.7 us (signoff sim startup on 6dd5f74), so the bandgap misses the
-start-up limit of 20 us at the slow, cold corner. The shaper baseline takes longer still,
-because the holder's capacitor starts at vdd and the holder's 20 nA tail slews it down.
+10.4, 12.5 and 8.4 us from the ramp's start at tt, ss_cold and ff_hot, and its bandgap
+13.0, 16.1 and 11.7 us (signoff sim startup on c3d8dde). During the start-up and a hold
+of 6 to 16 us after it, the bandgap's mirrors are held at the level of a replica leg that
+carries a copy of the branch current; its amplifier then takes over. The shaper baseline
+takes longer still, because the holder's capacitor starts at vdd and the holder's 20 nA
+tail slews it down.
 At typical the baseline reaches VBL about 40 us after a 10 us ramp, and at the slow, cold
 corner it is still 0.12 V above VBL at 40 us. Wait at least 50 us at typical, and longer
 at the slow, cold corner, before you count.
@@ -122,7 +124,7 @@ figure                                 limit        tt         ss_cold    ff_hot
 ENC (estimate from .noise), e rms      200          192        184        198        yes
 peaking time, 2 ke, ns                 50           50.1       56.9       44.6       no
 gain at the shaper, 12 ke, uV/e        15 min       19.5       17.5       21.0       yes
-gain change, 10 against 20 nA, %       -1 to 1      -1.14      -2.89      -0.46      no
+gain change, 10 against 20 nA, % (b)   -1 to 1      -1.48      -2.89      -0.46      no
 two 6 ke hits 250 ns apart, counts     2            2, 2       2, 2       2, 2       yes
 wrong counts, window bench, 10, 20 nA  0            2, 0       6, 4       2, 0       no
 threshold spread after trim, e rms     50           103 upper, 108 lower             no
@@ -133,7 +135,7 @@ logic power, counting 1 Mcps, uW       4            1.10                        
 analog power, uW                       65           79.7                             no
 amplifier loop phase margin, deg       60 min       63.4       63.1       60.3       yes
 shaper and holder loops, worst, deg    60 min       69.6       73.8       66.8       yes
-bias start-up, us (a)                  20           18.2       35.4       16.7       no
+bias start-up, us (a)                  20           13.0       16.1       11.7       yes
 model against transistors, peak, %     5            2.5        2.0        2.1        yes
 dead time (model), ns                  150 stretch  130.3      158.4      98.8       no
 energy resolution, 20 keV (model), keV 1.5 stretch  1.64       1.32       1.38       no
@@ -146,7 +148,10 @@ worst slack, slow and fast (logic), ns 0 min        0.00                        
 (a) The later of the bias cell's two self-biased blocks, each within 5 % of its own
 current (the drain current of xp4 for the constant-gm core, of xg1d for the bandgap),
 from the start of a 10 us ramp from 0 V, in the channel with the sensor's 20 nA applied
-1 us after the ramp (signoff sim startup on 6dd5f74).
+1 us after the ramp (signoff sim startup on c3d8dde).
+
+(b) signoff sim leak_gain on c3d8dde, whose operating point at tt comes from gmin stepping;
+in the run above it came from ngspice's transient fallback and read -1.14 %.
 
 The window bench calibrates the thresholds at 1.8 V and 27 C and then classifies 1.0 to
 40 ke with each gate open and closed, a 1.8 ke hit 2 us after a 40 ke one and a 6 ke hit

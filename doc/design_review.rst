@@ -378,3 +378,9 @@ Found while the channel was run
      - blocks model agreement
      - The model carries the follower and each comparator's input capacitance.
      - ``model_agreement``
+   * - U2
+     - The bandgap's branch settled 35.4 us after the supply ramp's start at ss_cold.
+     - blocks startup
+     - Until a hold ends, a follower holds vg at a replica leg carrying a copy of the branch
+       current, and the amplifier's loads are preset.
+     - ``startup``

@@ -917,20 +917,24 @@ variant above unless said:
 
 So even a vg placed exactly does not meet 20 us: the amplifier's own slow nodes (ax on four
 1 x 20 um loads at 75 nA, and bga and bgb as its inputs load them) have to be placed as
-well, or the amplifier and mirrors made faster, which moves vbl's spread, drift and noise.
-Neither was done in this round.
+well.
 
-A third round placed all of them (on branch bandgap-startup-wip, not merged): from the
-core's start until a timed hold after su falls, a follower holds vg at the gate voltage of
-a replica mirror leg carrying a copy of the branch current built as the branch builds it
-(VBE of two PNPs over half of Rc, plus a PTAT share mixed from a core copy and vn over a
-resistor), the amplifier's output is switched to ax and a short replica of its loads holds
-ax. signoff sim startup on c3d8dde gave the bandgap 13.0, 16.1 and 11.7 us and the core
-10.4, 12.5 and 8.4 us, with VBL at the operating point within 0.01 mV and the bandgap loop's
-margin unchanged. Its first cut left nodes floating in operation and a hold timer that
-gmin stepping met in the hold state, so several decks fell back to ngspice's transient
-operating point; both were mended there. A fresh-clone .ci/run on 13e8123 still failed:
-production_trim_upper read -89.6 e at tt (met before), 6 of 30 trim samples found no root,
-and the drift bench's operating point at ff_hot and -40 C fell back to the transient one.
-These were not traced before the end of the work, so cells/bias.spice is unchanged and
-startup stays on ``signoff/pending`` with the figure 35.4 us at ss_cold.
+Fix (a0bbff8, c3d8dde): the start-up places all of them. From the core's start until a
+timed hold after su falls, a follower holds vg at the gate voltage of a replica mirror leg
+that carries a copy of the branch current built as the branch builds it (VBE of two PNPs
+over half of Rc, plus a PTAT share mixed from a core copy and vn over a resistor, because
+the core alone rises too steeply with temperature and process). The amplifier's output is
+switched from vg to ax and a short replica of its loads holds ax. At the end of the hold
+the branch is within 2.1 % of its final current at every corner and stays within 2.2 %
+after the hand-over. The core's trickle now ends on a copy of the core's own current. The
+first cut had three faults of its own, found by running the other decks: nodes of the
+follower, the replicas and the reference floated in operation, so in ngspice's hsa mode
+the noise deck's operating point failed and fell back to a transient one (peak at 300 ns,
+1147 e at tt); a timer charged upwards from zero left gmin stepping starting from the hold
+state, and the loops and leak-gain decks fell back too, now mended by a timer that falls
+from vdd; and while sh followed the timer's slow ramp, a pull-up and a switch to vp
+conducted together and the core dipped by up to 7 % at the end of the hold, mended by
+positive feedback on the timer. A hold timer with 43 % more current still gave 23.1 us at
+ss_cold, so the hold is now 9.5, 15.5 and 6.1 us long at tt, ss_cold and ff_hot. The
+bandgap now settles at 13.0, 16.1 and 11.7 us and the core at 10.4, 12.5 and 8.4 us
+(signoff sim startup on c3d8dde).

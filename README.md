@@ -30,7 +30,9 @@ The feedback transistor Mf carries the sensor leakage, and three copies of it (M
 across three copies of Cf in the pole-zero network, so the amplifier's pole is cancelled at
 any leakage. The bias cell feeds every block from a constant-gm reference, sets VBL (the
 shaper baseline, 0.65 V) from a bandgap on the kit's vertical PNP, and sets the gate of Mf
-through a replica of it. The lower comparator has about 500 e of hysteresis on its falling
+through a replica of it. At start-up a follower holds the bandgap's mirrors at the level of
+a replica leg that carries a copy of the branch current until a timed hold ends, so the
+bandgap's slow loop takes over near its own state. The lower comparator has about 500 e of hysteresis on its falling
 trip, so that noise near a slow peak neither loses nor doubles a count.
 
 ## Running it
@@ -135,7 +137,7 @@ drawn comparator, which is the first cut's.
 | production_trim_lower, upper, e | -50 to 50 | | | | 48.9, -38.5 | | |
 | csa_stability, deg | 60 min | 69.3 | 69.1 | 65.6 | 63.4 | 63.1 | 60.3 |
 | loop_stability, deg | 60 min | 86.0 | 90.2 | 82.6 | 69.6 | 73.8 | 66.8 |
-| startup (later of the core and bandgap legs, in the channel; signoff sim on 6dd5f74), us | 20 | | | | 18.2 | 35.4 | 16.7 |
+| startup (later of the core and bandgap legs, in the channel; signoff sim on c3d8dde), us | 20 | | | | 13.0 | 16.1 | 11.7 |
 | window_leakage | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 0 | 6, 2 | 4, 0 |
 | noise_hits_lost | 0 | 0 |  |  | 0 |  |  |
 | noise_hits_doubled | 0 | 0 |  |  | 0 |  |  |
@@ -145,7 +147,7 @@ drawn comparator, which is the first cut's.
 | leakage_shot_noise | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
 | csa_stability_hit, deg | 60 min | 30.6 | 25.7 | 27.7 | 31.6 | 23.3 | 31.5 |
 | csa_open_loop_gain, dB | 66 min | 69.3 | 66.2 | 67.3 | 69.4 | 66.3 | 67.3 |
-| gain_leakage, % | -1 to 1 | -0.64 | none | 0.73 | -1.14 | -2.89 | -0.46 |
+| gain_leakage (extracted: signoff sim on c3d8dde), % | -1 to 1 | -0.64 | none | 0.73 | -1.48 | -2.89 | -0.46 |
 | shaper_gain, uV/e | 15 min | 22.4 | none | 24.2 | 19.4 | 17.5 | 21.0 |
 | csa_alone (drawn amplifier alone), deg | 60 min | | | | 69.3 | 68.3 | 69.9 |
 | shaper_alone (drawn shaper alone), deg | 60 min | | | | 72.1 | 84.3 | 62.7 |
