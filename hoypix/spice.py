@@ -157,23 +157,47 @@ def insert_lines(deck, lines, name):
     return "\n".join([body, *lines, ".end"]) + "\n"
 
 
+# Operating points tried from the node voltages of ngspice's transient fallback, after the
+# start lines and the deck alone have failed. A count, not a time.
+FALLBACK_RETRIES = 3
+
+
+def node_values(path):
+    """Node names and voltages from a 'print all' file."""
+    values = []
+    for line in path.read_text().splitlines():
+        match = NODE_VALUE.match(line)
+        if match:
+            values.append((match.group(1), match.group(2)))
+    return values
+
+
 def operating_point(deck, workdir, name, start=()):
     """A .nodeset line for every node of the deck, from its own operating point.
 
     A search runs many transients on one deck, and each starts from an operating
     point. Without a guess the channel's needs gmin stepping and takes several
     seconds, which was more than half of every transient; from these nodesets it
-    converges at once. The start lines, nodesets of a nearby deck, speed up this
-    operating point in the same way.
+    converges at once. The start lines, nodesets of a nearby deck, are tried first.
+
+    ngspice reports a failed operating point on stderr, and its fallback, a
+    pseudo-transient, leaves the slow nodes unsettled (the timer of the bandgap's
+    start-up hold, the holder, the sensor's filter), so it counts as a failure. Its
+    node voltages are near the operating point, though, so after the start lines and
+    the deck alone have failed, the operating point is tried again from them, at
+    most FALLBACK_RETRIES times; gmin stepping of the whole channel fails or not
+    with small changes to the circuit or its mismatch, and in the trim bench's 30
+    samples this found the operating point where both first tries had failed.
     """
     values = workdir / f"{name}_op.txt"
     probe = workdir / f"{name}_op.sp"
     log = workdir / f"{name}_op.log"
 
-    # Try again from the deck alone when the start lines lead the solver astray.
-    # ngspice reports a failed operating point on stderr, and its fallback, a
-    # pseudo-transient, leaves the slow nodes unsettled, so it counts as a failure.
-    for guess in ([start, []] if start else [[]]):
+    guesses = [list(start), []] if start else [[]]
+    tries = retries = 0
+    while guesses:
+        guess = guesses.pop(0)
+        tries += 1
         probe.write_text(insert_lines(deck, [*guess, ".control", "op", f"print all > {values}", ".endc"], name))
         values.unlink(missing_ok=True)
         result = subprocess.run(["ngspice", "-b", str(probe)], cwd=workdir, capture_output=True, text=True)
@@ -182,13 +206,16 @@ def operating_point(deck, workdir, name, start=()):
         failed = re.search(r"^\s*Error|Transient op started|aborted|singular", output, re.M | re.I)
         if result.returncode == 0 and values.is_file() and not failed:
             break
+        fallback = (result.returncode == 0 and values.is_file() and "Transient op started" in output
+                    and not re.search(r"^\s*Error|aborted|singular", output, re.M | re.I))
+        if not guesses and fallback and retries < FALLBACK_RETRIES:
+            found = node_values(values)
+            if found:
+                retries += 1
+                guesses.append([f".nodeset v({node})={value}" for node, value in found])
     else:
-        raise SpiceError(f"{name}: the operating point for the nodesets failed, see {name}_op.log")
-    lines = []
-    for line in values.read_text().splitlines():
-        match = NODE_VALUE.match(line)
-        if match:
-            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+        raise SpiceError(f"{name}: the operating point for the nodesets failed after {tries} tries, see {name}_op.log")
+    lines = [f".nodeset v({node})={value}" for node, value in node_values(values)]
     if not lines:
         raise SpiceError(f"{name}: the operating point printed no node voltages")
     return lines

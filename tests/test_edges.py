@@ -125,3 +125,43 @@ def test_nodesets_refuse_a_deck_whose_operating_point_fails(tmp_path):
     loop = "* sources in a loop\nv1 a 0 2\nv2 a 0 1\nr1 a 0 1k\n.end\n"
     with pytest.raises(SpiceError):
         operating_point(loop, tmp_path, "loop", [".nodeset v(a)=1"])
+
+
+def fake_ngspice(monkeypatch, outcomes):
+    """Stand in for ngspice -b: each call writes the probe's print file and reports one outcome."""
+    import re
+    import subprocess
+    import hoypix.spice
+    probes = []
+
+    def run(command, cwd, capture_output, text):
+        probe = open(command[-1]).read()
+        probes.append(probe)
+        outcome, value = outcomes[min(len(probes), len(outcomes)) - 1]
+        target = re.search(r"print all > (\S+)", probe).group(1)
+        with open(target, "w") as handle:
+            handle.write(f"a = 2.0\nb = {value}\n")
+        note = "Note: Transient op started\nNote: Transient op finished successfully\n" if outcome == "fallback" else ""
+        return subprocess.CompletedProcess(command, 0, note, "")
+
+    monkeypatch.setattr(hoypix.spice.subprocess, "run", run)
+    return probes
+
+
+def test_nodesets_retry_from_the_transient_fallback(tmp_path, monkeypatch):
+    from hoypix.spice import insert_lines, operating_point
+    divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
+    probes = fake_ngspice(monkeypatch, [("fallback", 1.2), ("fallback", 1.4), ("op", 1.5)])
+    lines = operating_point(divider, tmp_path, "divider", [".nodeset v(b)=1"])
+    assert float(nodeset_values(insert_lines(divider, lines, "divider"))["b"]) == pytest.approx(1.5)
+    assert len(probes) == 3
+    assert ".nodeset v(b)=1.4" in probes[2]
+
+
+def test_nodesets_stop_after_the_fallback_retries(tmp_path, monkeypatch):
+    from hoypix.spice import FALLBACK_RETRIES, SpiceError, operating_point
+    divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
+    probes = fake_ngspice(monkeypatch, [("fallback", 1.4)])
+    with pytest.raises(SpiceError):
+        operating_point(divider, tmp_path, "divider")
+    assert len(probes) == 1 + FALLBACK_RETRIES
