@@ -63,7 +63,7 @@ before vdd falls: while the channel is unbiased nothing carries the sensor's lea
 the input, the gate of a 1.8 V device, rises above vdd. Hold rst_n low for at least 20 us.
 After a 10 us supply ramp the bias cell's constant-gm core is within 5 % of its current
 10.4, 12.5 and 8.4 us from the ramp's start at tt, ss_cold and ff_hot, and its bandgap
-13.0, 16.1 and 11.7 us (signoff sim startup on c3d8dde). During the start-up and a hold
+13.0, 16.1 and 11.7 us (signoff sim startup on 756cd58). During the start-up and a hold
 of 6 to 16 us after it, the bandgap's mirrors are held at the level of a replica leg that
 carries a copy of the branch current; its amplifier then takes over. The shaper baseline
 takes longer still, because the holder's capacitor starts at vdd and the holder's 20 nA
@@ -127,8 +127,8 @@ gain at the shaper, 12 ke, uV/e        15 min       19.5       17.5       21.0  
 gain change, 10 against 20 nA, % (b)   -1 to 1      -1.48      -2.89      -0.46      no
 two 6 ke hits 250 ns apart, counts     2            2, 2       2, 2       2, 2       yes
 wrong counts, window bench, 10, 20 nA  0            2, 0       6, 4       2, 0       no
-threshold spread after trim, e rms     50           103 upper, 108 lower             no
-threshold spread before trim, e rms    printed      464 upper, 582 lower
+threshold spread after trim, e rms (c) 50           93 upper, 94 lower               no
+threshold spread untrimmed, e rms (c)  printed      472 upper, 511 lower
 threshold drift, -40 to 85 C, e        150          543        464        940        no
 supply power, analog and logic, uW     80           81.3                             no
 logic power, counting 1 Mcps, uW       4            1.10                             yes
@@ -148,10 +148,16 @@ worst slack, slow and fast (logic), ns 0 min        0.00                        
 (a) The later of the bias cell's two self-biased blocks, each within 5 % of its own
 current (the drain current of xp4 for the constant-gm core, of xg1d for the bandgap),
 from the start of a 10 us ramp from 0 V, in the channel with the sensor's 20 nA applied
-1 us after the ramp (signoff sim startup on c3d8dde).
+1 us after the ramp (signoff sim startup on 756cd58).
 
-(b) signoff sim leak_gain on c3d8dde, whose operating point at tt comes from gmin stepping;
+(b) signoff sim leak_gain on 756cd58, whose operating point at tt comes from gmin stepping;
 in the run above it came from ngspice's transient fallback and read -1.14 %.
+
+(c) 30 fixed-seed mismatch samples at tt, signoff sim trim on e43e160, whose operating
+points retry from the node voltages of ngspice's transient fallback. With the devices added
+to the bias cell the fixed seeds draw other pixels than in the run above: the production
+trim's pixel, for one, has its shaper baseline 0.19 mV above the mismatch-free channel's,
+against 3.21 mV before.
 
 The window bench calibrates the thresholds at 1.8 V and 27 C and then classifies 1.0 to
 40 ke with each gate open and closed, a 1.8 ke hit 2 us after a 40 ke one and a 6 ke hit

@@ -862,13 +862,13 @@ The start-up bench judged the bias cell's total supply current on diode loads, w
 within 5 % 15.4 us after the ramp's start at ss_cold while the bandgap's own branch was
 still 20 % low. On each block's own leg in the channel (signoff sim startup on 6dd5f74) the
 core settles at 11.8, 16.6 and 10.0 us and the bandgap at 18.2, 35.4 and 16.7 us at tt,
-ss_cold and ff_hot, so startup is on ``signoff/pending``. At ss_cold the start-up releases
+ss_cold and ff_hot, so startup went on ``signoff/pending``. At ss_cold the start-up releases
 (su falls) with vg near its final level but bgb, lifted by xsi, 0.29 V above bga; the
 amplifier then raises vg, the branch falls to 77 % at 26 us, and the loop, whose crossover
 is 26.6 kHz with 61 degrees of margin at every corner (an ac break between the amplifier
 output and the mirror gates), takes until 35 us to recover.
 
-Variants run on the start-up deck (not kept, none merged yet), figures for tt, ss_cold and
+Variants run on the start-up deck (not kept), figures for tt, ss_cold and
 ff_hot in us:
 
 * bga shorted to bgb while su is high: 26.7, 34.3, 23.7. After the release bgb trails
@@ -938,3 +938,39 @@ positive feedback on the timer. A hold timer with 43 % more current still gave 2
 ss_cold, so the hold is now 9.5, 15.5 and 6.1 us long at tt, ss_cold and ff_hot. The
 bandgap now settles at 13.0, 16.1 and 11.7 us and the core at 10.4, 12.5 and 8.4 us
 (signoff sim startup on c3d8dde).
+
+A fresh-clone .ci/run on 13e8123, with that circuit, failed in three command benches. In
+the trim bench's third session at tt the operating point failed gmin stepping, and source
+stepping found the bandgap at zero (bga 6 mV) with su high but the timer latched in its
+operating state: xhf held sx at 0.31 V, below the inverter's threshold, against xhs. The
+comparators never fired and the search found no root; five of the 30 mismatch samples
+stopped in the same state. That state was a true operating point: an op from its node
+voltages converged at once. In the drift bench at ff_hot and -40 C, and in the leak-gain deck at
+ss_cold and ff_hot once the circuit changed again, every solver method but the transient
+fallback failed, and small changes to the timer moved the failure from deck to deck.
+Fix (756cd58): xhq, in series with xhf and gated by su inverted, lets the feedback act only
+while su is low, so a bandgap at zero restarts the hold and is no operating point (an op
+from the old zero state's voltages ends, through the transient fallback, at bga 0.62 V); it
+is 8 um long, because at 0.5 um the drift deck still failed. A .nodeset in the cell puts
+su, sx and sh at 0, as operation has them; with it the operating points of six decks (the
+trim bench's reference and third session at tt, the drift bench's at -40 C and the
+leak-gain deck at three corners) converge by gmin stepping, where each variant without it
+failed in at least one. Start-up, trim
+steps, cross-talk and drift at ff_hot read as before (signoff sim on 756cd58).
+
+On 756cd58 four of the trim bench's 30 samples still stopped: their operating points
+failed gmin stepping from the previous session's nodesets and from the deck alone, and
+fell back to the pseudo-transient (sx left at 1.09 to 1.15 V). Dynamic gmin stepping
+stalls there near 7e-9 S, where the sensor's input and the core change state, and whether
+true gmin stepping gets through turns on small changes to the circuit or its mismatch; on
+the earlier bias cell every operating point of these benches needed gmin stepping too.
+Fix (e43e160): the command benches' operating point is tried again from the fallback's own
+node voltages, at most three times, and the four samples converged by gmin stepping after
+one or two such tries.
+
+The production trim's fixed-seed pixel is a different pixel on each of these netlists,
+because the devices added to the bias cell change the seeded draws: its shaper baseline sat +3.21 mV from the mismatch-free channel's before, -1.26 mV on 13e8123
+and +0.19 mV on 756cd58. On 756cd58 its upper threshold lies -105.5 e from the target at
+code 5 and +77.3 e at code 6, so no code comes within 50 e: the code step there is 183 e,
+and production_trim_upper joins ``signoff/pending`` with trim_step_upper, whose limit of
+100 e would bound the residual to 50 e.

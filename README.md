@@ -120,8 +120,8 @@ drawn comparator, which is the first cut's.
 | two_hits | 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
 | enc, e | 200 | 183 | 173 | 193 | 192 | 184 | 198 |
 | threshold_drift, e | 150 | 375 | 308 | 358 | 543 | 464 | 940 |
-| threshold_spread after trim, upper and lower, e rms | 50 | not run | | | 103.3, 108.2 | | |
-| threshold_spread before trim, upper and lower, e rms | printed | not run | | | 464, 582 | | |
+| threshold_spread after trim, upper and lower (signoff sim trim on e43e160), e rms | 50 | not run | | | 93.1, 93.8 | | |
+| threshold_spread before trim, upper and lower (the same run), e rms | printed | not run | | | 472, 511 | | |
 | power (analog and logic), uW | 80 | 78.8 (no logic) |  |  | 81.3 |  |  |
 | power_logic (logic on vddd, counting 1 Mcps), uW | 4 | | | | 1.10 | | |
 | power_analog, uW | 65 | 78.8 |  |  | 79.7 |  |  |
@@ -134,10 +134,10 @@ drawn comparator, which is the first cut's.
 | logic_reset, unknown outputs | 0 | 0 | | | | | |
 | logic_routed, violations | 0 | 0 | | | | | |
 | logic_slack, ns | 0 min | 0.00 | | | | | |
-| production_trim_lower, upper, e | -50 to 50 | | | | 48.9, -38.5 | | |
+| production_trim_lower, upper (signoff sim on 756cd58), e | -50 to 50 | | | | 37.1, 77.3 | | |
 | csa_stability, deg | 60 min | 69.3 | 69.1 | 65.6 | 63.4 | 63.1 | 60.3 |
 | loop_stability, deg | 60 min | 86.0 | 90.2 | 82.6 | 69.6 | 73.8 | 66.8 |
-| startup (later of the core and bandgap legs, in the channel; signoff sim on c3d8dde), us | 20 | | | | 13.0 | 16.1 | 11.7 |
+| startup (later of the core and bandgap legs, in the channel; signoff sim on 756cd58), us | 20 | | | | 13.0 | 16.1 | 11.7 |
 | window_leakage | 0 | 0, 0 | 4, 2 | 0, 0 | 2, 0 | 6, 2 | 4, 0 |
 | noise_hits_lost | 0 | 0 |  |  | 0 |  |  |
 | noise_hits_doubled | 0 | 0 |  |  | 0 |  |  |
@@ -147,7 +147,7 @@ drawn comparator, which is the first cut's.
 | leakage_shot_noise | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
 | csa_stability_hit, deg | 60 min | 30.6 | 25.7 | 27.7 | 31.6 | 23.3 | 31.5 |
 | csa_open_loop_gain, dB | 66 min | 69.3 | 66.2 | 67.3 | 69.4 | 66.3 | 67.3 |
-| gain_leakage (extracted: signoff sim on c3d8dde), % | -1 to 1 | -0.64 | none | 0.73 | -1.48 | -2.89 | -0.46 |
+| gain_leakage (extracted: signoff sim on 756cd58), % | -1 to 1 | -0.64 | none | 0.73 | -1.48 | -2.89 | -0.46 |
 | shaper_gain, uV/e | 15 min | 22.4 | none | 24.2 | 19.4 | 17.5 | 21.0 |
 | csa_alone (drawn amplifier alone), deg | 60 min | | | | 69.3 | 68.3 | 69.9 |
 | shaper_alone (drawn shaper alone), deg | 60 min | | | | 72.1 | 84.3 | 62.7 |
