@@ -150,15 +150,14 @@ xhs sx sun vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xhc sx vn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 11 to 25 nA: with xch the hold lasts 9.5, 15.5 and 6.1 us at tt, ss_cold and ff_hot, long enough for bga and bgb to settle with margin
 xch sx vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF to vdd, so sx follows the supply ramp and the hold starts with it
 xhf sx sg hq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ positive feedback: pulls sx down as sg rises, so sh and sg switch fast and xwu does not conduct with xwg long enough to kick the core through vp
-xhq hq sun vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the feedback acts only while su is low, so a bandgap at zero (su high) lets xhs restart the hold and zero is no operating point; long, as at 0.5 um the latch's gain left gmin stepping failing at ff_hot and -40 C
+xhq hq sun vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the feedback acts only while su is low, so a bandgap at zero (su high) lets xhs restart the hold and zero is no operating point; long: at 0.5 um gmin stepping failed in the drift bench at ff_hot and -40 C
 xhi1 sg sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xhi2 sg sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xhg1 sh sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sh is sg inverted
 xhg2 sh sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-* The operating point starts with the timer as operation has it. From no guess, gmin
-* stepping met the switch from hold to operation part-way and failed in several decks,
-* which then fell back to a transient operating point; the bandgap at zero is no
-* operating point (xhq), so the guess can lead nowhere else.
+* The operating point starts with the timer as operation has it. Without this guess gmin
+* stepping failed in several decks, which then fell back to a transient operating point;
+* the bandgap at zero is no operating point (xhq), so the guess cannot hold it there.
 .nodeset v(su)=0 v(sx)=0 v(sh)=0
 
 * replica leg: two mirror legs side by side at twice the branch current, so the reference

@@ -203,12 +203,12 @@ def operating_point(deck, workdir, name, start=()):
         result = subprocess.run(["ngspice", "-b", str(probe)], cwd=workdir, capture_output=True, text=True)
         output = result.stdout + result.stderr
         log.write_text(output)
-        failed = re.search(r"^\s*Error|Transient op started|aborted|singular", output, re.M | re.I)
-        if result.returncode == 0 and values.is_file() and not failed:
+        printed = result.returncode == 0 and values.is_file()
+        error = re.search(r"^\s*Error|aborted|singular", output, re.M | re.I)
+        fallback = re.search(r"Transient op started", output, re.I)
+        if printed and not error and not fallback:
             break
-        fallback = (result.returncode == 0 and values.is_file() and "Transient op started" in output
-                    and not re.search(r"^\s*Error|aborted|singular", output, re.M | re.I))
-        if not guesses and fallback and retries < FALLBACK_RETRIES:
+        if printed and not error and fallback and not guesses and retries < FALLBACK_RETRIES:
             found = node_values(values)
             if found:
                 retries += 1
