@@ -968,6 +968,20 @@ Fix (e43e160): the command benches' operating point is tried again from the fall
 node voltages, at most three times, and the four samples converged by gmin stepping after
 one or two such tries.
 
+A fresh-clone .ci/run on 88cd981 then failed two_hits at ss_cold with 10 nA (0 counts) and
+leakage_shot_noise at tt (0.53 of 2qI). Both plain decks' operating points had fallen back
+to the transient one, which leaves the sensor's 1 s filter and the holder unsettled, and
+plain decks have no retry. Just above the gmin step that failed, the sensor's input sat at
+4.9 V and both comparators had latched high. Over the operating points of that run's decks
+(22 plain decks and 138 command-bench operating points from no guess, rerun alone with
+each candidate bias cell), the timer's nodesets alone left these two plain decks failing,
+and ten other sets of nodesets, or a shunt on every node, left between 5 and 48 failing.
+Fix (7ada6aa): nodesets at the cell's own operating point at tt for the core (vn, vnc, vp,
+vpc, sn), vfb and vg as well. With them every plain deck converged by gmin stepping and five command-bench
+operating points, all in trim samples, fell back, which the retries of e43e160 take. Which
+decks converge without a guess still turns on small changes, so a plain deck's fallback
+stays possible; ``fallback_guard`` on ``signoff/pending`` holds the guard that would stop it.
+
 The production trim's fixed-seed pixel is a different pixel on each of these netlists,
 because the devices added to the bias cell change the seeded draws: its shaper baseline sat +3.21 mV from the mismatch-free channel's before, -1.26 mV on 13e8123
 and +0.19 mV on 756cd58. On 756cd58 its upper threshold lies -105.5 e from the target at
