@@ -155,14 +155,10 @@ xhi1 sg sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 xhi2 sg sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xhg1 sh sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sh is sg inverted
 xhg2 sh sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-* The operating point starts from the cell's own at tt, with the timer as operation has it.
-* Without these guesses gmin stepping failed in some of the benches' decks, which then fell
-* back to a transient operating point: in the two traced, the sensor's input had risen to
-* 4.9 V and both comparators had latched high at the step that failed. With the timer's
-* guess alone two of 22 plain decks still failed. The bandgap at zero is no operating point
-* (xhq), so the guess cannot hold it there.
+* The operating point starts with the timer as operation has it. Without this guess gmin
+* stepping failed in several decks, which then fell back to a transient operating point;
+* the bandgap at zero is no operating point (xhq), so the guess cannot hold it there.
 .nodeset v(su)=0 v(sx)=0 v(sh)=0
-.nodeset v(vn)=0.47 v(vnc)=0.94 v(vp)=1.35 v(vpc)=1.13 v(sn)=1.8 v(vfb)=0.92 v(vg)=0.75
 
 * replica leg: two mirror legs side by side at twice the branch current, so the reference
 * resistors are half as long
