@@ -973,14 +973,21 @@ leakage_shot_noise at tt (0.53 of 2qI). Both plain decks' operating points had f
 to the transient one, which leaves the sensor's 1 s filter and the holder unsettled, and
 plain decks have no retry. Just above the gmin step that failed, the sensor's input sat at
 4.9 V and both comparators had latched high. Over the operating points of that run's decks
-(22 plain decks and 138 command-bench operating points from no guess, rerun alone with
-each candidate bias cell), the timer's nodesets alone left these two plain decks failing,
-and ten other sets of nodesets, or a shunt on every node, left between 5 and 48 failing.
-Fix (7ada6aa): nodesets at the cell's own operating point at tt for the core (vn, vnc, vp,
-vpc, sn), vfb and vg as well. With them every plain deck converged by gmin stepping and five command-bench
-operating points, all in trim samples, fell back, which the retries of e43e160 take. Which
-decks converge without a guess still turns on small changes, so a plain deck's fallback
-stays possible; ``fallback_guard`` on ``signoff/pending`` holds the guard that would stop it.
+(22 plain decks and 138 command-bench operating points from no guess, each rerun as an op
+alone in hsa mode with each candidate bias cell), the timer's nodesets alone left these two
+plain decks failing, and ten other sets of nodesets, or a shunt on every node, left
+between 5 and 48 failing.
+Nodesets at the cell's own operating point at tt for the core (vn, vnc, vp, vpc, sn), vfb
+and vg, put in the cell (7ada6aa), let every plain deck of that set converge by gmin
+stepping, but a fresh-clone .ci/run on 7580796 showed that ngspice takes a cell's nodesets
+as initial values in the start-up deck's uic transient (startup 9.6 us at tt and 53.9 us
+at ss_cold), and the window bench's classification deck and the noise-hits deck, which
+that set had not held, fell back. Fix (5ae7e33, after reverting 7ada6aa): the same
+nodesets in the two plain decks that fell back, two_hits.sp and noise.sp. signoff sim of
+both at every corner then converges by gmin stepping, with two_hits 2 counts everywhere
+and leakage_shot_noise 0.998 at tt. Which decks converge without a guess still turns on
+small changes, so a plain deck's fallback stays possible; ``fallback_guard`` on
+``signoff/pending`` holds the guard that would stop it.
 
 The production trim's fixed-seed pixel is a different pixel on each of these netlists,
 because the devices added to the bias cell change the seeded draws: its shaper baseline sat +3.21 mV from the mismatch-free channel's before, -1.26 mV on 13e8123
