@@ -33,11 +33,8 @@ itest 0 det2 dc 0 ac 1
 * Start both comparators low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(comp_lo)=0 v(comp_hi)=0
-* Start the bias cell near its own operating point at tt as well. From the comparators'
-* guess alone, gmin stepping failed at tt with the bias cell's start-up hold, and the
-* deck ran from ngspice's transient operating point, with the sensor's filter unsettled.
-.nodeset v(xafe.xbias.vn)=0.47 v(xafe.xbias.vnc)=0.94 v(xafe.xbias.vp)=1.35 v(xafe.xbias.vpc)=1.13
-.nodeset v(xafe.xbias.sn)=1.8 v(xafe.vfb)=0.92 v(xafe.xbias.vg)=0.75
+* Start the bias cell near its own operating point as well.
+.include bias_nodesets.spice
 .control
 tran 0.2n 1.4u
 meas tran base avg v(xafe.shp) from=0.8u to=0.99u

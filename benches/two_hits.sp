@@ -38,12 +38,8 @@ xlogic lo_d hi_d clk rst_n gate gate c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_
 * Start both comparators low, because the lower one's hysteresis gives the
 * operating point two solutions near its threshold.
 .nodeset v(comp_lo)=0 v(comp_hi)=0
-* Start the bias cell near its own operating point at tt as well. From the comparators'
-* guess alone, gmin stepping failed at ss_cold with 10 nA with the bias cell's start-up
-* hold, and the deck ran from ngspice's transient operating point, with the sensor's
-* filter unsettled.
-.nodeset v(xafe.xbias.vn)=0.47 v(xafe.xbias.vnc)=0.94 v(xafe.xbias.vp)=1.35 v(xafe.xbias.vpc)=1.13
-.nodeset v(xafe.xbias.sn)=1.8 v(xafe.vfb)=0.92 v(xafe.xbias.vg)=0.75
+* Start the bias cell near its own operating point as well.
+.include bias_nodesets.spice
 .control
 save v(xafe.shp) v(comp_lo) v(comp_hi) v(c0_0) v(c0_1) v(c0_2) v(c0_3) v(c0_4) v(c0_5) v(c0_6) v(c0_7) v(c0_8) v(c0_9) v(c0_10) v(c0_11) v(c1_0) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(c1_6) v(c1_7) v(c1_8) v(c1_9) v(c1_10) v(c1_11)
 tran 0.5n 2.8u

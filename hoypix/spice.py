@@ -162,14 +162,14 @@ def insert_lines(deck, lines, name):
 FALLBACK_RETRIES = 3
 
 
-def node_values(path):
-    """Node names and voltages from a 'print all' file."""
-    values = []
+def nodesets_from(path):
+    """A .nodeset line for every node voltage of a 'print all' file."""
+    lines = []
     for line in path.read_text().splitlines():
         match = NODE_VALUE.match(line)
         if match:
-            values.append((match.group(1), match.group(2)))
-    return values
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    return lines
 
 
 def operating_point(deck, workdir, name, start=()):
@@ -209,13 +209,13 @@ def operating_point(deck, workdir, name, start=()):
         if printed and not error and not fallback:
             break
         if printed and not error and fallback and not guesses and retries < FALLBACK_RETRIES:
-            found = node_values(values)
+            found = nodesets_from(values)
             if found:
                 retries += 1
-                guesses.append([f".nodeset v({node})={value}" for node, value in found])
+                guesses.append(found)
     else:
         raise SpiceError(f"{name}: the operating point for the nodesets failed after {tries} tries, see {name}_op.log")
-    lines = [f".nodeset v({node})={value}" for node, value in node_values(values)]
+    lines = nodesets_from(values)
     if not lines:
         raise SpiceError(f"{name}: the operating point printed no node voltages")
     return lines

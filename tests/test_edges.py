@@ -4,6 +4,8 @@ import pytest
 
 from hoypix import edges
 
+DIVIDER = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
+
 
 def test_rising_edges_are_interpolated_and_falling_ones_ignored():
     times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
@@ -89,8 +91,7 @@ def nodeset_values(deck):
 
 def test_nodesets_of_a_divider(tmp_path):
     from hoypix.spice import insert_lines, operating_point
-    divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
-    deck = insert_lines(divider, operating_point(divider, tmp_path, "divider"), "divider")
+    deck = insert_lines(DIVIDER, operating_point(DIVIDER, tmp_path, "divider"), "divider")
     values = nodeset_values(deck)
     assert float(values["b"]) == pytest.approx(1.5)
     assert float(values["a"]) == pytest.approx(2.0)
@@ -114,9 +115,8 @@ def test_runts_refuse_swapped_levels_and_short_traces():
 
 def test_nodesets_retry_without_start_lines_that_fail(tmp_path):
     from hoypix.spice import insert_lines, operating_point
-    divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
-    lines = operating_point(divider, tmp_path, "divider", ["vfirst b 0 1", "vsecond b 0 2"])
-    values = nodeset_values(insert_lines(divider, lines, "divider"))
+    lines = operating_point(DIVIDER, tmp_path, "divider", ["vfirst b 0 1", "vsecond b 0 2"])
+    values = nodeset_values(insert_lines(DIVIDER, lines, "divider"))
     assert float(values["b"]) == pytest.approx(1.5)
 
 
@@ -150,18 +150,16 @@ def fake_ngspice(monkeypatch, outcomes):
 
 def test_nodesets_retry_from_the_transient_fallback(tmp_path, monkeypatch):
     from hoypix.spice import insert_lines, operating_point
-    divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
     probes = fake_ngspice(monkeypatch, [("fallback", 1.2), ("fallback", 1.4), ("op", 1.5)])
-    lines = operating_point(divider, tmp_path, "divider", [".nodeset v(b)=1"])
-    assert float(nodeset_values(insert_lines(divider, lines, "divider"))["b"]) == pytest.approx(1.5)
+    lines = operating_point(DIVIDER, tmp_path, "divider", [".nodeset v(b)=1"])
+    assert float(nodeset_values(insert_lines(DIVIDER, lines, "divider"))["b"]) == pytest.approx(1.5)
     assert len(probes) == 3
     assert ".nodeset v(b)=1.4" in probes[2]
 
 
 def test_nodesets_stop_after_the_fallback_retries(tmp_path, monkeypatch):
     from hoypix.spice import FALLBACK_RETRIES, SpiceError, operating_point
-    divider = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.end\n"
     probes = fake_ngspice(monkeypatch, [("fallback", 1.4)])
     with pytest.raises(SpiceError):
-        operating_point(divider, tmp_path, "divider")
+        operating_point(DIVIDER, tmp_path, "divider")
     assert len(probes) == 1 + FALLBACK_RETRIES
